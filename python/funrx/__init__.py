@@ -1,0 +1,1 @@
+"""funrx measurement and stimulus code."""

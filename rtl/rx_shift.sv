@@ -1,0 +1,72 @@
+// Framing and configuration register
+module rx_shift (
+    input  logic        clk,
+    input  logic        rxd,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic        tm,
+    output logic [63:0] cfg,
+    output logic        valid
+);
+
+  // Hold the framing idle while powered down or in test mode, so a test run can never
+  // complete a frame; cfg and valid keep their values
+  logic frame_rst_n;
+  assign frame_rst_n = rst_n & en & ~tm;
+
+  logic [2:0] zeros;
+  logic       armed;
+  logic       shifting;
+  logic [5:0] count;
+
+  // Arm after eight zeros, start on a one
+  always_ff @(posedge clk or negedge frame_rst_n) begin
+    if (!frame_rst_n) begin
+      zeros    <= '0;
+      armed    <= 1'b0;
+      shifting <= 1'b0;
+      count    <= '0;
+    end else if (shifting) begin
+      count <= count + 6'd1;
+      if (count == 6'd63) begin
+        shifting <= 1'b0;
+        zeros    <= '0;
+      end
+    end else if (rxd) begin
+      zeros <= '0;
+      if (armed) begin
+        armed    <= 1'b0;
+        shifting <= 1'b1;
+        count    <= '0;
+      end
+    end else if (zeros == 3'd7) begin
+      armed <= 1'b1;
+    end else begin
+      zeros <= zeros + 3'd1;
+    end
+  end
+
+  // Raise valid after the last bit, drop it at the next start bit
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      valid <= 1'b0;
+    end else if (frame_rst_n) begin
+      if (shifting && count == 6'd63) valid <= 1'b1;
+      else if (!shifting && armed && rxd) valid <= 1'b0;
+    end
+  end
+
+  // Gate the register clock to the 64 data bits
+  logic shift_clk;
+  sky130_fd_sc_hd__dlclkp_4 shift_gate (
+      .CLK (clk),
+      .GATE(shifting),
+      .GCLK(shift_clk)
+  );
+
+  always_ff @(posedge shift_clk or negedge rst_n) begin
+    if (!rst_n) cfg <= '0;
+    else cfg <= {cfg[62:0], rxd};
+  end
+
+endmodule

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""rx_logic netlist writer: Yosys JSON to a SPICE subcircuit of kit cells."""
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+KIT_SPICE = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+
+
+def kit_port_orders(path):
+    """Return the port order of every subcircuit in the kit's SPICE file."""
+    orders = {}
+    text = path.read_text().replace("\n+", " ")
+    for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE):
+        orders[match.group(1)] = [p for p in match.group(2).split() if "=" not in p]
+    return orders
+
+
+def port_net(name, index, width):
+    return name if width == 1 else f"{name}{index}"
+
+
+def convert(json_path, top, out_path, kit_path=KIT_SPICE):
+    design = json.loads(Path(json_path).read_text())
+    module = design["modules"][top]
+    orders = kit_port_orders(kit_path)
+
+    # Name every bit: ports by name, the rest by number
+    names = {}
+    ports = []
+    for name, port in module["ports"].items():
+        width = len(port["bits"])
+        for index, bit in enumerate(port["bits"]):
+            if not isinstance(bit, int):
+                raise SystemExit(f"port {name} has a constant bit {bit!r}")
+            names[bit] = port_net(name, index, width)
+            ports.append(names[bit])
+
+    def net(bit):
+        if not isinstance(bit, int):
+            raise SystemExit(f"constant {bit!r} left in the netlist: run hilomap")
+        return names.setdefault(bit, f"n{bit}")
+
+    # Write one instance a cell, pins in the kit's order
+    lines = [f"* rx_logic, written by scripts/logic_to_spice.py from {Path(json_path).name}; do not edit",
+             f".subckt {top} vdd vss {' '.join(ports)}"]
+    for count, (name, cell) in enumerate(sorted(module["cells"].items())):
+        kind = cell["type"]
+        if kind not in orders:
+            raise SystemExit(f"cell {kind} of instance {name} is not in the kit's SPICE")
+        pins = []
+        for pin in orders[kind]:
+            if pin in SUPPLIES:
+                pins.append(SUPPLIES[pin])
+            elif pin in cell["connections"]:
+                bits = cell["connections"][pin]
+                if len(bits) != 1:
+                    raise SystemExit(f"pin {pin} of {name} is {len(bits)} bits wide")
+                pins.append(net(bits[0]))
+            else:
+                raise SystemExit(f"pin {pin} of {kind} ({name}) is not connected")
+        lines.append(f"x{count} {' '.join(pins)} {kind}")
+    lines.append(f".ends {top}")
+    Path(out_path).write_text("\n".join(lines) + "\n")
+    return len(module["cells"])
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: logic_to_spice.py NETLIST.json OUT.spice")
+    cells = convert(sys.argv[1], "rx_logic", sys.argv[2])
+    print(f"logic_to_spice: {cells} cells written to {sys.argv[2]}")
