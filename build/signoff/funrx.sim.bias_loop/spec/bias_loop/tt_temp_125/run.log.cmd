@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/funrx.sim.bias_loop/spec/bias_loop/tt_temp_125 && stdbuf -oL ngspice -b /work/main/build/signoff/funrx.sim.bias_loop/spec/bias_loop/tt_temp_125/run.sp

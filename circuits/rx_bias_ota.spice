@@ -1,0 +1,27 @@
+* rx_bias_ota
+.subckt rx_bias_ota vdd vss en inp inn out ib
+
+* tail mirror
+* gm/ID 16 at 2.5 uA; L 2 for a close 1:1 copy of ib_ota
+xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/ID 16 at 2.5 uA; same geometry as the diode, saturated with 0.27 V across it at ss, -40 C
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* switch, about 1 mV drop at 2.5 uA
+xmen com en tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+* gm/ID 25 at 1.25 uA; wide for a low VGS, which keeps the tail saturated at ss, -40 C, 1.62 V
+xmin1 mid inp com vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmin2 out inn com vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* load mirror
+* gm/ID 15 at 1.25 uA; same current density as the PMOS source, so no systematic offset
+xmld1 mid mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmld2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* wire estimates
+cw_mid mid vss 2f
+cw_com com vss 2f
+cw_tail tail vss 1f
+cw_ib ib vss 2f
+.ends rx_bias_ota

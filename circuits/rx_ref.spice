@@ -1,0 +1,20 @@
+* rx_ref
+.subckt rx_ref vdd vss en vref
+
+* divider
+* 200 kOhm each, 4.5 uA at 1.8 V; equal geometry and orientation for the ratio
+xrtop vdd vref vss sky130_fd_pr__res_high_po_0p35 l=200
+xrbot vref foot vss sky130_fd_pr__res_high_po_0p35 l=200
+
+* power-down
+* W 4 L 0.15 at VGS 1.62 V: on-resistance about 0.3 kOhm, 0.15% of the lower leg
+xmsw foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* decoupling
+* Split between the rails so that vref follows VDD/2 above the divider's corner (about 0.3 MHz)
+xctop vdd vref sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcbot vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* wire estimates
+cw_foot foot vss 2f
+.ends rx_ref

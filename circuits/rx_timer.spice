@@ -1,0 +1,113 @@
+* rx_timer
+.subckt rx_timer vdd vss en rst vref ib out
+
+* decode enable and clear
+* minimum inverter, logic only
+xmn_en en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* twice the nfet width for equal edges
+xmp_en en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* clear_n = nor(rst, en_n), nfets of the nor
+xmn_c1 clear_n rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* nor pull-down on en_n
+xmn_c2 clear_n en_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* series pfets doubled against the stack
+xmp_c1 clear_stack rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* series pfet of the nor
+xmp_c2 clear_n en_n clear_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* drives the latch and the switch driver, about 15 fF
+xmn_c3 clear clear_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet of the clear inverter
+xmp_c3 clear clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* switch driver, about 80 fF of switch gate
+xmn_c4 switch_n clear vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* switch driver pull-up, a fast opening keeps the charge injection repeatable
+xmp_c4 switch_n clear vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bias diode
+* gm/ID 8.5 at 10 uA; L 8 so that the 1:1 ramp mirror has about 0.4% sigma
+xmn_d ib ib vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* holds the bias gates low while en is low, so every mirror is off
+xmn_off ib en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ramp
+* Ct sets Rb*Ct/k with k = 1; the area is trimmed so that rxd to rxc is about 238 ns at tt
+xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=34.85 l=34.85
+* gm/ID 8.5 at 10 uA, a copy of xmn_d; stays saturated down to VDD/2 at ss
+xmn_dis ramp ib vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* wide enough that Ct is within 2 mV of VDD when the switch opens at ss, 1.62 V, -40 C
+xmp_sw ramp switch_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* comparator input stage
+* The ramp drives the side of the pair away from the mirror diode. The mirror then holds stage1 just
+* above the tail node until the crossing, so stage1 needs only a few hundred mV to trip.
+* header that cuts the comparator off while en is low, 20 mV drop at 6 uA
+xmp_hdr supply en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ties the tail low while en is low
+xmn_toff tail en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gm/ID 10 at 5.3 uA from the 10 uA diode; tail value is not critical
+xmn_tail tail ib vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* gm/ID 16 at 2.7 uA; W*L 6 for a few mV of offset
+xmn_inp stage1 ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* matched to xmn_inp
+xmn_inn mirror vref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/ID 6.7 at 2.8 uA; low gm/ID and L 2 keep the load's share of the offset small
+xmp_ld1 mirror mirror supply vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* matched to xmp_ld1
+xmp_ld2 stage1 mirror supply vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* comparator gain stage
+* Its source sits on the tail so that the trip level follows the tail at every corner. With the source
+* on vss it conducted at rest at ff, 125 C and tripped 70 ns after each reset.
+* off at rest; trips once stage1 is about one threshold above the tail
+xmn_gain stage2 stage1 tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* weak pull-up, well under 1 uA, draws current only after the trip
+xmp_pull stage2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sets stage2 high during clear, so the latch cannot set when rst falls
+xmp_clr stage2 switch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* restore edges
+* minimum inverter, trip is high once the ramp is below vref
+xmn_s1 trip stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet of the trip inverter
+xmp_s1 trip stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* latch, clear wins
+* A set that comes after the first trip, or chatter at the crossing, cannot make a second rxc edge.
+* held = nor(clear, held_n), minimum logic
+xmn_q1 held clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nor pull-down on held_n
+xmn_q2 held held_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series pfet of the nor
+xmp_q1 held_stack clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* series pfet of the nor
+xmp_q2 held held_n held_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* held_n = nor(trip, held), minimum logic
+xmn_q3 held_n trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nor pull-down on held
+xmn_q4 held_n held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series pfet of the nor
+xmp_q3 held_n_stack trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* series pfet of the nor
+xmp_q4 held_n held held_n_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* output buffer
+* The logic is taken to have its own clock buffer. This pair still drives 300 fF with edges under 0.5 ns at tt.
+* first stage, fan-out of about 4 into the final stage
+xmn_o1 out_n held vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* pfet of the first stage
+xmp_o1 out_n held vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* final stage, about 1 mA into the clock tree
+xmn_o2 out out_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* pfet of the final stage
+xmp_o2 out out_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* wire estimates
+cw_ramp ramp vss 5f
+cw_ib ib vss 5f
+cw_tail tail vss 2f
+cw_stage1 stage1 vss 2f
+cw_stage2 stage2 vss 2f
+cw_switch switch_n vss 5f
+cw_clear clear vss 3f
+cw_out out vss 10f
+.ends rx_timer
