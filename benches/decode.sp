@@ -13,7 +13,10 @@ ehalf half 0 vb 0 0.5
 
 * cable driven from the system end through 50 ohm
 vline line 0 {vcable}
-xbits modulated line decode_bits
+* data at amp volts peak to peak, 500 mV unless set
+.param amp=0.5
+xbits unit 0 decode_bits
+ebits modulated line unit 0 {amp}
 rsource modulated system 50
 xcable system probe 0 cable
 
@@ -37,6 +40,8 @@ xload vb 0 rxd rxc valid pass err0 err1 err2 err3
 + cfg32 cfg33 cfg34 cfg35 cfg36 cfg37 cfg38 cfg39 cfg40 cfg41 cfg42 cfg43 cfg44 cfg45 cfg46 cfg47
 + cfg48 cfg49 cfg50 cfg51 cfg52 cfg53 cfg54 cfg55 cfg56 cfg57 cfg58 cfg59 cfg60 cfg61 cfg62 cfg63 rx_top_loads
 
+.options klu bypass=1
+
 .control
 set num_threads=1
 save half valid rxd rxc i(vdd)
@@ -44,7 +49,7 @@ save half valid rxd rxc i(vdd)
 + cfg16 cfg17 cfg18 cfg19 cfg20 cfg21 cfg22 cfg23 cfg24 cfg25 cfg26 cfg27 cfg28 cfg29 cfg30 cfg31
 + cfg32 cfg33 cfg34 cfg35 cfg36 cfg37 cfg38 cfg39 cfg40 cfg41 cfg42 cfg43 cfg44 cfg45 cfg46 cfg47
 + cfg48 cfg49 cfg50 cfg51 cfg52 cfg53 cfg54 cfg55 cfg56 cfg57 cfg58 cfg59 cfg60 cfg61 cfg62 cfg63
-tran 2n 54u
+tran 10n 54u
 
 * average supply current over the frame
 meas tran idd_avg avg i(vdd) from=1u to=49.5u

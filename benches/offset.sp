@@ -8,7 +8,7 @@ xenbuf vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 * cable: 100 kHz triangle of 80 mVpp around its level, from 50 ohm
 * Start the triangle at its mean so that the coupling settles from its own level.
-vcable cable_src 0 pwl(0 {vcable} 2.5u {vcable+0.04} 7.5u {vcable-0.04} 10u {vcable}) r=0
+vcable cable_src 0 ac 1 pwl(0 {vcable} 2.5u {vcable+0.04} 7.5u {vcable-0.04} 10u {vcable}) r=0
 rsource cable_src cable 50
 
 * receiver and its output loads
@@ -55,16 +55,24 @@ let found = trip_low1 lt big and trip_low2 lt big and trip_high1 lt big and trip
 let found = found and aout_mean lt big and aout_peak lt big and aout_valley lt big
 let found = found and cable_peak lt big and cable_valley lt big
 if found
-  let gain = (aout_peak - aout_valley)/(cable_peak - cable_valley)
+  let triangle_gain = (aout_peak - aout_valley)/(cable_peak - cable_valley)
   let trip_low = (trip_low1 + trip_low2)/2
   let trip_high = (trip_high1 + trip_high2)/2
-  let midpoint = (trip_low + trip_high)/2
-  let offset_mv = 1000*(midpoint - aout_mean)/gain
-  let hysteresis_mv = 1000*(trip_high - trip_low)/abs(gain)
-  print gain
-  print offset_mv hysteresis_mv
+  let shift = (trip_low + trip_high)/2 - aout_mean
+  let width = trip_high - trip_low
+  print triangle_gain
 else
   echo "an rxd edge or a level was not found, no offset or hysteresis"
+  quit 1
 end
+
+* refer by the in-band gain at 1 MHz, where the bits live; the triangle's own gain is
+* lowered by the coupling corner
+ac lin 1 1meg 1meg
+let gain = mag(v(xdut.aout)/v(cable))
+let offset_mv = -1000 * tran1.shift / gain
+let hysteresis_mv = 1000 * tran1.width / gain
+print gain
+print offset_mv hysteresis_mv
 .endc
 .end

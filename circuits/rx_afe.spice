@@ -7,7 +7,7 @@ xota vdd vss en fb vref gate ib_ota rx_bias_ota
 xbias vdd vss en gate fb ib_ota ib_amp ib_slc ib_tmr rx_bias
 
 * data path
-xin cable sum aout rx_input
+xin cable sum aout vss rx_input
 xamp vdd vss en vref sum aout ib_amp rx_amp
 xslc vdd vss en vref aout rxd ib_slc rx_slicer
 
@@ -17,7 +17,7 @@ xtmr vdd vss en rst vref ib_tmr rxc rx_timer
 
 * wire estimates
 cw_vref vref vss 20f
-cw_sum sum vss 5f
+
 cw_aout aout vss 10f
 cw_rxd rxd vss 10f
 cw_rst rst vss 5f

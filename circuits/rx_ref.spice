@@ -11,9 +11,10 @@ xrbot vref foot vss sky130_fd_pr__res_high_po_0p35 l=200
 xmsw foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * decoupling
-* Split between the rails so that vref follows VDD/2 above the divider's corner (about 0.3 MHz)
-xctop vdd vref sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcbot vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* 10 pF each, split between the rails so that vref follows VDD/2 above the divider's corner (about 80 kHz)
+* and the slicer's kick back through vref stays small
+xctop vdd vref sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=4
+xcbot vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=4
 
 * wire estimates
 cw_foot foot vss 2f

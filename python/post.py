@@ -11,6 +11,12 @@ from funrx import measure, stimuli  # noqa: E402
 
 NS = 1e-9
 
+# The logic arms after eight zeros, so up to eight opening bits may go unseen
+ARMING_BITS = 8
+
+# Pass-band gain of the amplifier (Rf/Rin), to refer aout to the input
+GAIN = 1.5
+
 
 def setting(name):
     value = os.environ.get(f"SIGNOFF_{name.upper()}")
@@ -19,23 +25,37 @@ def setting(name):
     return float(value)
 
 
+def sample_margin(time, wave, at, bit):
+    """Input-referred distance of aout from vref at a sampling edge, positive when on the bit's side."""
+    distance = np.interp(at, time, wave["vref"]) - np.interp(at, time, wave["aout"])
+    return 1000 * (distance if bit else -distance) / GAIN
+
+
 def timing(folder, vdd, vcable):
     """Cable-to-rxd and rxd-to-rxc delays on every bit of the timing run."""
     case = stimuli.CASES["timing"]
-    time, wave = measure.read_wrdata(Path(folder, "timing.dat"), ["probe", "rxd", "rxc"])
+    time, wave = measure.read_wrdata(Path(folder, "timing.dat"), ["probe", "rxd", "rxc", "aout", "vref"])
     starts = np.array(stimuli.bit_starts(case["bits"], case["start_ns"])) * NS
     if time[-1] < starts[-1] + stimuli.BIT_NS * NS:
         raise measure.MeasureError(f"run ends at {time[-1]:g} s, before the last bit")
 
     # Find each bit's edges at mid-level
-    cable_rises = measure.crossings(time, wave["probe"], vcable + case["amplitude"] / 2, 1)
+    amplitude = float(os.environ.get("SIGNOFF_AMP", case["amplitude"]))
+    cable_rises = measure.crossings(time, wave["probe"], vcable + amplitude / 2, 1)
     rxd_rises = measure.crossings(time, wave["rxd"], vdd / 2, 1)
     rxc_rises = measure.crossings(time, wave["rxc"], vdd / 2, 1)
     bit = stimuli.BIT_NS * NS
     cable_delays, sample_delays = [], []
+    settling = 0
+    margins = []
     for index, start in enumerate(starts):
         cable = measure.edges_in(cable_rises, start, start + bit)
         rxd = measure.edges_in(rxd_rises, start, start + bit)
+
+        # Skip the opening bits that the slicer misses while it leaves its rest state
+        if not sample_delays and rxd.size == 0 and index < ARMING_BITS:
+            settling += 1
+            continue
         if cable.size != 1 or rxd.size != 1:
             raise measure.MeasureError(f"bit {index}: {cable.size} cable and {rxd.size} rxd rising edges")
         rxc = measure.edges_in(rxc_rises, rxd[0], start + bit + 20 * NS)
@@ -43,21 +63,24 @@ def timing(folder, vdd, vcable):
             raise measure.MeasureError(f"bit {index}: {rxc.size} rxc rising edges after rxd")
         cable_delays.append(rxd[0] - cable[0])
         sample_delays.append(rxc[0] - rxd[0])
+        if index >= stimuli.PREAMBLE_BITS:
+            margins.append(sample_margin(time, wave, rxc[0], case["bits"][index]))
 
     # Print every bit
     for value in sample_delays:
         print(f"sample_delay_ns = {value / NS:.2f}")
     for value in cable_delays:
         print(f"cable_rxd_delay_ns = {value / NS:.2f}")
-    print(f"timing: {len(starts)} bits, sample delay {min(sample_delays) / NS:.1f} to "
+    print(f"first_bits_margin_mv = {min(margins[:8]):.2f}")
+    print(f"timing: {len(starts)} bits, {settling} opening bits without an rxd edge, sample delay {min(sample_delays) / NS:.1f} to "
           f"{max(sample_delays) / NS:.1f} ns, cable to rxd {min(cable_delays) / NS:.1f} to "
           f"{max(cable_delays) / NS:.1f} ns")
 
 
-def startup(folder, vdd):
-    """first_bit_ok: the one sent at 50 us gives exactly one rxc edge 165 to 335 ns after rxd, rxd high there."""
-    case = stimuli.CASES["startup"]
-    time, wave = measure.read_wrdata(Path(folder, "startup.dat"), ["rxd", "rxc", "aout"])
+def startup(folder, vdd, name):
+    """first_bit_ok: the closing one gives exactly one rxc edge 165 to 335 ns after rxd, with rxd high there."""
+    case = stimuli.CASES[name]
+    time, wave = measure.read_wrdata(Path(folder, f"{name}.dat"), ["rxd", "rxc", "aout"])
     start = stimuli.bit_starts(case["bits"], case["start_ns"])[-1] * NS
     bit = stimuli.BIT_NS * NS
     if time[-1] < start + bit:
@@ -83,14 +106,14 @@ def startup(folder, vdd):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("timing", "startup"):
-        raise SystemExit("usage: post.py timing|startup (in the run folder's environment)")
+    if len(argv) != 2 or argv[1] not in ("timing", "startup", "startup_en"):
+        raise SystemExit("usage: post.py timing|startup|startup_en (in the run folder's environment)")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         if argv[1] == "timing":
             timing(folder, setting("vdd"), setting("vcable"))
         else:
-            startup(folder, setting("vdd"))
+            startup(folder, setting("vdd"), argv[1])
     except measure.MeasureError as error:
         print(f"post: {error}", file=sys.stderr)
         return 1

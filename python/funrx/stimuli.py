@@ -43,14 +43,14 @@ def bit_starts(bits, start_ns):
 
 
 def write_source(path, name, bits, amplitude, start_ns, note):
-    """Write a two-terminal subcircuit holding the PWL modulation."""
-    points = pwl_points(bits, amplitude, start_ns)
+    """Write a two-terminal subcircuit holding the PWL modulation at 1 V; the bench scales it."""
+    points = pwl_points(bits, 1.0, start_ns)
     lines = [f"* {note}",
              "* Written by python/write_stimuli.py; do not edit",
-             f"* {len(bits)} bits at {amplitude * 1000:.0f} mVpp from {start_ns:.0f} ns: "
-             + "".join(str(b) for b in bits),
-             f".subckt {name} out gnd",
-             "v1 out gnd pwl("]
+             f"* {len(bits)} bits at 1 V from {start_ns:.0f} ns (the bench scales them to "
+             f"{amplitude * 1000:.0f} mVpp): " + "".join(str(b) for b in bits),
+             f".subckt {name} out base",
+             "v1 out base pwl("]
     for t, v in points:
         lines.append(f"+ {t:.1f}n {v:.4f}")
     lines += ["+ )", f".ends {name}", ""]
@@ -67,4 +67,6 @@ CASES = {
                    note="Timing run: 32 zeros and 32 mixed bits"),
     "startup": dict(bits=[0] * 80 + [1], amplitude=0.2, start_ns=10000.0,
                     note="Start-up run: zeros from 10 us and a one at 50 us"),
+    "startup_en": dict(bits=[0] * 100 + [1], amplitude=0.2, start_ns=15000.0,
+                       note="Enable after the ramps: zeros from 15 us and a one at 65 us"),
 }

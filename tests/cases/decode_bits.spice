@@ -1,396 +1,396 @@
 * Frame for the decode bench: 32 zeros, start bit, 64-bit word with 32 ones
 * Written by python/write_stimuli.py; do not edit
-* 97 bits at 500 mVpp from 1000 ns: 0000000000000000000000000000000011010010111000011000011111001011001111110000110001101001001001011
-.subckt decode_bits out gnd
-v1 out gnd pwl(
+* 97 bits at 1 V from 1000 ns (the bench scales them to 500 mVpp): 0000000000000000000000000000000011010010111000011000011111001011001111110000110001101001001001011
+.subckt decode_bits out base
+v1 out base pwl(
 + 0.0n 0.0000
 + 1000.0n 0.0000
-+ 1005.0n 0.5000
-+ 1125.0n 0.5000
++ 1005.0n 1.0000
++ 1125.0n 1.0000
 + 1130.0n 0.0000
 + 1500.0n 0.0000
-+ 1505.0n 0.5000
-+ 1625.0n 0.5000
++ 1505.0n 1.0000
++ 1625.0n 1.0000
 + 1630.0n 0.0000
 + 2000.0n 0.0000
-+ 2005.0n 0.5000
-+ 2125.0n 0.5000
++ 2005.0n 1.0000
++ 2125.0n 1.0000
 + 2130.0n 0.0000
 + 2500.0n 0.0000
-+ 2505.0n 0.5000
-+ 2625.0n 0.5000
++ 2505.0n 1.0000
++ 2625.0n 1.0000
 + 2630.0n 0.0000
 + 3000.0n 0.0000
-+ 3005.0n 0.5000
-+ 3125.0n 0.5000
++ 3005.0n 1.0000
++ 3125.0n 1.0000
 + 3130.0n 0.0000
 + 3500.0n 0.0000
-+ 3505.0n 0.5000
-+ 3625.0n 0.5000
++ 3505.0n 1.0000
++ 3625.0n 1.0000
 + 3630.0n 0.0000
 + 4000.0n 0.0000
-+ 4005.0n 0.5000
-+ 4125.0n 0.5000
++ 4005.0n 1.0000
++ 4125.0n 1.0000
 + 4130.0n 0.0000
 + 4500.0n 0.0000
-+ 4505.0n 0.5000
-+ 4625.0n 0.5000
++ 4505.0n 1.0000
++ 4625.0n 1.0000
 + 4630.0n 0.0000
 + 5000.0n 0.0000
-+ 5005.0n 0.5000
-+ 5125.0n 0.5000
++ 5005.0n 1.0000
++ 5125.0n 1.0000
 + 5130.0n 0.0000
 + 5500.0n 0.0000
-+ 5505.0n 0.5000
-+ 5625.0n 0.5000
++ 5505.0n 1.0000
++ 5625.0n 1.0000
 + 5630.0n 0.0000
 + 6000.0n 0.0000
-+ 6005.0n 0.5000
-+ 6125.0n 0.5000
++ 6005.0n 1.0000
++ 6125.0n 1.0000
 + 6130.0n 0.0000
 + 6500.0n 0.0000
-+ 6505.0n 0.5000
-+ 6625.0n 0.5000
++ 6505.0n 1.0000
++ 6625.0n 1.0000
 + 6630.0n 0.0000
 + 7000.0n 0.0000
-+ 7005.0n 0.5000
-+ 7125.0n 0.5000
++ 7005.0n 1.0000
++ 7125.0n 1.0000
 + 7130.0n 0.0000
 + 7500.0n 0.0000
-+ 7505.0n 0.5000
-+ 7625.0n 0.5000
++ 7505.0n 1.0000
++ 7625.0n 1.0000
 + 7630.0n 0.0000
 + 8000.0n 0.0000
-+ 8005.0n 0.5000
-+ 8125.0n 0.5000
++ 8005.0n 1.0000
++ 8125.0n 1.0000
 + 8130.0n 0.0000
 + 8500.0n 0.0000
-+ 8505.0n 0.5000
-+ 8625.0n 0.5000
++ 8505.0n 1.0000
++ 8625.0n 1.0000
 + 8630.0n 0.0000
 + 9000.0n 0.0000
-+ 9005.0n 0.5000
-+ 9125.0n 0.5000
++ 9005.0n 1.0000
++ 9125.0n 1.0000
 + 9130.0n 0.0000
 + 9500.0n 0.0000
-+ 9505.0n 0.5000
-+ 9625.0n 0.5000
++ 9505.0n 1.0000
++ 9625.0n 1.0000
 + 9630.0n 0.0000
 + 10000.0n 0.0000
-+ 10005.0n 0.5000
-+ 10125.0n 0.5000
++ 10005.0n 1.0000
++ 10125.0n 1.0000
 + 10130.0n 0.0000
 + 10500.0n 0.0000
-+ 10505.0n 0.5000
-+ 10625.0n 0.5000
++ 10505.0n 1.0000
++ 10625.0n 1.0000
 + 10630.0n 0.0000
 + 11000.0n 0.0000
-+ 11005.0n 0.5000
-+ 11125.0n 0.5000
++ 11005.0n 1.0000
++ 11125.0n 1.0000
 + 11130.0n 0.0000
 + 11500.0n 0.0000
-+ 11505.0n 0.5000
-+ 11625.0n 0.5000
++ 11505.0n 1.0000
++ 11625.0n 1.0000
 + 11630.0n 0.0000
 + 12000.0n 0.0000
-+ 12005.0n 0.5000
-+ 12125.0n 0.5000
++ 12005.0n 1.0000
++ 12125.0n 1.0000
 + 12130.0n 0.0000
 + 12500.0n 0.0000
-+ 12505.0n 0.5000
-+ 12625.0n 0.5000
++ 12505.0n 1.0000
++ 12625.0n 1.0000
 + 12630.0n 0.0000
 + 13000.0n 0.0000
-+ 13005.0n 0.5000
-+ 13125.0n 0.5000
++ 13005.0n 1.0000
++ 13125.0n 1.0000
 + 13130.0n 0.0000
 + 13500.0n 0.0000
-+ 13505.0n 0.5000
-+ 13625.0n 0.5000
++ 13505.0n 1.0000
++ 13625.0n 1.0000
 + 13630.0n 0.0000
 + 14000.0n 0.0000
-+ 14005.0n 0.5000
-+ 14125.0n 0.5000
++ 14005.0n 1.0000
++ 14125.0n 1.0000
 + 14130.0n 0.0000
 + 14500.0n 0.0000
-+ 14505.0n 0.5000
-+ 14625.0n 0.5000
++ 14505.0n 1.0000
++ 14625.0n 1.0000
 + 14630.0n 0.0000
 + 15000.0n 0.0000
-+ 15005.0n 0.5000
-+ 15125.0n 0.5000
++ 15005.0n 1.0000
++ 15125.0n 1.0000
 + 15130.0n 0.0000
 + 15500.0n 0.0000
-+ 15505.0n 0.5000
-+ 15625.0n 0.5000
++ 15505.0n 1.0000
++ 15625.0n 1.0000
 + 15630.0n 0.0000
 + 16000.0n 0.0000
-+ 16005.0n 0.5000
-+ 16125.0n 0.5000
++ 16005.0n 1.0000
++ 16125.0n 1.0000
 + 16130.0n 0.0000
 + 16500.0n 0.0000
-+ 16505.0n 0.5000
-+ 16625.0n 0.5000
++ 16505.0n 1.0000
++ 16625.0n 1.0000
 + 16630.0n 0.0000
 + 17000.0n 0.0000
-+ 17005.0n 0.5000
-+ 17375.0n 0.5000
++ 17005.0n 1.0000
++ 17375.0n 1.0000
 + 17380.0n 0.0000
 + 17500.0n 0.0000
-+ 17505.0n 0.5000
-+ 17875.0n 0.5000
++ 17505.0n 1.0000
++ 17875.0n 1.0000
 + 17880.0n 0.0000
 + 18000.0n 0.0000
-+ 18005.0n 0.5000
-+ 18125.0n 0.5000
++ 18005.0n 1.0000
++ 18125.0n 1.0000
 + 18130.0n 0.0000
 + 18500.0n 0.0000
-+ 18505.0n 0.5000
-+ 18875.0n 0.5000
++ 18505.0n 1.0000
++ 18875.0n 1.0000
 + 18880.0n 0.0000
 + 19000.0n 0.0000
-+ 19005.0n 0.5000
-+ 19125.0n 0.5000
++ 19005.0n 1.0000
++ 19125.0n 1.0000
 + 19130.0n 0.0000
 + 19500.0n 0.0000
-+ 19505.0n 0.5000
-+ 19625.0n 0.5000
++ 19505.0n 1.0000
++ 19625.0n 1.0000
 + 19630.0n 0.0000
 + 20000.0n 0.0000
-+ 20005.0n 0.5000
-+ 20375.0n 0.5000
++ 20005.0n 1.0000
++ 20375.0n 1.0000
 + 20380.0n 0.0000
 + 20500.0n 0.0000
-+ 20505.0n 0.5000
-+ 20625.0n 0.5000
++ 20505.0n 1.0000
++ 20625.0n 1.0000
 + 20630.0n 0.0000
 + 21000.0n 0.0000
-+ 21005.0n 0.5000
-+ 21375.0n 0.5000
++ 21005.0n 1.0000
++ 21375.0n 1.0000
 + 21380.0n 0.0000
 + 21500.0n 0.0000
-+ 21505.0n 0.5000
-+ 21875.0n 0.5000
++ 21505.0n 1.0000
++ 21875.0n 1.0000
 + 21880.0n 0.0000
 + 22000.0n 0.0000
-+ 22005.0n 0.5000
-+ 22375.0n 0.5000
++ 22005.0n 1.0000
++ 22375.0n 1.0000
 + 22380.0n 0.0000
 + 22500.0n 0.0000
-+ 22505.0n 0.5000
-+ 22625.0n 0.5000
++ 22505.0n 1.0000
++ 22625.0n 1.0000
 + 22630.0n 0.0000
 + 23000.0n 0.0000
-+ 23005.0n 0.5000
-+ 23125.0n 0.5000
++ 23005.0n 1.0000
++ 23125.0n 1.0000
 + 23130.0n 0.0000
 + 23500.0n 0.0000
-+ 23505.0n 0.5000
-+ 23625.0n 0.5000
++ 23505.0n 1.0000
++ 23625.0n 1.0000
 + 23630.0n 0.0000
 + 24000.0n 0.0000
-+ 24005.0n 0.5000
-+ 24125.0n 0.5000
++ 24005.0n 1.0000
++ 24125.0n 1.0000
 + 24130.0n 0.0000
 + 24500.0n 0.0000
-+ 24505.0n 0.5000
-+ 24875.0n 0.5000
++ 24505.0n 1.0000
++ 24875.0n 1.0000
 + 24880.0n 0.0000
 + 25000.0n 0.0000
-+ 25005.0n 0.5000
-+ 25375.0n 0.5000
++ 25005.0n 1.0000
++ 25375.0n 1.0000
 + 25380.0n 0.0000
 + 25500.0n 0.0000
-+ 25505.0n 0.5000
-+ 25625.0n 0.5000
++ 25505.0n 1.0000
++ 25625.0n 1.0000
 + 25630.0n 0.0000
 + 26000.0n 0.0000
-+ 26005.0n 0.5000
-+ 26125.0n 0.5000
++ 26005.0n 1.0000
++ 26125.0n 1.0000
 + 26130.0n 0.0000
 + 26500.0n 0.0000
-+ 26505.0n 0.5000
-+ 26625.0n 0.5000
++ 26505.0n 1.0000
++ 26625.0n 1.0000
 + 26630.0n 0.0000
 + 27000.0n 0.0000
-+ 27005.0n 0.5000
-+ 27125.0n 0.5000
++ 27005.0n 1.0000
++ 27125.0n 1.0000
 + 27130.0n 0.0000
 + 27500.0n 0.0000
-+ 27505.0n 0.5000
-+ 27875.0n 0.5000
++ 27505.0n 1.0000
++ 27875.0n 1.0000
 + 27880.0n 0.0000
 + 28000.0n 0.0000
-+ 28005.0n 0.5000
-+ 28375.0n 0.5000
++ 28005.0n 1.0000
++ 28375.0n 1.0000
 + 28380.0n 0.0000
 + 28500.0n 0.0000
-+ 28505.0n 0.5000
-+ 28875.0n 0.5000
++ 28505.0n 1.0000
++ 28875.0n 1.0000
 + 28880.0n 0.0000
 + 29000.0n 0.0000
-+ 29005.0n 0.5000
-+ 29375.0n 0.5000
++ 29005.0n 1.0000
++ 29375.0n 1.0000
 + 29380.0n 0.0000
 + 29500.0n 0.0000
-+ 29505.0n 0.5000
-+ 29875.0n 0.5000
++ 29505.0n 1.0000
++ 29875.0n 1.0000
 + 29880.0n 0.0000
 + 30000.0n 0.0000
-+ 30005.0n 0.5000
-+ 30125.0n 0.5000
++ 30005.0n 1.0000
++ 30125.0n 1.0000
 + 30130.0n 0.0000
 + 30500.0n 0.0000
-+ 30505.0n 0.5000
-+ 30625.0n 0.5000
++ 30505.0n 1.0000
++ 30625.0n 1.0000
 + 30630.0n 0.0000
 + 31000.0n 0.0000
-+ 31005.0n 0.5000
-+ 31375.0n 0.5000
++ 31005.0n 1.0000
++ 31375.0n 1.0000
 + 31380.0n 0.0000
 + 31500.0n 0.0000
-+ 31505.0n 0.5000
-+ 31625.0n 0.5000
++ 31505.0n 1.0000
++ 31625.0n 1.0000
 + 31630.0n 0.0000
 + 32000.0n 0.0000
-+ 32005.0n 0.5000
-+ 32375.0n 0.5000
++ 32005.0n 1.0000
++ 32375.0n 1.0000
 + 32380.0n 0.0000
 + 32500.0n 0.0000
-+ 32505.0n 0.5000
-+ 32875.0n 0.5000
++ 32505.0n 1.0000
++ 32875.0n 1.0000
 + 32880.0n 0.0000
 + 33000.0n 0.0000
-+ 33005.0n 0.5000
-+ 33125.0n 0.5000
++ 33005.0n 1.0000
++ 33125.0n 1.0000
 + 33130.0n 0.0000
 + 33500.0n 0.0000
-+ 33505.0n 0.5000
-+ 33625.0n 0.5000
++ 33505.0n 1.0000
++ 33625.0n 1.0000
 + 33630.0n 0.0000
 + 34000.0n 0.0000
-+ 34005.0n 0.5000
-+ 34375.0n 0.5000
++ 34005.0n 1.0000
++ 34375.0n 1.0000
 + 34380.0n 0.0000
 + 34500.0n 0.0000
-+ 34505.0n 0.5000
-+ 34875.0n 0.5000
++ 34505.0n 1.0000
++ 34875.0n 1.0000
 + 34880.0n 0.0000
 + 35000.0n 0.0000
-+ 35005.0n 0.5000
-+ 35375.0n 0.5000
++ 35005.0n 1.0000
++ 35375.0n 1.0000
 + 35380.0n 0.0000
 + 35500.0n 0.0000
-+ 35505.0n 0.5000
-+ 35875.0n 0.5000
++ 35505.0n 1.0000
++ 35875.0n 1.0000
 + 35880.0n 0.0000
 + 36000.0n 0.0000
-+ 36005.0n 0.5000
-+ 36375.0n 0.5000
++ 36005.0n 1.0000
++ 36375.0n 1.0000
 + 36380.0n 0.0000
 + 36500.0n 0.0000
-+ 36505.0n 0.5000
-+ 36875.0n 0.5000
++ 36505.0n 1.0000
++ 36875.0n 1.0000
 + 36880.0n 0.0000
 + 37000.0n 0.0000
-+ 37005.0n 0.5000
-+ 37125.0n 0.5000
++ 37005.0n 1.0000
++ 37125.0n 1.0000
 + 37130.0n 0.0000
 + 37500.0n 0.0000
-+ 37505.0n 0.5000
-+ 37625.0n 0.5000
++ 37505.0n 1.0000
++ 37625.0n 1.0000
 + 37630.0n 0.0000
 + 38000.0n 0.0000
-+ 38005.0n 0.5000
-+ 38125.0n 0.5000
++ 38005.0n 1.0000
++ 38125.0n 1.0000
 + 38130.0n 0.0000
 + 38500.0n 0.0000
-+ 38505.0n 0.5000
-+ 38625.0n 0.5000
++ 38505.0n 1.0000
++ 38625.0n 1.0000
 + 38630.0n 0.0000
 + 39000.0n 0.0000
-+ 39005.0n 0.5000
-+ 39375.0n 0.5000
++ 39005.0n 1.0000
++ 39375.0n 1.0000
 + 39380.0n 0.0000
 + 39500.0n 0.0000
-+ 39505.0n 0.5000
-+ 39875.0n 0.5000
++ 39505.0n 1.0000
++ 39875.0n 1.0000
 + 39880.0n 0.0000
 + 40000.0n 0.0000
-+ 40005.0n 0.5000
-+ 40125.0n 0.5000
++ 40005.0n 1.0000
++ 40125.0n 1.0000
 + 40130.0n 0.0000
 + 40500.0n 0.0000
-+ 40505.0n 0.5000
-+ 40625.0n 0.5000
++ 40505.0n 1.0000
++ 40625.0n 1.0000
 + 40630.0n 0.0000
 + 41000.0n 0.0000
-+ 41005.0n 0.5000
-+ 41125.0n 0.5000
++ 41005.0n 1.0000
++ 41125.0n 1.0000
 + 41130.0n 0.0000
 + 41500.0n 0.0000
-+ 41505.0n 0.5000
-+ 41875.0n 0.5000
++ 41505.0n 1.0000
++ 41875.0n 1.0000
 + 41880.0n 0.0000
 + 42000.0n 0.0000
-+ 42005.0n 0.5000
-+ 42375.0n 0.5000
++ 42005.0n 1.0000
++ 42375.0n 1.0000
 + 42380.0n 0.0000
 + 42500.0n 0.0000
-+ 42505.0n 0.5000
-+ 42625.0n 0.5000
++ 42505.0n 1.0000
++ 42625.0n 1.0000
 + 42630.0n 0.0000
 + 43000.0n 0.0000
-+ 43005.0n 0.5000
-+ 43375.0n 0.5000
++ 43005.0n 1.0000
++ 43375.0n 1.0000
 + 43380.0n 0.0000
 + 43500.0n 0.0000
-+ 43505.0n 0.5000
-+ 43625.0n 0.5000
++ 43505.0n 1.0000
++ 43625.0n 1.0000
 + 43630.0n 0.0000
 + 44000.0n 0.0000
-+ 44005.0n 0.5000
-+ 44125.0n 0.5000
++ 44005.0n 1.0000
++ 44125.0n 1.0000
 + 44130.0n 0.0000
 + 44500.0n 0.0000
-+ 44505.0n 0.5000
-+ 44875.0n 0.5000
++ 44505.0n 1.0000
++ 44875.0n 1.0000
 + 44880.0n 0.0000
 + 45000.0n 0.0000
-+ 45005.0n 0.5000
-+ 45125.0n 0.5000
++ 45005.0n 1.0000
++ 45125.0n 1.0000
 + 45130.0n 0.0000
 + 45500.0n 0.0000
-+ 45505.0n 0.5000
-+ 45625.0n 0.5000
++ 45505.0n 1.0000
++ 45625.0n 1.0000
 + 45630.0n 0.0000
 + 46000.0n 0.0000
-+ 46005.0n 0.5000
-+ 46375.0n 0.5000
++ 46005.0n 1.0000
++ 46375.0n 1.0000
 + 46380.0n 0.0000
 + 46500.0n 0.0000
-+ 46505.0n 0.5000
-+ 46625.0n 0.5000
++ 46505.0n 1.0000
++ 46625.0n 1.0000
 + 46630.0n 0.0000
 + 47000.0n 0.0000
-+ 47005.0n 0.5000
-+ 47125.0n 0.5000
++ 47005.0n 1.0000
++ 47125.0n 1.0000
 + 47130.0n 0.0000
 + 47500.0n 0.0000
-+ 47505.0n 0.5000
-+ 47875.0n 0.5000
++ 47505.0n 1.0000
++ 47875.0n 1.0000
 + 47880.0n 0.0000
 + 48000.0n 0.0000
-+ 48005.0n 0.5000
-+ 48125.0n 0.5000
++ 48005.0n 1.0000
++ 48125.0n 1.0000
 + 48130.0n 0.0000
 + 48500.0n 0.0000
-+ 48505.0n 0.5000
-+ 48875.0n 0.5000
++ 48505.0n 1.0000
++ 48875.0n 1.0000
 + 48880.0n 0.0000
 + 49000.0n 0.0000
-+ 49005.0n 0.5000
-+ 49375.0n 0.5000
++ 49005.0n 1.0000
++ 49375.0n 1.0000
 + 49380.0n 0.0000
 + )
 .ends decode_bits

@@ -1,384 +1,384 @@
 * Tester run: 32 zeros and 62 bits of PRBS-5
 * Written by python/write_stimuli.py; do not edit
-* 94 bits at 200 mVpp from 1000 ns: 0000000000000000000000000000000011111000110111010100001001011001111100011011101010000100101100
-.subckt testmode_bits out gnd
-v1 out gnd pwl(
+* 94 bits at 1 V from 1000 ns (the bench scales them to 200 mVpp): 0000000000000000000000000000000011111000110111010100001001011001111100011011101010000100101100
+.subckt testmode_bits out base
+v1 out base pwl(
 + 0.0n 0.0000
 + 1000.0n 0.0000
-+ 1005.0n 0.2000
-+ 1125.0n 0.2000
++ 1005.0n 1.0000
++ 1125.0n 1.0000
 + 1130.0n 0.0000
 + 1500.0n 0.0000
-+ 1505.0n 0.2000
-+ 1625.0n 0.2000
++ 1505.0n 1.0000
++ 1625.0n 1.0000
 + 1630.0n 0.0000
 + 2000.0n 0.0000
-+ 2005.0n 0.2000
-+ 2125.0n 0.2000
++ 2005.0n 1.0000
++ 2125.0n 1.0000
 + 2130.0n 0.0000
 + 2500.0n 0.0000
-+ 2505.0n 0.2000
-+ 2625.0n 0.2000
++ 2505.0n 1.0000
++ 2625.0n 1.0000
 + 2630.0n 0.0000
 + 3000.0n 0.0000
-+ 3005.0n 0.2000
-+ 3125.0n 0.2000
++ 3005.0n 1.0000
++ 3125.0n 1.0000
 + 3130.0n 0.0000
 + 3500.0n 0.0000
-+ 3505.0n 0.2000
-+ 3625.0n 0.2000
++ 3505.0n 1.0000
++ 3625.0n 1.0000
 + 3630.0n 0.0000
 + 4000.0n 0.0000
-+ 4005.0n 0.2000
-+ 4125.0n 0.2000
++ 4005.0n 1.0000
++ 4125.0n 1.0000
 + 4130.0n 0.0000
 + 4500.0n 0.0000
-+ 4505.0n 0.2000
-+ 4625.0n 0.2000
++ 4505.0n 1.0000
++ 4625.0n 1.0000
 + 4630.0n 0.0000
 + 5000.0n 0.0000
-+ 5005.0n 0.2000
-+ 5125.0n 0.2000
++ 5005.0n 1.0000
++ 5125.0n 1.0000
 + 5130.0n 0.0000
 + 5500.0n 0.0000
-+ 5505.0n 0.2000
-+ 5625.0n 0.2000
++ 5505.0n 1.0000
++ 5625.0n 1.0000
 + 5630.0n 0.0000
 + 6000.0n 0.0000
-+ 6005.0n 0.2000
-+ 6125.0n 0.2000
++ 6005.0n 1.0000
++ 6125.0n 1.0000
 + 6130.0n 0.0000
 + 6500.0n 0.0000
-+ 6505.0n 0.2000
-+ 6625.0n 0.2000
++ 6505.0n 1.0000
++ 6625.0n 1.0000
 + 6630.0n 0.0000
 + 7000.0n 0.0000
-+ 7005.0n 0.2000
-+ 7125.0n 0.2000
++ 7005.0n 1.0000
++ 7125.0n 1.0000
 + 7130.0n 0.0000
 + 7500.0n 0.0000
-+ 7505.0n 0.2000
-+ 7625.0n 0.2000
++ 7505.0n 1.0000
++ 7625.0n 1.0000
 + 7630.0n 0.0000
 + 8000.0n 0.0000
-+ 8005.0n 0.2000
-+ 8125.0n 0.2000
++ 8005.0n 1.0000
++ 8125.0n 1.0000
 + 8130.0n 0.0000
 + 8500.0n 0.0000
-+ 8505.0n 0.2000
-+ 8625.0n 0.2000
++ 8505.0n 1.0000
++ 8625.0n 1.0000
 + 8630.0n 0.0000
 + 9000.0n 0.0000
-+ 9005.0n 0.2000
-+ 9125.0n 0.2000
++ 9005.0n 1.0000
++ 9125.0n 1.0000
 + 9130.0n 0.0000
 + 9500.0n 0.0000
-+ 9505.0n 0.2000
-+ 9625.0n 0.2000
++ 9505.0n 1.0000
++ 9625.0n 1.0000
 + 9630.0n 0.0000
 + 10000.0n 0.0000
-+ 10005.0n 0.2000
-+ 10125.0n 0.2000
++ 10005.0n 1.0000
++ 10125.0n 1.0000
 + 10130.0n 0.0000
 + 10500.0n 0.0000
-+ 10505.0n 0.2000
-+ 10625.0n 0.2000
++ 10505.0n 1.0000
++ 10625.0n 1.0000
 + 10630.0n 0.0000
 + 11000.0n 0.0000
-+ 11005.0n 0.2000
-+ 11125.0n 0.2000
++ 11005.0n 1.0000
++ 11125.0n 1.0000
 + 11130.0n 0.0000
 + 11500.0n 0.0000
-+ 11505.0n 0.2000
-+ 11625.0n 0.2000
++ 11505.0n 1.0000
++ 11625.0n 1.0000
 + 11630.0n 0.0000
 + 12000.0n 0.0000
-+ 12005.0n 0.2000
-+ 12125.0n 0.2000
++ 12005.0n 1.0000
++ 12125.0n 1.0000
 + 12130.0n 0.0000
 + 12500.0n 0.0000
-+ 12505.0n 0.2000
-+ 12625.0n 0.2000
++ 12505.0n 1.0000
++ 12625.0n 1.0000
 + 12630.0n 0.0000
 + 13000.0n 0.0000
-+ 13005.0n 0.2000
-+ 13125.0n 0.2000
++ 13005.0n 1.0000
++ 13125.0n 1.0000
 + 13130.0n 0.0000
 + 13500.0n 0.0000
-+ 13505.0n 0.2000
-+ 13625.0n 0.2000
++ 13505.0n 1.0000
++ 13625.0n 1.0000
 + 13630.0n 0.0000
 + 14000.0n 0.0000
-+ 14005.0n 0.2000
-+ 14125.0n 0.2000
++ 14005.0n 1.0000
++ 14125.0n 1.0000
 + 14130.0n 0.0000
 + 14500.0n 0.0000
-+ 14505.0n 0.2000
-+ 14625.0n 0.2000
++ 14505.0n 1.0000
++ 14625.0n 1.0000
 + 14630.0n 0.0000
 + 15000.0n 0.0000
-+ 15005.0n 0.2000
-+ 15125.0n 0.2000
++ 15005.0n 1.0000
++ 15125.0n 1.0000
 + 15130.0n 0.0000
 + 15500.0n 0.0000
-+ 15505.0n 0.2000
-+ 15625.0n 0.2000
++ 15505.0n 1.0000
++ 15625.0n 1.0000
 + 15630.0n 0.0000
 + 16000.0n 0.0000
-+ 16005.0n 0.2000
-+ 16125.0n 0.2000
++ 16005.0n 1.0000
++ 16125.0n 1.0000
 + 16130.0n 0.0000
 + 16500.0n 0.0000
-+ 16505.0n 0.2000
-+ 16625.0n 0.2000
++ 16505.0n 1.0000
++ 16625.0n 1.0000
 + 16630.0n 0.0000
 + 17000.0n 0.0000
-+ 17005.0n 0.2000
-+ 17375.0n 0.2000
++ 17005.0n 1.0000
++ 17375.0n 1.0000
 + 17380.0n 0.0000
 + 17500.0n 0.0000
-+ 17505.0n 0.2000
-+ 17875.0n 0.2000
++ 17505.0n 1.0000
++ 17875.0n 1.0000
 + 17880.0n 0.0000
 + 18000.0n 0.0000
-+ 18005.0n 0.2000
-+ 18375.0n 0.2000
++ 18005.0n 1.0000
++ 18375.0n 1.0000
 + 18380.0n 0.0000
 + 18500.0n 0.0000
-+ 18505.0n 0.2000
-+ 18875.0n 0.2000
++ 18505.0n 1.0000
++ 18875.0n 1.0000
 + 18880.0n 0.0000
 + 19000.0n 0.0000
-+ 19005.0n 0.2000
-+ 19375.0n 0.2000
++ 19005.0n 1.0000
++ 19375.0n 1.0000
 + 19380.0n 0.0000
 + 19500.0n 0.0000
-+ 19505.0n 0.2000
-+ 19625.0n 0.2000
++ 19505.0n 1.0000
++ 19625.0n 1.0000
 + 19630.0n 0.0000
 + 20000.0n 0.0000
-+ 20005.0n 0.2000
-+ 20125.0n 0.2000
++ 20005.0n 1.0000
++ 20125.0n 1.0000
 + 20130.0n 0.0000
 + 20500.0n 0.0000
-+ 20505.0n 0.2000
-+ 20625.0n 0.2000
++ 20505.0n 1.0000
++ 20625.0n 1.0000
 + 20630.0n 0.0000
 + 21000.0n 0.0000
-+ 21005.0n 0.2000
-+ 21375.0n 0.2000
++ 21005.0n 1.0000
++ 21375.0n 1.0000
 + 21380.0n 0.0000
 + 21500.0n 0.0000
-+ 21505.0n 0.2000
-+ 21875.0n 0.2000
++ 21505.0n 1.0000
++ 21875.0n 1.0000
 + 21880.0n 0.0000
 + 22000.0n 0.0000
-+ 22005.0n 0.2000
-+ 22125.0n 0.2000
++ 22005.0n 1.0000
++ 22125.0n 1.0000
 + 22130.0n 0.0000
 + 22500.0n 0.0000
-+ 22505.0n 0.2000
-+ 22875.0n 0.2000
++ 22505.0n 1.0000
++ 22875.0n 1.0000
 + 22880.0n 0.0000
 + 23000.0n 0.0000
-+ 23005.0n 0.2000
-+ 23375.0n 0.2000
++ 23005.0n 1.0000
++ 23375.0n 1.0000
 + 23380.0n 0.0000
 + 23500.0n 0.0000
-+ 23505.0n 0.2000
-+ 23875.0n 0.2000
++ 23505.0n 1.0000
++ 23875.0n 1.0000
 + 23880.0n 0.0000
 + 24000.0n 0.0000
-+ 24005.0n 0.2000
-+ 24125.0n 0.2000
++ 24005.0n 1.0000
++ 24125.0n 1.0000
 + 24130.0n 0.0000
 + 24500.0n 0.0000
-+ 24505.0n 0.2000
-+ 24875.0n 0.2000
++ 24505.0n 1.0000
++ 24875.0n 1.0000
 + 24880.0n 0.0000
 + 25000.0n 0.0000
-+ 25005.0n 0.2000
-+ 25125.0n 0.2000
++ 25005.0n 1.0000
++ 25125.0n 1.0000
 + 25130.0n 0.0000
 + 25500.0n 0.0000
-+ 25505.0n 0.2000
-+ 25875.0n 0.2000
++ 25505.0n 1.0000
++ 25875.0n 1.0000
 + 25880.0n 0.0000
 + 26000.0n 0.0000
-+ 26005.0n 0.2000
-+ 26125.0n 0.2000
++ 26005.0n 1.0000
++ 26125.0n 1.0000
 + 26130.0n 0.0000
 + 26500.0n 0.0000
-+ 26505.0n 0.2000
-+ 26625.0n 0.2000
++ 26505.0n 1.0000
++ 26625.0n 1.0000
 + 26630.0n 0.0000
 + 27000.0n 0.0000
-+ 27005.0n 0.2000
-+ 27125.0n 0.2000
++ 27005.0n 1.0000
++ 27125.0n 1.0000
 + 27130.0n 0.0000
 + 27500.0n 0.0000
-+ 27505.0n 0.2000
-+ 27625.0n 0.2000
++ 27505.0n 1.0000
++ 27625.0n 1.0000
 + 27630.0n 0.0000
 + 28000.0n 0.0000
-+ 28005.0n 0.2000
-+ 28375.0n 0.2000
++ 28005.0n 1.0000
++ 28375.0n 1.0000
 + 28380.0n 0.0000
 + 28500.0n 0.0000
-+ 28505.0n 0.2000
-+ 28625.0n 0.2000
++ 28505.0n 1.0000
++ 28625.0n 1.0000
 + 28630.0n 0.0000
 + 29000.0n 0.0000
-+ 29005.0n 0.2000
-+ 29125.0n 0.2000
++ 29005.0n 1.0000
++ 29125.0n 1.0000
 + 29130.0n 0.0000
 + 29500.0n 0.0000
-+ 29505.0n 0.2000
-+ 29875.0n 0.2000
++ 29505.0n 1.0000
++ 29875.0n 1.0000
 + 29880.0n 0.0000
 + 30000.0n 0.0000
-+ 30005.0n 0.2000
-+ 30125.0n 0.2000
++ 30005.0n 1.0000
++ 30125.0n 1.0000
 + 30130.0n 0.0000
 + 30500.0n 0.0000
-+ 30505.0n 0.2000
-+ 30875.0n 0.2000
++ 30505.0n 1.0000
++ 30875.0n 1.0000
 + 30880.0n 0.0000
 + 31000.0n 0.0000
-+ 31005.0n 0.2000
-+ 31375.0n 0.2000
++ 31005.0n 1.0000
++ 31375.0n 1.0000
 + 31380.0n 0.0000
 + 31500.0n 0.0000
-+ 31505.0n 0.2000
-+ 31625.0n 0.2000
++ 31505.0n 1.0000
++ 31625.0n 1.0000
 + 31630.0n 0.0000
 + 32000.0n 0.0000
-+ 32005.0n 0.2000
-+ 32125.0n 0.2000
++ 32005.0n 1.0000
++ 32125.0n 1.0000
 + 32130.0n 0.0000
 + 32500.0n 0.0000
-+ 32505.0n 0.2000
-+ 32875.0n 0.2000
++ 32505.0n 1.0000
++ 32875.0n 1.0000
 + 32880.0n 0.0000
 + 33000.0n 0.0000
-+ 33005.0n 0.2000
-+ 33375.0n 0.2000
++ 33005.0n 1.0000
++ 33375.0n 1.0000
 + 33380.0n 0.0000
 + 33500.0n 0.0000
-+ 33505.0n 0.2000
-+ 33875.0n 0.2000
++ 33505.0n 1.0000
++ 33875.0n 1.0000
 + 33880.0n 0.0000
 + 34000.0n 0.0000
-+ 34005.0n 0.2000
-+ 34375.0n 0.2000
++ 34005.0n 1.0000
++ 34375.0n 1.0000
 + 34380.0n 0.0000
 + 34500.0n 0.0000
-+ 34505.0n 0.2000
-+ 34875.0n 0.2000
++ 34505.0n 1.0000
++ 34875.0n 1.0000
 + 34880.0n 0.0000
 + 35000.0n 0.0000
-+ 35005.0n 0.2000
-+ 35125.0n 0.2000
++ 35005.0n 1.0000
++ 35125.0n 1.0000
 + 35130.0n 0.0000
 + 35500.0n 0.0000
-+ 35505.0n 0.2000
-+ 35625.0n 0.2000
++ 35505.0n 1.0000
++ 35625.0n 1.0000
 + 35630.0n 0.0000
 + 36000.0n 0.0000
-+ 36005.0n 0.2000
-+ 36125.0n 0.2000
++ 36005.0n 1.0000
++ 36125.0n 1.0000
 + 36130.0n 0.0000
 + 36500.0n 0.0000
-+ 36505.0n 0.2000
-+ 36875.0n 0.2000
++ 36505.0n 1.0000
++ 36875.0n 1.0000
 + 36880.0n 0.0000
 + 37000.0n 0.0000
-+ 37005.0n 0.2000
-+ 37375.0n 0.2000
++ 37005.0n 1.0000
++ 37375.0n 1.0000
 + 37380.0n 0.0000
 + 37500.0n 0.0000
-+ 37505.0n 0.2000
-+ 37625.0n 0.2000
++ 37505.0n 1.0000
++ 37625.0n 1.0000
 + 37630.0n 0.0000
 + 38000.0n 0.0000
-+ 38005.0n 0.2000
-+ 38375.0n 0.2000
++ 38005.0n 1.0000
++ 38375.0n 1.0000
 + 38380.0n 0.0000
 + 38500.0n 0.0000
-+ 38505.0n 0.2000
-+ 38875.0n 0.2000
++ 38505.0n 1.0000
++ 38875.0n 1.0000
 + 38880.0n 0.0000
 + 39000.0n 0.0000
-+ 39005.0n 0.2000
-+ 39375.0n 0.2000
++ 39005.0n 1.0000
++ 39375.0n 1.0000
 + 39380.0n 0.0000
 + 39500.0n 0.0000
-+ 39505.0n 0.2000
-+ 39625.0n 0.2000
++ 39505.0n 1.0000
++ 39625.0n 1.0000
 + 39630.0n 0.0000
 + 40000.0n 0.0000
-+ 40005.0n 0.2000
-+ 40375.0n 0.2000
++ 40005.0n 1.0000
++ 40375.0n 1.0000
 + 40380.0n 0.0000
 + 40500.0n 0.0000
-+ 40505.0n 0.2000
-+ 40625.0n 0.2000
++ 40505.0n 1.0000
++ 40625.0n 1.0000
 + 40630.0n 0.0000
 + 41000.0n 0.0000
-+ 41005.0n 0.2000
-+ 41375.0n 0.2000
++ 41005.0n 1.0000
++ 41375.0n 1.0000
 + 41380.0n 0.0000
 + 41500.0n 0.0000
-+ 41505.0n 0.2000
-+ 41625.0n 0.2000
++ 41505.0n 1.0000
++ 41625.0n 1.0000
 + 41630.0n 0.0000
 + 42000.0n 0.0000
-+ 42005.0n 0.2000
-+ 42125.0n 0.2000
++ 42005.0n 1.0000
++ 42125.0n 1.0000
 + 42130.0n 0.0000
 + 42500.0n 0.0000
-+ 42505.0n 0.2000
-+ 42625.0n 0.2000
++ 42505.0n 1.0000
++ 42625.0n 1.0000
 + 42630.0n 0.0000
 + 43000.0n 0.0000
-+ 43005.0n 0.2000
-+ 43125.0n 0.2000
++ 43005.0n 1.0000
++ 43125.0n 1.0000
 + 43130.0n 0.0000
 + 43500.0n 0.0000
-+ 43505.0n 0.2000
-+ 43875.0n 0.2000
++ 43505.0n 1.0000
++ 43875.0n 1.0000
 + 43880.0n 0.0000
 + 44000.0n 0.0000
-+ 44005.0n 0.2000
-+ 44125.0n 0.2000
++ 44005.0n 1.0000
++ 44125.0n 1.0000
 + 44130.0n 0.0000
 + 44500.0n 0.0000
-+ 44505.0n 0.2000
-+ 44625.0n 0.2000
++ 44505.0n 1.0000
++ 44625.0n 1.0000
 + 44630.0n 0.0000
 + 45000.0n 0.0000
-+ 45005.0n 0.2000
-+ 45375.0n 0.2000
++ 45005.0n 1.0000
++ 45375.0n 1.0000
 + 45380.0n 0.0000
 + 45500.0n 0.0000
-+ 45505.0n 0.2000
-+ 45625.0n 0.2000
++ 45505.0n 1.0000
++ 45625.0n 1.0000
 + 45630.0n 0.0000
 + 46000.0n 0.0000
-+ 46005.0n 0.2000
-+ 46375.0n 0.2000
++ 46005.0n 1.0000
++ 46375.0n 1.0000
 + 46380.0n 0.0000
 + 46500.0n 0.0000
-+ 46505.0n 0.2000
-+ 46875.0n 0.2000
++ 46505.0n 1.0000
++ 46875.0n 1.0000
 + 46880.0n 0.0000
 + 47000.0n 0.0000
-+ 47005.0n 0.2000
-+ 47125.0n 0.2000
++ 47005.0n 1.0000
++ 47125.0n 1.0000
 + 47130.0n 0.0000
 + 47500.0n 0.0000
-+ 47505.0n 0.2000
-+ 47625.0n 0.2000
++ 47505.0n 1.0000
++ 47625.0n 1.0000
 + 47630.0n 0.0000
 + )
 .ends testmode_bits

@@ -1,264 +1,264 @@
 * Timing run: 32 zeros and 32 mixed bits
 * Written by python/write_stimuli.py; do not edit
-* 64 bits at 200 mVpp from 1000 ns: 0000000000000000000000000000000011010010101001100001111100001100
-.subckt timing_bits out gnd
-v1 out gnd pwl(
+* 64 bits at 1 V from 1000 ns (the bench scales them to 200 mVpp): 0000000000000000000000000000000011010010101001100001111100001100
+.subckt timing_bits out base
+v1 out base pwl(
 + 0.0n 0.0000
 + 1000.0n 0.0000
-+ 1005.0n 0.2000
-+ 1125.0n 0.2000
++ 1005.0n 1.0000
++ 1125.0n 1.0000
 + 1130.0n 0.0000
 + 1500.0n 0.0000
-+ 1505.0n 0.2000
-+ 1625.0n 0.2000
++ 1505.0n 1.0000
++ 1625.0n 1.0000
 + 1630.0n 0.0000
 + 2000.0n 0.0000
-+ 2005.0n 0.2000
-+ 2125.0n 0.2000
++ 2005.0n 1.0000
++ 2125.0n 1.0000
 + 2130.0n 0.0000
 + 2500.0n 0.0000
-+ 2505.0n 0.2000
-+ 2625.0n 0.2000
++ 2505.0n 1.0000
++ 2625.0n 1.0000
 + 2630.0n 0.0000
 + 3000.0n 0.0000
-+ 3005.0n 0.2000
-+ 3125.0n 0.2000
++ 3005.0n 1.0000
++ 3125.0n 1.0000
 + 3130.0n 0.0000
 + 3500.0n 0.0000
-+ 3505.0n 0.2000
-+ 3625.0n 0.2000
++ 3505.0n 1.0000
++ 3625.0n 1.0000
 + 3630.0n 0.0000
 + 4000.0n 0.0000
-+ 4005.0n 0.2000
-+ 4125.0n 0.2000
++ 4005.0n 1.0000
++ 4125.0n 1.0000
 + 4130.0n 0.0000
 + 4500.0n 0.0000
-+ 4505.0n 0.2000
-+ 4625.0n 0.2000
++ 4505.0n 1.0000
++ 4625.0n 1.0000
 + 4630.0n 0.0000
 + 5000.0n 0.0000
-+ 5005.0n 0.2000
-+ 5125.0n 0.2000
++ 5005.0n 1.0000
++ 5125.0n 1.0000
 + 5130.0n 0.0000
 + 5500.0n 0.0000
-+ 5505.0n 0.2000
-+ 5625.0n 0.2000
++ 5505.0n 1.0000
++ 5625.0n 1.0000
 + 5630.0n 0.0000
 + 6000.0n 0.0000
-+ 6005.0n 0.2000
-+ 6125.0n 0.2000
++ 6005.0n 1.0000
++ 6125.0n 1.0000
 + 6130.0n 0.0000
 + 6500.0n 0.0000
-+ 6505.0n 0.2000
-+ 6625.0n 0.2000
++ 6505.0n 1.0000
++ 6625.0n 1.0000
 + 6630.0n 0.0000
 + 7000.0n 0.0000
-+ 7005.0n 0.2000
-+ 7125.0n 0.2000
++ 7005.0n 1.0000
++ 7125.0n 1.0000
 + 7130.0n 0.0000
 + 7500.0n 0.0000
-+ 7505.0n 0.2000
-+ 7625.0n 0.2000
++ 7505.0n 1.0000
++ 7625.0n 1.0000
 + 7630.0n 0.0000
 + 8000.0n 0.0000
-+ 8005.0n 0.2000
-+ 8125.0n 0.2000
++ 8005.0n 1.0000
++ 8125.0n 1.0000
 + 8130.0n 0.0000
 + 8500.0n 0.0000
-+ 8505.0n 0.2000
-+ 8625.0n 0.2000
++ 8505.0n 1.0000
++ 8625.0n 1.0000
 + 8630.0n 0.0000
 + 9000.0n 0.0000
-+ 9005.0n 0.2000
-+ 9125.0n 0.2000
++ 9005.0n 1.0000
++ 9125.0n 1.0000
 + 9130.0n 0.0000
 + 9500.0n 0.0000
-+ 9505.0n 0.2000
-+ 9625.0n 0.2000
++ 9505.0n 1.0000
++ 9625.0n 1.0000
 + 9630.0n 0.0000
 + 10000.0n 0.0000
-+ 10005.0n 0.2000
-+ 10125.0n 0.2000
++ 10005.0n 1.0000
++ 10125.0n 1.0000
 + 10130.0n 0.0000
 + 10500.0n 0.0000
-+ 10505.0n 0.2000
-+ 10625.0n 0.2000
++ 10505.0n 1.0000
++ 10625.0n 1.0000
 + 10630.0n 0.0000
 + 11000.0n 0.0000
-+ 11005.0n 0.2000
-+ 11125.0n 0.2000
++ 11005.0n 1.0000
++ 11125.0n 1.0000
 + 11130.0n 0.0000
 + 11500.0n 0.0000
-+ 11505.0n 0.2000
-+ 11625.0n 0.2000
++ 11505.0n 1.0000
++ 11625.0n 1.0000
 + 11630.0n 0.0000
 + 12000.0n 0.0000
-+ 12005.0n 0.2000
-+ 12125.0n 0.2000
++ 12005.0n 1.0000
++ 12125.0n 1.0000
 + 12130.0n 0.0000
 + 12500.0n 0.0000
-+ 12505.0n 0.2000
-+ 12625.0n 0.2000
++ 12505.0n 1.0000
++ 12625.0n 1.0000
 + 12630.0n 0.0000
 + 13000.0n 0.0000
-+ 13005.0n 0.2000
-+ 13125.0n 0.2000
++ 13005.0n 1.0000
++ 13125.0n 1.0000
 + 13130.0n 0.0000
 + 13500.0n 0.0000
-+ 13505.0n 0.2000
-+ 13625.0n 0.2000
++ 13505.0n 1.0000
++ 13625.0n 1.0000
 + 13630.0n 0.0000
 + 14000.0n 0.0000
-+ 14005.0n 0.2000
-+ 14125.0n 0.2000
++ 14005.0n 1.0000
++ 14125.0n 1.0000
 + 14130.0n 0.0000
 + 14500.0n 0.0000
-+ 14505.0n 0.2000
-+ 14625.0n 0.2000
++ 14505.0n 1.0000
++ 14625.0n 1.0000
 + 14630.0n 0.0000
 + 15000.0n 0.0000
-+ 15005.0n 0.2000
-+ 15125.0n 0.2000
++ 15005.0n 1.0000
++ 15125.0n 1.0000
 + 15130.0n 0.0000
 + 15500.0n 0.0000
-+ 15505.0n 0.2000
-+ 15625.0n 0.2000
++ 15505.0n 1.0000
++ 15625.0n 1.0000
 + 15630.0n 0.0000
 + 16000.0n 0.0000
-+ 16005.0n 0.2000
-+ 16125.0n 0.2000
++ 16005.0n 1.0000
++ 16125.0n 1.0000
 + 16130.0n 0.0000
 + 16500.0n 0.0000
-+ 16505.0n 0.2000
-+ 16625.0n 0.2000
++ 16505.0n 1.0000
++ 16625.0n 1.0000
 + 16630.0n 0.0000
 + 17000.0n 0.0000
-+ 17005.0n 0.2000
-+ 17375.0n 0.2000
++ 17005.0n 1.0000
++ 17375.0n 1.0000
 + 17380.0n 0.0000
 + 17500.0n 0.0000
-+ 17505.0n 0.2000
-+ 17875.0n 0.2000
++ 17505.0n 1.0000
++ 17875.0n 1.0000
 + 17880.0n 0.0000
 + 18000.0n 0.0000
-+ 18005.0n 0.2000
-+ 18125.0n 0.2000
++ 18005.0n 1.0000
++ 18125.0n 1.0000
 + 18130.0n 0.0000
 + 18500.0n 0.0000
-+ 18505.0n 0.2000
-+ 18875.0n 0.2000
++ 18505.0n 1.0000
++ 18875.0n 1.0000
 + 18880.0n 0.0000
 + 19000.0n 0.0000
-+ 19005.0n 0.2000
-+ 19125.0n 0.2000
++ 19005.0n 1.0000
++ 19125.0n 1.0000
 + 19130.0n 0.0000
 + 19500.0n 0.0000
-+ 19505.0n 0.2000
-+ 19625.0n 0.2000
++ 19505.0n 1.0000
++ 19625.0n 1.0000
 + 19630.0n 0.0000
 + 20000.0n 0.0000
-+ 20005.0n 0.2000
-+ 20375.0n 0.2000
++ 20005.0n 1.0000
++ 20375.0n 1.0000
 + 20380.0n 0.0000
 + 20500.0n 0.0000
-+ 20505.0n 0.2000
-+ 20625.0n 0.2000
++ 20505.0n 1.0000
++ 20625.0n 1.0000
 + 20630.0n 0.0000
 + 21000.0n 0.0000
-+ 21005.0n 0.2000
-+ 21375.0n 0.2000
++ 21005.0n 1.0000
++ 21375.0n 1.0000
 + 21380.0n 0.0000
 + 21500.0n 0.0000
-+ 21505.0n 0.2000
-+ 21625.0n 0.2000
++ 21505.0n 1.0000
++ 21625.0n 1.0000
 + 21630.0n 0.0000
 + 22000.0n 0.0000
-+ 22005.0n 0.2000
-+ 22375.0n 0.2000
++ 22005.0n 1.0000
++ 22375.0n 1.0000
 + 22380.0n 0.0000
 + 22500.0n 0.0000
-+ 22505.0n 0.2000
-+ 22625.0n 0.2000
++ 22505.0n 1.0000
++ 22625.0n 1.0000
 + 22630.0n 0.0000
 + 23000.0n 0.0000
-+ 23005.0n 0.2000
-+ 23125.0n 0.2000
++ 23005.0n 1.0000
++ 23125.0n 1.0000
 + 23130.0n 0.0000
 + 23500.0n 0.0000
-+ 23505.0n 0.2000
-+ 23875.0n 0.2000
++ 23505.0n 1.0000
++ 23875.0n 1.0000
 + 23880.0n 0.0000
 + 24000.0n 0.0000
-+ 24005.0n 0.2000
-+ 24375.0n 0.2000
++ 24005.0n 1.0000
++ 24375.0n 1.0000
 + 24380.0n 0.0000
 + 24500.0n 0.0000
-+ 24505.0n 0.2000
-+ 24625.0n 0.2000
++ 24505.0n 1.0000
++ 24625.0n 1.0000
 + 24630.0n 0.0000
 + 25000.0n 0.0000
-+ 25005.0n 0.2000
-+ 25125.0n 0.2000
++ 25005.0n 1.0000
++ 25125.0n 1.0000
 + 25130.0n 0.0000
 + 25500.0n 0.0000
-+ 25505.0n 0.2000
-+ 25625.0n 0.2000
++ 25505.0n 1.0000
++ 25625.0n 1.0000
 + 25630.0n 0.0000
 + 26000.0n 0.0000
-+ 26005.0n 0.2000
-+ 26125.0n 0.2000
++ 26005.0n 1.0000
++ 26125.0n 1.0000
 + 26130.0n 0.0000
 + 26500.0n 0.0000
-+ 26505.0n 0.2000
-+ 26875.0n 0.2000
++ 26505.0n 1.0000
++ 26875.0n 1.0000
 + 26880.0n 0.0000
 + 27000.0n 0.0000
-+ 27005.0n 0.2000
-+ 27375.0n 0.2000
++ 27005.0n 1.0000
++ 27375.0n 1.0000
 + 27380.0n 0.0000
 + 27500.0n 0.0000
-+ 27505.0n 0.2000
-+ 27875.0n 0.2000
++ 27505.0n 1.0000
++ 27875.0n 1.0000
 + 27880.0n 0.0000
 + 28000.0n 0.0000
-+ 28005.0n 0.2000
-+ 28375.0n 0.2000
++ 28005.0n 1.0000
++ 28375.0n 1.0000
 + 28380.0n 0.0000
 + 28500.0n 0.0000
-+ 28505.0n 0.2000
-+ 28875.0n 0.2000
++ 28505.0n 1.0000
++ 28875.0n 1.0000
 + 28880.0n 0.0000
 + 29000.0n 0.0000
-+ 29005.0n 0.2000
-+ 29125.0n 0.2000
++ 29005.0n 1.0000
++ 29125.0n 1.0000
 + 29130.0n 0.0000
 + 29500.0n 0.0000
-+ 29505.0n 0.2000
-+ 29625.0n 0.2000
++ 29505.0n 1.0000
++ 29625.0n 1.0000
 + 29630.0n 0.0000
 + 30000.0n 0.0000
-+ 30005.0n 0.2000
-+ 30125.0n 0.2000
++ 30005.0n 1.0000
++ 30125.0n 1.0000
 + 30130.0n 0.0000
 + 30500.0n 0.0000
-+ 30505.0n 0.2000
-+ 30625.0n 0.2000
++ 30505.0n 1.0000
++ 30625.0n 1.0000
 + 30630.0n 0.0000
 + 31000.0n 0.0000
-+ 31005.0n 0.2000
-+ 31375.0n 0.2000
++ 31005.0n 1.0000
++ 31375.0n 1.0000
 + 31380.0n 0.0000
 + 31500.0n 0.0000
-+ 31505.0n 0.2000
-+ 31875.0n 0.2000
++ 31505.0n 1.0000
++ 31875.0n 1.0000
 + 31880.0n 0.0000
 + 32000.0n 0.0000
-+ 32005.0n 0.2000
-+ 32125.0n 0.2000
++ 32005.0n 1.0000
++ 32125.0n 1.0000
 + 32130.0n 0.0000
 + 32500.0n 0.0000
-+ 32505.0n 0.2000
-+ 32625.0n 0.2000
++ 32505.0n 1.0000
++ 32625.0n 1.0000
 + 32630.0n 0.0000
 + )
 .ends timing_bits

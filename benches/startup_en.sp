@@ -1,0 +1,34 @@
+startup_en: rx_afe enabled after the supply and cable ramps, first bit 50 us after en
+.include $ROOT/circuits/rx_afe.spice
+.include $ROOT/benches/cable.spice
+.include $ROOT/tests/cases/startup_en_bits.spice
+
+* supply and cable ramp from 0 over 10 us with en low
+vdd vdd 0 pwl(0 0 10u {vdd})
+vbench vb 0 pwl(0 0 10u {vdd})
+vline line 0 pwl(0 0 10u {vcable})
+* data at amp volts peak to peak, 200 mV unless set
+.param amp=0.2
+xbits unit 0 startup_en_bits
+ebits modulated line unit 0 {amp}
+rsource modulated system 50
+xcable system probe 0 cable
+
+* en rises at 15 us through a kit buffer
+ven en_in 0 pwl(0 0 15u 0 15.005u {vdd})
+xben en_in 0 0 vb vb en sky130_fd_sc_hd__buf_2
+
+* front end, loaded as in rx_top
+xdut vdd 0 en probe rxd rxc rx_afe
+xlrxc rxc 0 0 vb vb rxc_b sky130_fd_sc_hd__clkbuf_4
+xlrxd rxd 0 0 vb vb rxd_b sky130_fd_sc_hd__buf_1
+clrxc rxc 0 80f
+clrxd rxd 0 20f
+
+.control
+set num_threads=1
+save rxd rxc xdut.aout
+tran 2n 65.55u
+wrdata startup_en.dat rxd rxc xdut.aout
+.endc
+.end

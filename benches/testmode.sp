@@ -1,0 +1,57 @@
+testmode: the tester's run of rx_top, 62 bits of PRBS-5 at 200 mVpp
+.include $ROOT/circuits/rx_afe.spice
+.include $ROOT/circuits/rx_top.spice
+.include $ROOT/build/logic/rx_logic.spice
+.include $ROOT/benches/cable.spice
+.include $ROOT/benches/loads.spice
+.include $ROOT/tests/cases/testmode_bits.spice
+
+* supplies: the receiver alone on vdd, bench drivers and loads on vbench
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+ehalf half 0 vb 0 0.5
+
+* cable driven from the system end through 50 ohm
+vline line 0 {vcable}
+* data at amp volts peak to peak, 200 mV unless set
+.param amp=0.2
+xbits unit 0 testmode_bits
+ebits modulated line unit 0 {amp}
+rsource modulated system 50
+xcable system probe 0 cable
+
+* control pins through kit buffers: tm high, reset released at 0.5 us
+vrst rst_in 0 pwl(0 0 500n 0 505n {vdd})
+ven en_in 0 {vdd}
+vtm tm_in 0 {vdd}
+xbrst rst_in 0 0 vb vb rst_n sky130_fd_sc_hd__buf_2
+xben en_in 0 0 vb vb en sky130_fd_sc_hd__buf_2
+xbtm tm_in 0 0 vb vb tm sky130_fd_sc_hd__buf_2
+
+* receiver and its loads
+xdut vdd 0 en rst_n tm probe rxd rxc valid pass err0 err1 err2 err3
++ cfg0 cfg1 cfg2 cfg3 cfg4 cfg5 cfg6 cfg7 cfg8 cfg9 cfg10 cfg11 cfg12 cfg13 cfg14 cfg15
++ cfg16 cfg17 cfg18 cfg19 cfg20 cfg21 cfg22 cfg23 cfg24 cfg25 cfg26 cfg27 cfg28 cfg29 cfg30 cfg31
++ cfg32 cfg33 cfg34 cfg35 cfg36 cfg37 cfg38 cfg39 cfg40 cfg41 cfg42 cfg43 cfg44 cfg45 cfg46 cfg47
++ cfg48 cfg49 cfg50 cfg51 cfg52 cfg53 cfg54 cfg55 cfg56 cfg57 cfg58 cfg59 cfg60 cfg61 cfg62 cfg63 rx_top
+xload vb 0 rxd rxc valid pass err0 err1 err2 err3
++ cfg0 cfg1 cfg2 cfg3 cfg4 cfg5 cfg6 cfg7 cfg8 cfg9 cfg10 cfg11 cfg12 cfg13 cfg14 cfg15
++ cfg16 cfg17 cfg18 cfg19 cfg20 cfg21 cfg22 cfg23 cfg24 cfg25 cfg26 cfg27 cfg28 cfg29 cfg30 cfg31
++ cfg32 cfg33 cfg34 cfg35 cfg36 cfg37 cfg38 cfg39 cfg40 cfg41 cfg42 cfg43 cfg44 cfg45 cfg46 cfg47
++ cfg48 cfg49 cfg50 cfg51 cfg52 cfg53 cfg54 cfg55 cfg56 cfg57 cfg58 cfg59 cfg60 cfg61 cfg62 cfg63 rx_top_loads
+
+.options klu bypass=1
+
+.control
+set num_threads=1
+save half pass err0 err1 err2 err3
+tran 10n 48.3u
+
+* read the result after the last bit
+let last = length(time) - 1
+let threshold = half[last]
+let error_count = (err0[last] gt threshold) + 2 * (err1[last] gt threshold) + 4 * (err2[last] gt threshold) + 8 * (err3[last] gt threshold)
+let pass = pass[last] gt threshold
+print error_count pass
+.endc
+.end

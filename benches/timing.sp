@@ -1,0 +1,35 @@
+timing: rx_afe recovers data and sampling clock from 200 mVpp through the cable
+.include $ROOT/circuits/rx_afe.spice
+.include $ROOT/benches/cable.spice
+.include $ROOT/tests/cases/timing_bits.spice
+
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+
+* cable driven from the system end through 50 ohm
+vline line 0 {vcable}
+* data at amp volts peak to peak, 200 mV unless set
+.param amp=0.2
+xbits unit 0 timing_bits
+ebits modulated line unit 0 {amp}
+rsource modulated system 50
+xcable system probe 0 cable
+
+* en through a kit buffer
+ven en_in 0 {vdd}
+xben en_in 0 0 vb vb en sky130_fd_sc_hd__buf_2
+
+* front end, loaded as in rx_top by the logic's clock and data pins
+xdut vdd 0 en probe rxd rxc rx_afe
+xlrxc rxc 0 0 vb vb rxc_b sky130_fd_sc_hd__clkbuf_4
+xlrxd rxd 0 0 vb vb rxd_b sky130_fd_sc_hd__buf_1
+clrxc rxc 0 80f
+clrxd rxd 0 20f
+
+.control
+set num_threads=1
+save probe rxd rxc xdut.aout xdut.vref
+tran 1n 33.2u
+wrdata timing.dat v(probe) v(rxd) v(rxc) v(xdut.aout) v(xdut.vref)
+.endc
+.end

@@ -1,0 +1,88 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix. Figures are from the schematic in ngspice, at the corner named.
+
+Bias
+----
+
+PMOS source out of headroom
+   A pfet_01v8 source of W 2, L 2 needed a VSG of 1.54 V at 10 uA, so its gate had to sit below the OTA's lowest output at ss, 1.62 V, -40 °C. The source was widened to W 40, L 1 (gm/ID 15 to 19) and the OTA pair to W 16, which leaves the pair 0.18 V of VDS against about 0.08 V needed.
+
+fb pulled below ground when en rises
+   The start-up kick pulls gate down fast and the 1 pF Miller capacitor drags fb to -0.78 V for a few ns at ss, -40 °C. No junction is forward biased and the loop recovers within the settling figures, so it is left as it is. A capacitor from gate to vdd would avoid it but needs about 5 pF.
+
+Bias starts late in the ramp
+   The bias stays off until VDD reaches about 1.1 V at ss, -40 °C, because of the pfet threshold. It then tracks VDD, so the ramp figure of bias_startup (about 9.6 us) is set by the 10 us ramp itself.
+
+Start-up that fires only once
+   With the kick transistor removed, the first settle_us of bias_startup still passed, because the supply ramp alone started the bias, but the second one (after an en cycle) printed that the bias never settled. The start-up detector is static, so it fires whenever en rises with fb low.
+
+Data path
+---------
+
+Amplifier loads out of headroom
+   pfet_01v8 diodes need 1.2 to 1.4 V of VSG at ss, cold, so 4/1 loads left the amplifier's pair about 0.14 V of VDS at 1.62 V, -40 °C. The loads became 24/1.5 and the output PMOS runs at the same current density.
+
+Operating point lost with multi-finger devices
+   Writing the MOSFETs with nf from 2 to 8 gave a nan operating point. The cause was not found, so every device uses nf=1.
+
+Slow slicer
+   The first slicer took 21 to 32 ns, because the latched side of the cross-coupled load swings about 0.6 V on large PMOS at 2.5 uA. The tail was doubled to 20 uA, the loads got 1 um lengths and the gain-stage mirror was halved, which gives 14 to 18 ns.
+
+Hysteresis twice the target
+   A cross-coupled ratio of 1.10 gave 7.3 mV of input-referred hysteresis against 4 mV. The slow triangle and the slicer's own delay add about 3.5 mV, so the ratio was cut to 1.03 (4.3 mV at tt).
+
+Slew against phase margin
+   With a 0.45 pF Miller capacitor the falling slew at ss, -40 °C was 36 V/us. A smaller capacitor took the ff phase margin to 62°, so the nulling resistor went from 5.6 to 10 kOhm, which puts the left-half-plane zero near 50 MHz and brings ff back to 70.5°.
+
+Coupling capacitor size
+   Rin and Rf are 40 and 60 kOhm, to keep their noise and the pole at the summing node low, so Cc must be about 150 pF for a 6 us time constant. That is about 77,000 um² of MIM. Area is reported and is not a limit, but the cell is the largest in the receiver.
+
+Resistor bodies on the virtual ground
+   rx_input first had no vss port and tied its poly bodies to the summing node. The cell now has a vss port, and the bodies and wire estimates go to it.
+
+Offset referred by the triangle's gain
+   The gain measured on the 100 kHz triangle is 1.40, not 1.5, because the coupling corner is at 26 kHz. Referred by it, 5 mV in series with the amplifier's input reads +3.5 mV (3.6 mV against a nominal 0.1 mV) rather than 3.3 mV, so the offset figure reads about 7% high.
+
+vref is a high-impedance node
+   vref is about 110 kOhm with 5 pF of decoupling. At tt, 125 °C the slicer couples aout into vref near its trip point, and the amplifier passes that on, so the small-signal closed-loop gain peaks at 1.67 near 1 MHz. In the transient the kick is 0.2 to 0.3 mV and every period of the offset run has exactly two rxd edges. More decoupling in rx_ref would remove the peak.
+
+Clock recovery
+--------------
+
+Kit delay cells too short
+   A dlygate4sd3_1 delays only about 0.36 ns at tt, so an 8 ns reset pulse would need about 25 of them. The one-shot uses a res_high_po and MIM delay instead, so its width follows the same RC corners as Rb·Ct.
+
+Slow first comparator
+   With the ramp on the mirror's diode side and a pfet gain stage, the comparator took 18.6 ns, because stage 1 rested near VDD and had to fall about 0.9 V on a current that grows from zero at the crossing. Swapping the inputs holds stage 1 near the tail until the crossing.
+
+False trip at ff, 125 °C
+   With the trip nfet's source on vss, rxc rose 73 ns after every rxd edge, because stage 1's rest level was above the lvt threshold there. The trip nfet's source moved to the tail, which costs speed (10 to 15 ns).
+
+Current while disabled
+   A clamp nfet on stage 1 made a 48 uA path with en low. It was removed, and a header pfet and a tail pull-down act on en instead.
+
+Comparator mismatch
+   With W 1, L 0.5 loads the delay sigma was 2.1 ns. W 2, L 2 loads and an L 1.5 pair bring it to about 1.5 ns (8 samples).
+
+Fixed delays over target
+   The comparator takes about 11 ns at tt against 5 ns planned, so the fixed delays are about 20 ns against under 18 ns. Ct was re-centred so the sampling window margins are about equal at both ends.
+
+Benches
+-------
+
+gnd is ground in ngspice
+   The PWL sources were written as subcircuits with a port named gnd, which ngspice takes as node 0, so the cable's 3 V level vanished and the probe end saw only the modulation. The ports are now named base and ground.
+
+Lumped cable held the time step
+   The ten-section LC ladder rings near its cutoff, about 290 MHz, after every edge, and the ringing decays slowly because it never reaches the matched source. The time step stayed near 0.4 ns for the whole run (26,500 points for 10 us of rx_afe). A 200 Ohm resistor across each 55 nH inductor damps it and cuts the points to about 4,600, while the probe-end edges move by under 0.1 ns.
+
+Slow transistor-level logic
+   Each time point of the 223-cell logic costs about 0.1 s in ngspice, so a 5 us run of rx_top at ss, 1.62 V, -40 °C took 10 min 42 s with the undamped cable. ``.options bypass=1`` halves the cost of a time point, and KLU replaces the default solver in the rx_top benches.
+
+Opening bit after rest
+   The timing bench starts from an operating point in which the slicer rests at its threshold, so rxd can already be high and the first bit gives no edge. The logic arms only after eight '0' bits, so the timing measurement skips up to eight opening bits without an rxd edge and fails on any later bit without one.
+
+Sizing tables and source-coupled pairs
+   The gm/ID tables are taken with the body at the source. Pairs whose source sits above the body (the bias OTA's pair by 0.41 V) read a different gm/ID at the same current density, so their target rows give the table figure and name the figure the circuit reads.

@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""Icarus run of the logic testbench; prints its checks and failures as figures."""
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run(folder):
+    """Compile and run tests/logic/tb_rx_logic.sv on the RTL; return (checks, failures, log)."""
+    kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
+    image = Path(folder, "tb.vvp")
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(image), "-I", str(kit),
+                    str(kit / "primitives.v"), str(kit / "sky130_fd_sc_hd.v"), *sources,
+                    str(ROOT / "tests/logic/tb_rx_logic.sv")], check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    checks = re.findall(r"^(ok|FAIL) ", result.stdout, re.MULTILINE)
+    summary = re.search(r"^(\d+) failures$", result.stdout, re.MULTILINE)
+    if not checks or not summary:
+        raise RuntimeError("the logic testbench printed no checks or no summary")
+    failures = checks.count("FAIL")
+    if failures != int(summary.group(1)):
+        raise RuntimeError("the logic testbench's summary disagrees with its checks")
+    return len(checks), failures, result.stdout
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp()
+    try:
+        checks, failures, log = run(folder)
+    except (subprocess.CalledProcessError, RuntimeError, KeyError) as error:
+        print(f"logic_bench: {error}", file=sys.stderr)
+        return 1
+    print(log, end="")
+    print(f"checks = {checks}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+# funrx
+
+funrx is the configuration-data receiver of a single-cable intravascular ultrasound probe ASIC, in SKY130 on 1.8 V devices. The system end of a 2 m, 42 AWG cable holds the line at 3 V and raises it by 200 to 500 mVpp for each bit. Every bit starts with a rising edge and lasts 500 ns (2 Mb/s), and the line stays high for 125 ns in a '0' and 375 ns in a '1'. funrx recovers the bits and a sampling clock from this modulation, shifts a framed 64-bit word into its configuration register, and in test mode checks a PRBS-5 sequence. It works from 1.62 to 1.98 V and from -40 to 125 °C.
+
+The clock is recovered by a ratiometric timer. Each rising edge of the recovered data resets a MIM capacitor Ct to VDD, and a copy of the bias current VDD/(2 Rb) discharges it. A comparator raises the sampling clock when the ramp crosses VDD/2, so the sampling delay is Rb·Ct and holds no VDD. It lands near 240 ns after the data edge, where a '0' is already low and a '1' is still high.
+
+```
+             Cc     Rin                Rf || Cf
+  cable ----||----/\/\/--+-------------/\/\/-----+
+                         |                       |
+                         +--(-) rx_amp --------- +-- aout --(-) rx_slicer -- rxd --+-- rx_edge -- rx_timer -- rxc
+                  vref --(+)                       vref ----(+)                     |                            |
+                                                                                    +------> rx_logic <----------+
+                                                                                              cfg[63:0], valid, pass, err[3:0]
+  rx_ref: vref = VDD/2        rx_bias_ota + rx_bias: Ib = VDD/(2 Rb), mirrored to amplifier, slicer and timer
+```
+
+## Results
+
+STATUS_TABLE
+
+## Set-up and use
+
+On a fresh machine two commands do all the set-up. Each installs the Python packages it needs first (numpy, scipy, gdstk, matplotlib and pytest) and checks for the tools.
+
+| Command | What it does |
+| --- | --- |
+| `make sim` | Synthesises the logic and runs the whole receiver on transistors in ngspice: a 64-bit frame through the cable model. `CORNER` (tt, ss or ff, default tt), `VDD` and `T` select the corner. |
+| `make test` | Runs the tests (pytest), `signoff run` on each configuration in signoff/, and prints signoff/pending. |
+
+Other targets:
+
+| Command | What it does |
+| --- | --- |
+| `make testmode AMP=0.2` | The tester's run: tm high, 32 '0' bits and 62 bits of PRBS-5 at AMP volts peak to peak, then pass and the error count. |
+| `make tables` | ngspice sweeps of nfet_01v8, nfet_01v8_lvt and pfet_01v8 (gm/ID, gm/gds and ft against VGS and L) and an inverter delay table, into build/tables. |
+| `make sizes` | Sizes every device of the leaves from the tables and the targets in sizing/, and prints each W and L with its target. |
+| `make logic` | Yosys synthesis of rtl/ onto sky130_fd_sc_hd, written as SPICE (build/logic/rx_logic.spice). |
+| `make cases` | Writes the PWL sources of the benches into tests/cases. |
+| `make layout`, `make ext`, `make model-ber`, `make datasheet` | Not built yet. Each says so and exits non-zero. |
+
+You need ngspice, Yosys, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that this project is judged by. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Interface
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| cable | input | probe end of the cable, 3 V plus modulation |
+| vdd, vss | supply | 1.62 to 1.98 V |
+| en | input | high to receive. Low powers the analog cells down and returns the framing to idle. cfg and valid are kept. |
+| rst_n | input | asynchronous reset of all logic, active low |
+| tm | input | high enables the PRBS-5 checker and holds the framing idle. Low holds the checker clear. |
+| cfg[63:0] | output | configuration word. Each bit enters cfg[0], so the first data bit of a frame ends in cfg[63]. |
+| valid | output | high once a whole frame has been taken. Only rst_n or the next start bit clears it. |
+| pass, err[3:0] | output | test-mode result and saturating error count |
+| rxd, rxc | output | recovered data and sampling clock |
+
+A frame is at least 32 '0' bits, a '1' start bit and 64 data bits. The framing arms after eight consecutive '0' bits, takes exactly the 64 bits after the start bit and then raises valid. After en rises, the start bit must come at least 50 us later, with '0' bits before it, so that the coupling network has recovered. In test mode the tester raises tm, sends 32 '0' bits and then 62 bits of PRBS-5 (x^5 + x^3 + 1, seed 11111) at 200 mVpp. The checker arms after eight '0' bits, locks on the five '1' bits that open the sequence, counts mismatches up to 15 and raises pass once 62 bits have been checked with no error.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| circuits/ | one hand-written SPICE subcircuit a cell; rx_afe and rx_top are the parents |
+| rtl/ | rx_shift, rx_prbs_check and rx_logic in SystemVerilog |
+| benches/ | ngspice decks of the sign-off benches, the cable model and the output loads |
+| python/ | stimuli, edge and delay measurements, sizing |
+| scripts/ | device tables, logic synthesis and its SPICE writer |
+| sizing/ | the design target of every MOSFET |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, the logic testbench and the generated PWL sources (tests/cases) |
+| doc/ | design review and design notes |
+
+The reference for the single-cable scheme is R. N. Nagarkar, "An ASIC with Bipolar High-Voltage Transmit Switching for a Single-Cable Intra-Vascular Ultrasound Probe", MSc thesis, Delft University of Technology, 2019, section 1.4.
