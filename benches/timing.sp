@@ -19,12 +19,13 @@ xcable system probe 0 cable
 ven en_in 0 {vdd}
 xben en_in 0 0 vb vb en sky130_fd_sc_hd__buf_2
 
-* front end, loaded as in rx_top by the logic's clock and data pins
-xdut vdd 0 en probe rxd rxc rx_afe
+* front end, loaded as in rx_top by the logic's clock and data pins and an output inverter
+xdut vdd 0 en probe rxd rxc rxd_late rx_afe
 xlrxc rxc 0 0 vb vb rxc_b sky130_fd_sc_hd__clkbuf_4
-xlrxd rxd 0 0 vb vb rxd_b sky130_fd_sc_hd__buf_1
+xlrxd rxd 0 0 vb vb rxd_b sky130_fd_sc_hd__inv_1
+xllate rxd_late 0 0 vb vb late_b sky130_fd_sc_hd__buf_1
 clrxc rxc 0 80f
-clrxd rxd 0 20f
+cllate rxd_late 0 20f
 
 .control
 set num_threads=1

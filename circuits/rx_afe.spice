@@ -1,5 +1,5 @@
 * rx_afe
-.subckt rx_afe vdd vss en cable rxd rxc
+.subckt rx_afe vdd vss en cable rxd rxc rxd_late
 
 * reference and bias
 xref vdd vss en vref rx_ref
@@ -12,7 +12,7 @@ xamp vdd vss en vref sum aout ib_amp rx_amp
 xslc vdd vss en vref aout rxd ib_slc rx_slicer
 
 * clock recovery
-xedge vdd vss rxd rst rx_edge
+xedge vdd vss rxd rst rxd_late rx_edge
 xtmr vdd vss en rst vref ib_tmr rxc rx_timer
 
 * wire estimates
@@ -21,6 +21,7 @@ cw_vref vref vss 20f
 cw_aout aout vss 10f
 cw_rxd rxd vss 10f
 cw_rst rst vss 5f
+cw_late rxd_late vss 5f
 cw_gate gate vss 3f
 cw_fb fb vss 3f
 .ends rx_afe

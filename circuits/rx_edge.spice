@@ -1,5 +1,5 @@
 * rx_edge
-.subckt rx_edge vdd vss in out
+.subckt rx_edge vdd vss in out late_out
 
 * invert the input
 * minimum inverter, its resistance is small beside the delay resistor
@@ -35,6 +35,13 @@ xmp_nd2 pulse_n armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 xmn_out out pulse_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pfet of the output inverter
 xmp_out out pulse_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* delayed data for the logic
+* The register samples this copy, so its data moves several ns after rxc has fallen
+* and never races the clock edge. W 1 drives about 30 fF of logic inputs in 1 ns.
+xmn_late late_out armed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet of the delayed-data inverter
+xmp_late late_out armed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
 cw_in_n in_n vss 2f
