@@ -42,11 +42,11 @@ Coupling capacitor size
 Resistor bodies on the virtual ground
    rx_input first had no vss port and tied its poly bodies to the summing node. The cell now has a vss port, and the bodies and wire estimates go to it.
 
-Offset referred by the triangle's gain
-   The gain measured on the 100 kHz triangle is 1.40, not 1.5, because the coupling corner is at 26 kHz. Referred by it, 5 mV in series with the amplifier's input reads +3.5 mV (3.6 mV against a nominal 0.1 mV) rather than 3.3 mV, so the offset figure reads about 7% high.
-
 vref is a high-impedance node
-   vref is about 110 kOhm with 5 pF of decoupling. At tt, 125 °C the slicer couples aout into vref near its trip point, and the amplifier passes that on, so the small-signal closed-loop gain peaks at 1.67 near 1 MHz. In the transient the kick is 0.2 to 0.3 mV and every period of the offset run has exactly two rxd edges. More decoupling in rx_ref would remove the peak.
+   vref is about 100 kOhm, and with the first 2.5 pF to each rail the slicer coupled aout into vref near its trip point, so the closed-loop gain peaked at 1.67 near 1 MHz (tt, 125 °C) and the offset bench's gain at 1 MHz read 1.59. The decoupling is now 10 pF to each rail, which gives 1.51 at 1 MHz. The cost is a slower vref after en rises (about 1 us time constant), so the bias now settles 4.5 to 7.7 us after en instead of 1 to 2 us.
+
+Offset referred by the in-band gain
+   The triangle's own gain is 1.40, lowered by the 26 kHz coupling corner, and referred by it 5 mV in series with the amplifier's input read 3.5 mV instead of 3.3 mV. The bench now refers the trip midpoint by the gain at 1 MHz from a small-signal run at the end of the same sample, and the check in tests/test_offset_method.py reads a shift of 3.19 mV against 3.33 mV.
 
 Clock recovery
 --------------

@@ -41,12 +41,12 @@ The plan was reviewed before any circuit was drawn, and again later from the spe
      - Trip levels read at aout against vref hold only the slicer's offset, and a slow triangle is attenuated by the coupling.
      - low
      - The trip midpoint is taken against aout's mean over whole periods of a 100 kHz, 80 mVpp triangle, and referred by the measured gain.
-     - offset at tt with 30 samples. The check with 5 mV in series with the amplifier's input reads 3.5 mV instead of 3.3 mV, because the gain measured on the triangle is 1.40, not 1.5 (see the design notes). Pending as a planted case.
+     - offset at tt with 30 samples, referred by the gain at 1 MHz. tests/test_offset_method.py applies 5 mV in series with the amplifier's non-inverting input to a copy and requires a shift of 3.33 ± 0.25 mV (3.19 mV read).
    * - DR7
      - A 16-bit preamble is only 1.1 time constants at the slow corner, so the first frame bits lose margin.
      - low
      - 32 preamble bits (2.2 time constants).
-     - timing at every corner measures every bit of a 32-bit preamble and 32 data bits. The margin of the first frame bits is not printed yet (pending).
+     - timing at every corner measures every bit of a 32-bit preamble and 32 data bits, and prints first_bits_margin_mv, the input-referred distance of aout from vref at the sampling edges of the first eight data bits (57 mV at the slow corner, 125 °C, with 200 mVpp).
    * - DR8
      - The CPU budget undercounted the transistors, and the rx_top runs overran CI.
      - medium

@@ -17,7 +17,37 @@ The clock is recovered by a ratiometric timer. Each rising edge of the recovered
 
 ## Results
 
-STATUS_TABLE
+All figures below come from one `signoff run signoff/funrx.toml` of commit b9bd31e, made by `.ci/run` in a fresh clone with an empty HOME. Every analog figure is from the schematic (hand-written SPICE with estimated wire loads), simulated in ngspice, and rtl_logic_failures is from the RTL in Icarus. No layout is drawn, so no figure is from an extracted layout, and the real-number model is not built, so none is from the model. A row marked open is listed in signoff/pending with its reason.
+
+| Row | Limit | tt | ss, 1.62 V | ff, 1.98 V | Status |
+| --- | --- | --- | --- | --- | --- |
+| decode_errors | 0 | 64 | tt only | tt only | open: missed, the logic loses its state in the transient (design notes) |
+| supply_current | at most 600 uA | 157.9 uA | tt only | tt only | met |
+| testmode_errors | 0 | 0 (no bit checked) | 12 | 15 | open: missed, see the design notes |
+| testmode_pass | 1 | 0 | 0 | 0 | open: missed, see the design notes |
+| sample_delay | 165 to 335 ns | 230.3 to 254.2 | 295.5 to 322.1 | 175.9 to 199.2 | met |
+| sample_delay_stretch | 200 to 300 ns | 230.3 to 254.2 | 295.5 to 322.1 | 175.9 to 199.2 | stretch, unmet at ss and ff |
+| amp_phase_margin | at least 55° | 77.0 / 74.8 | 81.6 / 79.3 | 70.0 / 68.9 | met |
+| bias_phase_margin | at least 50° | 67.1 / 68.5 | 69.5 / 70.7 | 64.2 / 65.9 | met |
+| bias_startup | at most 50 us | 9.4 to 9.5, 5.7 to 6.2 | 9.2 to 9.5, 7.0 to 7.7 | 9.5 to 9.5, 4.5 to 4.8 | met |
+| startup_first_bit | 1 | 1 | 1 | 1 | met |
+| offset | \|mean\| + 3 sigma at most 20 mV | 7.04 mV (mean 0.30, sigma 2.25, 30 samples) | tt only | tt only | met |
+| hysteresis | at most 8 mV | 2.24 to 5.58 mV (30 samples) | tt only | tt only | met |
+| model_delay, model_ber | | not built | | | open: no model |
+| logic_bench, logic_reset, flow rows | | not built | | | open |
+
+Project rows, from the same run:
+
+| Row | Limit | tt | ss, 1.62 V | ff, 1.98 V | Status |
+| --- | --- | --- | --- | --- | --- |
+| coupling_tau | at least 4 us | 5.43 / 5.97 | 6.88 / 8.03 | 4.22 / 4.56 | met |
+| coupling_droop | under 10% over 375 ns | 6.6 / 5.5 | 4.3 / 1.3 | 8.7 / 8.3 | met |
+| cable_rxd_delay | 0 to 60 ns | 6.5 to 26.7 | 13.4 to 32.5 | 9.5 to 22.4 | met |
+| startup_en_first_bit | 1 | 1 | 1 | 1 | met |
+| rtl_logic_failures | 0 | 0 of 16 checks | | | met |
+
+Where a cell holds two figures, they are at -40 °C and 125 °C. The run took 22 min 38 s of wall time on 8 cores, most of it in the rx_top benches. bias_startup gives the settling time from the start of the 10 us supply ramp, then from en rising. The sampling delay is measured on every bit of a 32-bit preamble and 32 mixed bits at 200 mVpp.
+
 
 ## Set-up and use
 
