@@ -84,6 +84,9 @@ Slow transistor-level logic
 Logic state lost in the whole-receiver transient (open)
    In decode and testmode the register and the checker lose their state, so decode reads 64 bit errors and testmode never raises pass, at tt on the schematic. The recovered rxd and rxc are right: sampled at the rxc edges they give every bit of the frame, and the same synthesised netlist decodes those waveforms correctly at gate level in Icarus and on transistors when rxd and rxc come from PWL sources. In the whole receiver ngspice steps over the rxc edges (a 7.8 ns step from 0 to 1.77 V was measured at tt), so the flip-flops switch inside one Newton step and some settle in the wrong state. Neither method=gear, trtol=1, chgtol=1e-16, newtrunc, a 1 ns maximum step nor dropping bypass made the logic count correctly, and a 1 ns maximum step already doubles the run time. The register now samples a copy of rxd delayed by the one-shot's RC (about 8 ns), so its data never moves at the clock's falling edge, but that alone did not cure it. A comb of PWL breakpoints every 0.2 ns around the expected rxd and rxc edges forces small steps there, but a 12 us run with it had not finished after 25 minutes and was stopped, so its effect on the logic is not known. Forcing small steps only at the clock edges, at a cost that CI can carry, is still to be found.
 
+Power-domain cells in the synthesised logic
+   abc first mapped two gates onto sky130_fd_sc_hd__lpflow_inputiso1p_1 and lpflow_isobufsrc_1, which are isolation cells of the low-power flow and have no place in a single-supply block. Synthesis now excludes the lpflow cells from dfflibmap and abc.
+
 Opening bit after rest
    The timing bench starts from an operating point in which the slicer rests at its threshold, so rxd can already be high and the first bit gives no edge. The logic arms only after eight '0' bits, so the timing measurement skips up to eight opening bits without an rxd edge and fails on any later bit without one.
 
