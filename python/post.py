@@ -11,7 +11,9 @@ from funrx import measure, stimuli  # noqa: E402
 
 NS = 1e-9
 
-# The logic arms after eight zeros, so up to eight opening bits may go unseen
+# The logic arms after eight zeros, so up to eight opening bits may go unseen or be misread.
+# Their rxd pulses are still distorted by the slicer leaving its rest state, and decide nothing,
+# so the guard is taken from the ninth bit on.
 ARMING_BITS = 8
 
 # Pass-band gain of the amplifier (Rf/Rin), to refer aout to the input
@@ -43,9 +45,10 @@ def timing(folder, vdd, vcable):
     amplitude = float(os.environ.get("SIGNOFF_AMP", case["amplitude"]))
     cable_rises = measure.crossings(time, wave["probe"], vcable + amplitude / 2, 1)
     rxd_rises = measure.crossings(time, wave["rxd"], vdd / 2, 1)
+    rxd_falls = measure.crossings(time, wave["rxd"], vdd / 2, -1)
     rxc_rises = measure.crossings(time, wave["rxc"], vdd / 2, 1)
     bit = stimuli.BIT_NS * NS
-    cable_delays, sample_delays = [], []
+    cable_delays, sample_delays, probe_delays, guards = [], [], [], []
     settling = 0
     margins = []
     for index, start in enumerate(starts):
@@ -63,6 +66,9 @@ def timing(folder, vdd, vcable):
             raise measure.MeasureError(f"bit {index}: {rxc.size} rxc rising edges after rxd")
         cable_delays.append(rxd[0] - cable[0])
         sample_delays.append(rxc[0] - rxd[0])
+        probe_delays.append(rxc[0] - cable[0])
+        if index >= ARMING_BITS:
+            guards.append(measure.nearest_distance(rxd_falls, rxc[0]))
         if index >= stimuli.PREAMBLE_BITS:
             margins.append(sample_margin(time, wave, rxc[0], case["bits"][index]))
 
@@ -71,10 +77,15 @@ def timing(folder, vdd, vcable):
         print(f"sample_delay_ns = {value / NS:.2f}")
     for value in cable_delays:
         print(f"cable_rxd_delay_ns = {value / NS:.2f}")
+    for value in guards:
+        print(f"guard_ns = {value / NS:.2f}")
+    for value in probe_delays:
+        print(f"probe_sample_delay_ns = {value / NS:.2f}")
     print(f"first_bits_margin_mv = {min(margins[:8]):.2f}")
     print(f"timing: {len(starts)} bits, {settling} opening bits without an rxd edge, sample delay {min(sample_delays) / NS:.1f} to "
           f"{max(sample_delays) / NS:.1f} ns, cable to rxd {min(cable_delays) / NS:.1f} to "
-          f"{max(cable_delays) / NS:.1f} ns")
+          f"{max(cable_delays) / NS:.1f} ns, guard at least {min(guards) / NS:.1f} ns, probe edge to rxc "
+          f"{min(probe_delays) / NS:.1f} to {max(probe_delays) / NS:.1f} ns")
 
 
 def startup(folder, vdd, name):

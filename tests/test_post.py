@@ -56,6 +56,32 @@ def test_timing_delays_known(tmp_path, capsys):
     assert figures(text, "first_bits_margin_mv")[0] == pytest.approx(50.0, abs=1)
 
 
+def test_timing_guard_and_probe_delay_known(tmp_path, capsys):
+    # rxc at 260 ns into each bit: a '0' fell 115 ns before it, a '1' falls 135 ns after it
+    timing_file(tmp_path, 20 * NS, 240 * NS)
+    post.timing(tmp_path, VDD, VCABLE)
+    text = capsys.readouterr().out
+    bits = stimuli.CASES["timing"]["bits"]
+    expected = [135.0 if bit else 115.0 for bit in bits[post.ARMING_BITS:]]
+    assert figures(text, "guard_ns") == pytest.approx(expected, abs=0.6)
+    assert figures(text, "probe_sample_delay_ns") == pytest.approx([259.5] * 64, abs=0.6)
+
+
+def test_timing_guard_follows_a_late_clock(tmp_path, capsys):
+    # 70 ns later, the clock comes within 65 ns of a '1' falling edge
+    timing_file(tmp_path, 20 * NS, 310 * NS)
+    post.timing(tmp_path, VDD, VCABLE)
+    guards = figures(capsys.readouterr().out, "guard_ns")
+    assert min(guards) == pytest.approx(65.0, abs=0.6)
+
+
+def test_nearest_distance_either_side():
+    assert measure.nearest_distance([100 * NS, 300 * NS], 180 * NS) == pytest.approx(80 * NS)
+    assert measure.nearest_distance([300 * NS, 100 * NS], 220 * NS) == pytest.approx(80 * NS)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_distance([], 0.0)
+
+
 def test_timing_catches_inverted_slicer(tmp_path, capsys):
     # rxd rising on the cable's falling edge reads 125 or 375 ns, far outside the row
     timing_file(tmp_path, 20 * NS, 240 * NS, invert=True)

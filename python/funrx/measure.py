@@ -95,6 +95,14 @@ def worst(values, low, high):
     return float(values[int(np.argmin(margins))])
 
 
+def nearest_distance(edges, at):
+    """Distance from at to the nearest of edges, on either side."""
+    edges = np.asarray(edges)
+    if not edges.size:
+        raise MeasureError(f"no edge to compare with {at:g} s")
+    return float(np.min(np.abs(edges - at)))
+
+
 def edges_in(edges, start, stop):
     edges = np.asarray(edges)
     return edges[(edges >= start) & (edges < stop)]

@@ -1,0 +1,65 @@
+timer: rx_edge and rx_timer from a buffered rxd, with the reference and bias
+
+* supplies: the receiver's cells alone on vdd, the drivers and loads on vbench
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+xenbuf vb 0 0 vb vb en sky130_fd_sc_hd__buf_2
+
+* reference and bias, every mirror loaded as in rx_afe
+xref vdd 0 en vref rx_ref
+xota vdd 0 en fb vref gate ib_ota rx_bias_ota
+xbias vdd 0 en gate fb ib_ota ib_amp ib_slc ib_tmr rx_bias
+xdamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdslc ib_slc ib_slc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* rxd: four '0' and four '1' bits from 2 us, through the slicer's output drive
+vdata data 0 pwl(0 0
++ 2u 0 2.001u {vdd} 2.125u {vdd} 2.126u 0
++ 2.5u 0 2.501u {vdd} 2.875u {vdd} 2.876u 0
++ 3u 0 3.001u {vdd} 3.125u {vdd} 3.126u 0
++ 3.5u 0 3.501u {vdd} 3.875u {vdd} 3.876u 0
++ 4u 0 4.001u {vdd} 4.125u {vdd} 4.126u 0
++ 4.5u 0 4.501u {vdd} 4.875u {vdd} 4.876u 0
++ 5u 0 5.001u {vdd} 5.125u {vdd} 5.126u 0
++ 5.5u 0 5.501u {vdd} 5.875u {vdd} 5.876u 0)
+xdrive data 0 0 vb vb rxd sky130_fd_sc_hd__buf_2
+
+* clock recovery, loaded as in rx_top
+xedge vdd 0 rxd rst rxd_late rx_edge
+xtmr vdd 0 en rst vref ib_tmr rxc rx_timer
+xlrxc rxc 0 0 vb vb rxc_b sky130_fd_sc_hd__clkbuf_4
+xllate rxd_late 0 0 vb vb late_b sky130_fd_sc_hd__buf_1
+clrxc rxc 0 80f
+cllate rxd_late 0 20f
+
+* logic threshold for the edge times
+bhalf half 0 v={vdd/2}
+
+* wire estimates of the parent
+cw_vref vref 0 20f
+cw_rxd rxd 0 10f
+cw_rst rst 0 5f
+cw_late rxd_late 0 5f
+cw_gate gate 0 3f
+cw_fb fb 0 3f
+
+* A latch that a short pulse clears can flip inside one long step at the default trtol of 7
+.options trtol=1
+
+.control
+set num_threads=1
+save rxd rxc half
+tran 1n 6.1u
+
+* delay of every bit; a preset shows a failed measure
+let threshold = v(half)[0]
+let index = 1
+while index le 8
+  let delay = -1
+  meas tran delay trig v(rxd) val=$&threshold rise=$&index targ v(rxc) val=$&threshold rise=$&index
+  let sample_delay_ns = delay * 1e9
+  print sample_delay_ns
+  let index = index + 1
+end
+.endc
+.end
