@@ -20,6 +20,9 @@ xrxcload rxc 0 0 vdd vdd rxc_b sky130_fd_sc_hd__inv_1
 * logic threshold for the edge times
 bhalf half 0 v={vdd/2}
 
+* A latch that a short pulse clears can flip inside one long step at the default trtol of 7
+.options trtol=1
+
 .control
 set num_threads=1
 save v(cable) v(xdut.aout) v(rxd) v(half)
