@@ -37,10 +37,4 @@ xm7 out ib vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 nf=1 ad=2.088 as=2.088 pd=1
 * Rz of 10 kOhm, well above 1/gm of xm6, puts the zero in the left half plane near 50 MHz for phase lead.
 xcm d2 zc sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 mf=1
 xrz zc out vss sky130_fd_pr__res_high_po_0p35 l=8 mult=1
-
-* wire estimates
-cw_tail tail vss 3f
-cw_d1 d1 vss 5f
-cw_d2 d2 vss 5f
-cw_zc zc vss 2f
 .ends rx_amp

@@ -46,11 +46,4 @@ xmpu dout en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 xminvp out dout vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * logic-like, drives rx_edge and the logic with edges under 1 ns
 xminvn out dout vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimates
-cw_tail tail vss 2f
-cw_da da vss 3f
-cw_db db vss 3f
-cw_dc dc vss 2f
-cw_dout dout vss 3f
 .ends rx_slicer

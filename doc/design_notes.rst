@@ -95,3 +95,15 @@ Sizing tables and source-coupled pairs
 
 Time step of the decision benches
    Finding R3-6 of the design review: at reltol=1e-3 and ngspice's default trtol of 7, rx_timer's clear latch flipped inside one 1 ns step in three of 36 front-end runs at the cold corners, so rxc rose 5 to 11 ns after an rxd edge and a '0' read as '1'. Every bench that judges bits or edges (timing, timer, offset, startup_en) now runs with ``.options trtol=1``, and the co-simulated rx_top benches get trtol=1 from XSPICE. The timing bench at ss, 1.62 V, -40 °C was run once at reltol=1e-3 and once at reltol=1e-4, both at trtol=1. Over all 63 bits the largest change was 0.12 ns in the sampling delay, 0.07 ns from cable to rxd, 0.12 ns in the guard and 0.18 ns from the probe-end edge, so reltol stays at 1e-3.
+
+Layout
+------
+
+Cut rows off the grid
+   The first drawn rx_amp and rx_slicer failed licon.2 (0.17 um) and mcon spacing (0.19 um) in both KLayout and Magic. Each cut of a row was centred and then rounded to the 5 nm grid on its own, so the pitch alternated between 0.355 and 0.365 um and some cuts stood 0.185 um apart. The script now rounds the first cut only and steps by the exact pitch.
+
+Wire estimates in the LVS netlist
+   LVS refused both schematics because the estimated wire capacitors (cw_*) are ideal elements with nothing drawn for them. The drawn cells no longer carry wire estimates, because every bench now simulates them extracted, and the extraction brings the real wiring capacitance (171 fF in rx_amp and 122 fF in rx_slicer).
+
+Gate contact of the ABBA pair at L 1
+   With 0.29 um of diffusion between gates, the inner gate of the slicer's pair had no contact place at least 0.8 um from the middle drain's riser and 0.55 um from every column, and the script stopped. The script now widens the diffusion between the pair's gates until the contact fits (0.4 um in the slicer, 0.29 um kept in the amplifier).
