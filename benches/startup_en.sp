@@ -26,6 +26,9 @@ xllate rxd_late 0 0 vb vb late_b sky130_fd_sc_hd__buf_1
 clrxc rxc 0 80f
 cllate rxd_late 0 20f
 
+* A latch that a short pulse clears can flip inside one long step at the default trtol of 7
+.options trtol=1
+
 .control
 set num_threads=1
 save rxd rxc xdut.aout

@@ -4,10 +4,10 @@
 * reference and bias
 xref vdd vss en vref rx_ref
 xota vdd vss en fb vref gate ib_ota rx_bias_ota
-xbias vdd vss en gate fb ib_ota ib_amp ib_slc ib_tmr rx_bias
+xbias vdd vss en gate fb ib_ota ib_amp ib_slc ib_tmr kick rx_bias
 
 * data path
-xin cable sum aout vss rx_input
+xin cable sum aout vdd vss en kick rx_input
 xamp vdd vss en vref sum aout ib_amp rx_amp
 xslc vdd vss en vref aout rxd ib_slc rx_slicer
 
@@ -24,4 +24,5 @@ cw_rst rst vss 5f
 cw_late rxd_late vss 5f
 cw_gate gate vss 3f
 cw_fb fb vss 3f
+cw_kick kick vss 5f
 .ends rx_afe

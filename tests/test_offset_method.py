@@ -22,6 +22,11 @@ def copy_project(target):
     for folder in ("circuits", "benches", "signoff"):
         shutil.copytree(ROOT / folder, target / folder, dirs_exist_ok=True)
 
+    # Take the drawn core, which the benches simulate extracted
+    layout = ROOT / "build/layout"
+    assert (layout / "rx_amp.gds").is_file(), "run make layout first"
+    shutil.copytree(layout, target / "build/layout")
+
 
 def offset_mv(project):
     result = subprocess.run(["signoff", "sim", "signoff/funrx.toml", "offset", "--corner", "tt", "--samples", "0",
