@@ -27,12 +27,21 @@ build/.setup: requirements.txt
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "setup: PDK_ROOT does not hold sky130A"; exit 1; }
 	@mkdir -p build && touch $@
 
-# Synthesise the logic and write it as SPICE
-logic: build/logic/rx_logic.spice
-build/logic/rx_logic.spice: $(LOGIC_SOURCES) scripts/synth_logic.tcl scripts/logic_to_spice.py | build/.setup
+# Synthesise the logic, write it as SPICE for the current run and compile it for d_cosim
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+logic: build/logic/rx_logic.spice build/logic/rx_logic_cosim.vvp
+
+build/logic/rx_logic.v build/logic/rx_logic.json &: $(LOGIC_SOURCES) scripts/synth_logic.tcl | build/.setup
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c scripts/synth_logic.tcl
+
+build/logic/rx_logic.spice: build/logic/rx_logic.json scripts/logic_to_spice.py
 	$(PYTHON) scripts/logic_to_spice.py build/logic/rx_logic.json $@
+
+build/logic/rx_logic_cosim.vvp: build/logic/rx_logic.v scripts/rx_logic_cosim.v
+	iverilog -g2005 -DFUNCTIONAL -DUNIT_DELAY=#1 -s rx_logic_cosim -I $(KIT_VERILOG) -o $@ \
+	  scripts/rx_logic_cosim.v build/logic/rx_logic.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 # Write the PWL sources of the benches
 cases:
@@ -45,18 +54,18 @@ tables: build/.setup
 sizes: tables
 	$(PYTHON) python/size_devices.py --json build/sizing/sizes.json
 
-# Run the whole receiver on transistors: make sim CORNER=ss VDD=1.62 T=-40
-sim: logic
+# Run the whole receiver, analog on transistors and logic co-simulated: make sim CORNER=ss VDD=1.62 T=-40
+sim: logic layout
 	signoff sim $(CONFIG) decode --corner $(corner_name) $(at_options)
 
 # Run the tester's sequence: make testmode AMP=0.2 CORNER=tt
-testmode: logic
+testmode: logic layout
 	signoff sim $(CONFIG) testmode --corner $(corner_name) --at amp=$(AMP) $(at_options)
 
 # Run the tests, the whole sign-off of every configuration, and print what is still open
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: logic
+test: logic layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "test: signoff run $$config"; signoff run $$config || exit 1; done
 	@$(MAKE) --no-print-directory pending
@@ -65,8 +74,18 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# Draw the core
+CORE_CELLS := rx_amp rx_slicer
+
+layout: build/.setup
+	$(PYTHON) layout/draw_core.py --out build/layout --png doc
+
+# Extract the drawn core into build/extracted
+ext: layout
+	signoff extract signoff/core.toml $(CORE_CELLS)
+
 # Not built yet
-layout ext model-ber datasheet:
+model-ber datasheet:
 	@echo "make $@: not built yet; see signoff/pending"
 	@exit 1
 

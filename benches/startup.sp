@@ -1,7 +1,6 @@
 startup: rx_top after a supply and cable ramp, first bit at 50 us
 .include $ROOT/circuits/rx_afe.spice
 .include $ROOT/circuits/rx_top.spice
-.include $ROOT/build/logic/rx_logic.spice
 .include $ROOT/benches/cable.spice
 .include $ROOT/benches/loads.spice
 .include $ROOT/tests/cases/startup_bits.spice
@@ -25,6 +24,9 @@ xbrst rst_in 0 0 vb vb rst_n sky130_fd_sc_hd__buf_2
 xben vb 0 0 vb vb en sky130_fd_sc_hd__buf_2
 xbtm 0 0 0 vb vb tm sky130_fd_sc_hd__buf_2
 
+* logic in Icarus; signoff copies the .vvp into the run folder
+.model logic_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/rx_logic_cosim.vvp"]
+
 * receiver and its loads
 xdut vdd 0 en rst_n tm probe rxd rxc valid pass err0 err1 err2 err3
 + cfg0 cfg1 cfg2 cfg3 cfg4 cfg5 cfg6 cfg7 cfg8 cfg9 cfg10 cfg11 cfg12 cfg13 cfg14 cfg15
@@ -37,7 +39,9 @@ xload vb 0 rxd rxc valid pass err0 err1 err2 err3
 + cfg32 cfg33 cfg34 cfg35 cfg36 cfg37 cfg38 cfg39 cfg40 cfg41 cfg42 cfg43 cfg44 cfg45 cfg46 cfg47
 + cfg48 cfg49 cfg50 cfg51 cfg52 cfg53 cfg54 cfg55 cfg56 cfg57 cfg58 cfg59 cfg60 cfg61 cfg62 cfg63 rx_top_loads
 
-.options klu bypass=1
+* Tighten reltol to 1e-4 because at 1e-3 rxc rose, fell and rose again within 10 ns in two bits of
+* decode at tt, and each extra edge shifted the register once more (28 bit errors).
+.options klu bypass=1 reltol=1e-4
 
 .control
 set num_threads=1

@@ -1,8 +1,10 @@
 * rx_input
 .subckt rx_input cable sum aout vdd vss en kick
 
-* coupling capacitor, about 150 pF for Rin*Cc of 6 us
-xcc cable mid sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1 m=86
+* coupling capacitor
+* About 175 pF, Rin*Cc of 7 us. With 150 pF the measured time constant fell to 3.9 us at ss with res
+* and cap low, -40 C, under the specification's 4 us.
+xcc cable mid sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1 m=100
 
 * input and feedback resistors, five equal 20 kOhm units so that Rf/Rin is exactly 1.5
 xrin1 mid rin12 vss sky130_fd_pr__res_high_po_0p35 l=16.92 mult=1

@@ -10,7 +10,7 @@ PMOS source out of headroom
    A pfet_01v8 source of W 2, L 2 needed a VSG of 1.54 V at 10 uA, so its gate had to sit below the OTA's lowest output at ss, 1.62 V, -40 °C. The source was widened to W 40, L 1 (gm/ID 15 to 19) and the OTA pair to W 16, which leaves the pair 0.18 V of VDS against about 0.08 V needed.
 
 fb pulled below ground when en rises
-   The start-up kick pulls gate down fast and the 1 pF Miller capacitor drags fb to -0.78 V for a few ns at ss, -40 °C. No junction is forward biased and the loop recovers within the settling figures, so it is left as it is. A capacitor from gate to vdd would avoid it but needs about 5 pF.
+   The start-up kick pulls gate down fast and the 1 pF Miller capacitor dragged fb to -0.78 V for a few ns at ss, -40 °C. No junction was forward biased, but xmsup saw more than the supply between source and gate. The compensation now goes from gate to vdd (see Safe operating area).
 
 Bias starts late in the ramp
    The bias stays off until VDD reaches about 1.1 V at ss, -40 °C, because of the pfet threshold. It then tracks VDD, so the ramp figure of bias_startup (about 9.6 us) is set by the 10 us ramp itself.
@@ -81,8 +81,14 @@ Lumped cable held the time step
 Slow transistor-level logic
    Each time point of the 223-cell logic costs about 0.1 s in ngspice, so a 5 us run of rx_top at ss, 1.62 V, -40 °C took 10 min 42 s with the undamped cable. With the damped cable, ``.options bypass=1`` (which halves the cost of a time point) and KLU, the same 5 us run took 1 min 17 s, and the whole 54 us decode run at tt took 17 min 43 s. The rx_top benches are allowed 45 minutes each.
 
-Logic state lost in the whole-receiver transient (open)
-   In decode and testmode the register and the checker lose their state, so decode reads 64 bit errors and testmode never raises pass, at tt on the schematic. The recovered rxd and rxc are right: sampled at the rxc edges they give every bit of the frame, and the same synthesised netlist decodes those waveforms correctly at gate level in Icarus and on transistors when rxd and rxc come from PWL sources. In the whole receiver ngspice steps over the rxc edges (a 7.8 ns step from 0 to 1.77 V was measured at tt), so the flip-flops switch inside one Newton step and some settle in the wrong state. Neither method=gear, trtol=1, chgtol=1e-16, newtrunc, a 1 ns maximum step nor dropping bypass made the logic count correctly, and a 1 ns maximum step already doubles the run time. The register now samples a copy of rxd delayed by the one-shot's RC (about 8 ns), so its data never moves at the clock's falling edge, but that alone did not cure it. A comb of PWL breakpoints every 0.2 ns around the expected rxd and rxc edges forces small steps there, but a 12 us run with it had not finished after 25 minutes and was stopped, so its effect on the logic is not known. Forcing small steps only at the clock edges, at a cost that CI can carry, is still to be found.
+Logic state lost in the whole-receiver transient
+   With the logic as kit cells on transistors, decode read 64 bit errors and testmode never raised pass at tt, although rxd and rxc were right. ngspice stepped over the rxc edges (a 7.8 ns step from 0 to 1.77 V was measured at tt), so the flip-flops switched inside one Newton step and some settled in the wrong state. Neither method=gear, trtol=1, chgtol=1e-16, newtrunc, a 1 ns maximum step nor dropping bypass cured it. rx_top therefore runs the synthesised netlist in Icarus, with the kit's Verilog models, as a d_cosim instance in the same ngspice run. The bridges read rxc, rxd_late and the control pins at vdd/2 and drive the outputs from 0 to vdd, and the input-pin capacitance from the tt Liberty stands on the bridged nets. At tt decode then reads no bit error, and testmode reads an error count of 0 with pass high at tt, ss_n40C_1v62 and ff_125C_1v98. Because ngspice no longer sees the logic's supply current, decode adds it from a run of the same netlist on kit cells, driven by the decode run's own waveforms, over the busiest 10 us of the frame. That run must end the window in the state that Icarus gave, or the bench fails. At tt a testmode run takes about 3 minutes and decode about 14, of which 9 are the run on kit cells.
+
+Second clock edge at reltol 1e-3
+   In the co-simulated decode at tt with reltol=1e-3, rxc rose, fell 5 ns later and rose again 4 ns after that in bits 46 and 50, so the register shifted twice in each and 28 bits were wrong. At reltol=1e-4 every bit had one rxc edge and decode read no error, at 112,000 time points instead of 50,000. The rx_top benches set reltol=1e-4 in their own options.
+
+Unknown register after reset in Icarus
+   The clock gate of rx_shift is a dlclkp latch with no reset. In decode the receiver's operating point holds rxc high, so the latch never opens before rst_n is released at 0.5 us, and the kit's Verilog models then make cfg unknown from its first bits (all 64 by 0.6 us) until the frame shifts known bits in. Silicon cannot clock the register there, because the gated clock can only rise after rxc has fallen and the latch has taken the idle enable. decode reads cfg only after the frame, so it is not affected, but a reset test in Icarus with rxc high at reset would find unknown outputs. A clock gate that reset clears, or a reset test that first lets rxc fall, avoids this.
 
 Power-domain cells in the synthesised logic
    abc first mapped two gates onto sky130_fd_sc_hd__lpflow_inputiso1p_1 and lpflow_isobufsrc_1, which are isolation cells of the low-power flow and have no place in a single-supply block. Synthesis now excludes the lpflow cells from dfflibmap and abc.
@@ -107,3 +113,41 @@ Wire estimates in the LVS netlist
 
 Gate contact of the ABBA pair at L 1
    With 0.29 um of diffusion between gates, the inner gate of the slicer's pair had no contact place at least 0.8 um from the middle drain's riser and 0.55 um from every column, and the script stopped. The script now widens the diffusion between the pair's gates until the contact fits (0.4 um in the slicer, 0.29 um kept in the amplifier).
+
+Safe operating area
+-------------------
+
+The stress bench ramps vdd, the cable and en in four orders and judges every 1.8 V MOSFET of rx_afe, as simulated, with python/soa.py. Figures of the first cut and of the steps taken before the core was drawn are from the schematic. The figures of the final circuit are from ngspice with rx_amp and rx_slicer extracted. Orders follow the numbering of the bench (1 all together, 2 cable 20 us ahead with en following vdd, 3 cable 20 us ahead with en low, 4 en raised 5 us after both).
+
+Input network lifted by the cable ramp
+   With en low while vdd and the cable ramped, Cc drove its ramp current through Rin and Rf into aout, which nothing drove. On the first cut at tt sum reached 2.73 V and aout 2.45 V in order 4, so xm1 of rx_amp saw 927 mV over the supply between gate and body and xm6's drain was forward biased by 654 mV with vdd up. vref cannot hold the network, because the divider is off while en is low. rx_input now holds sum at vss with an nfet of W 4, L 0.5 while en is low. The switch sits on sum and not on mid, because in order 1 the ramp outruns the amplifier once its bias has started and mid then rides up to 2.3 V (tt), which no MOSFET may see.
+
+Output released before the amplifier has bias
+   A hold released by en alone let sum and aout jump to mid's residual level (0.64 V) while rx_amp had no bias, and the Miller capacitor lifted d2 to 2.06 V, 259 mV over the supply (tt, order 4). A second switch on the bias start-up signal kick keeps sum held until fb passes about 0.5 V, and d2 now stays within 10 mV of the supply.
+
+Clamp while vdd is down
+   Before vdd reaches a threshold no switch has gate drive, and the network rose until xm6's drain junction conducted (706 mV at tt in orders 2 and 3). An lvt diode from sum into vdd with its body on vss still clamped 0.66 V above a rising vdd at ss, -40 °C (664 mV on xm6 in order 1), because of the body effect. Its body now sits on sum in an isolated p-well, so it clamps at 0.52 V with 45 uA at ss, -40 °C. The worst forward bias while vdd ramps is now 516 mV (ss, -40 °C, orders 2 and 3), against 600 mV.
+
+Compensation moved off fb
+   With the Miller capacitor from gate to fb, each rising en dragged fb to -0.74 V at tt (order 4). The bias is now compensated by 13 pF (80 by 80 um) from gate to vdd, which makes gate the dominant pole and leaves no path from the kick into fb. fb stays above -27 mV at every corner and both temperature ends. A 10 pF capacitor left 55.0° of phase margin at ff, -40 °C. With 13 pF the bias loop has 61.0 to 79.6° and bias_startup settles within 9.2 to 9.5 us of the ramp and 4.5 to 7.8 us of en.
+
+Mirror outputs pulled below ground at en
+   While gate falls by a threshold after en rises, the amplifier's and slicer's bias diodes float at zero current, and the gate-drain overlap of the W 40 mirrors pulled ib_slc to -115 mV at ff, -40 °C on the schematic (-94 mV with the slicer extracted, -92 mV at tt on the first cut). 200 fF of MIM on ib_slc and ib_amp holds both above -20 mV.
+
+Cost to the data amplifier
+   The switches and the clamp add about 40 fF to sum. The amplifier's phase margin on the schematic is now 65.6 to 78.4° (68.9 to 81.6° before), and 64.6 to 76.7° with rx_amp and rx_slicer extracted. With the core extracted, the coupling time constant at tt is 5.39 and 5.87 us at -40 and 125 °C, startup_en reads first_bit_ok 1 at all three corners, and startup reads 1 at tt.
+
+startup_en at the default trtol
+   After this change startup_en read first_bit_ok 0 at tt, because rxc rose 7 ns after rxd on 12 of 93 bits. This is the clear-latch case of the timing bench. The bench now runs at trtol=1 like the other decision benches, and each of the 93 bits then gives one clock edge 169 to 238 ns after rxd.
+
+Trapezoidal ringing read as overvoltage
+   With the default trapezoidal integration the stress bench read rx_timer's clear_stack at -1.06 V for 6 ns at tt. Gear integration gives no such dip, so the stress bench runs with method=gear.
+
+Latch nodes of rx_timer above vdd (open)
+   The stacked nodes of rx_timer's nor latch (held_stack, held_n_stack) rise above vdd at the latch's first events after en rises or the supply ramp ends, up to 407 mV at tt, -40 °C in order 4, which forward-biases their p+ junctions into the n-well. The rise stays with reltol=1e-4 and a 0.5 ns step, so it is not numerical. rx_slicer's enable inverter output also overshoots the supply by 126 mV at the kit buffer's en edge (ss, -40 °C, order 4). Both cells are outside this change, and soa_overvoltage and soa_forward stand in signoff/pending for them.
+
+Crossed corners
+---------------
+
+Coupling time constant with res and cap low at ss
+   The crossed corner of ss transistors with res and cap low at 1.62 V, -40 °C read a coupling time constant of 3.92 us, under the specification's 4 us, while the locked corners read at least 4.2 us. The measured time constant runs about 10% below Rin·Cc, and it was lower at ss than at ff with the same passives (4.20 us). Cc went from 86 to 100 MIM units (about 175 pF), which gives 4.56 us there, with 8.5% droop.

@@ -72,3 +72,48 @@ The plan was reviewed before any circuit was drawn, and again later from the spe
      - low
      - en low keeps valid with cfg. Only rst_n or a new start bit clears valid.
      - tests/logic/tb_rx_logic.sv: en low after a frame keeps cfg and valid.
+   * - R3-1
+     - In the whole-receiver decode at tt, ngspice stepped 3 to 9 ns across the recovered clock's edges, and the transistor-level flip-flops of the logic skipped counts and moved on falling clock edges, so decode read 64 errors and test mode never passed while rxd and rxc were right.
+     - high
+     - The rx_top benches run the synthesised gate-level netlist with the PDK's cell models in Icarus, as a d_cosim instance inside the same ngspice run. Every analog block stays on transistors.
+     - decode_errors at tt; testmode_errors and testmode_pass at every corner.
+   * - R3-2
+     - With en low while vdd and the cable ramp, Cc drove 10 to 20 uA through Rin and Rf into the undriven aout. sum reached 2.84 V at 1.62 V supply, and aout forward-biased the output PMOS drain by 0.8 V. With en high and the cable 20 us ahead of vdd, sum reached 2.00 V.
+     - high
+     - While en is low and vdd is up, a switch holds the input network to vss. While vdd is down, a clamp that needs no supply limits it.
+     - stress at every corner and both temperature ends, in four ramp orders (project rows overvoltage, forward_bias and forward_bias_ramp); startup_en for the recovery.
+   * - R3-3
+     - Each rising en made the bias start-up kick drag fb to -0.87 V through the Miller capacitor, and xmsup saw 2.85 V from source to gate.
+     - medium
+     - fb is kept above about -0.3 V.
+     - the stress rows, whose fourth order raises en after the ramps.
+   * - R3-4
+     - The distance from rxc to rxd's falling edges, which decides each bit, was printed nowhere. It was 32 to 35 ns at the worst corners.
+     - medium
+     - The timing bench prints the guard on every bit and the delay from the probe-end edge.
+     - project row sample_guard at every corner and both temperature ends.
+   * - R3-5
+     - testmode, startup and startup_en ran only at each corner's own temperature, so ss at 125 °C and ff at -40 °C never ran the whole receiver.
+     - medium
+     - Project rows run testmode at ss, 125 °C and ff, -40 °C, and startup and startup_en at ss, 125 °C.
+     - those project rows.
+   * - R3-6
+     - At reltol=1e-3 and the default trtol, rx_timer's clear latch flipped inside one 1 ns step in three of 36 cold-corner runs, so rxc came 5 to 11 ns after an rxd edge and a '0' read as '1'.
+     - medium
+     - Every bench that judges bits or edges runs at trtol=1.
+     - timing, timer, offset and startup_en at trtol=1, and the co-simulated benches through XSPICE. The timing bench at ss, 1.62 V, -40 °C moved by at most 0.18 ns at reltol=1e-4 (design notes).
+   * - R3-7
+     - With en low the divider is off, so vref cannot hold the input network, and with vdd at 0 no switch has gate drive.
+     - high
+     - A switch to vss while vdd is up, and a clamp that needs no supply while it ramps. Forward bias is held to 0.3 V once vdd is up and to 0.6 V while it ramps.
+     - the stress rows in all four ramp orders; startup_en.
+   * - R3-8
+     - With the logic in Icarus, ngspice's supply current leaves the logic out.
+     - low
+     - decode adds the logic's current from a transistor-level run of the synthesised netlist driven by the same run's own waveforms over the busiest 10 us, and prints both parts.
+     - supply_current at tt.
+   * - R3-9
+     - The logic's timing constraints were to state a data window of 40 ns either side of the sampling edge, wider than the analog gives.
+     - low
+     - The guard row's 20 ns is the input window of the constraints.
+     - sample_guard; the flow's slack is pending with the flow.

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Crossed corners: each block's shortest bench at the crossings of benches/crossed.toml."""
+import json
 import re
 import subprocess
 import sys
@@ -37,9 +38,19 @@ def run(corner, bench, jobs):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.log").write_text(result.stdout + result.stderr)
     rows = [ROW.match(line).groups() for line in result.stdout.splitlines() if ROW.match(line)]
-    if result.returncode != 0 or not rows:
-        rows.append(("(bench)", "failed", f"exit {result.returncode}, {len(rows)} rows; see sim.log"))
+    # A missed row also ends signoff sim with exit 1, so only a run with no row at all has failed
+    if not rows:
+        rows.append(("(bench)", "failed", f"exit {result.returncode} and no row; see sim.log"))
+    (folder / "rows.json").write_text(json.dumps(rows))
     return corner, bench, rows
+
+
+def saved(corner, bench):
+    """Rows of the last run of a bench at a corner, or a row that says it has not run."""
+    path = OUT / corner["name"] / bench / "rows.json"
+    if not path.is_file():
+        return corner, bench, [("(bench)", "not run", "no run of this bench at this corner")]
+    return corner, bench, [tuple(row) for row in json.loads(path.read_text())]
 
 
 def corner_label(corner):
@@ -72,14 +83,21 @@ def write_report(results):
 
 def main(argv):
     workers = int(argv[1]) if len(argv) > 1 else 4
-    tasks = [(corner, bench) for corner in crossed_corners() for bench in BENCHES]
+    chosen = argv[2:] or BENCHES
+    unknown = set(chosen) - set(BENCHES)
+    if unknown:
+        raise SystemExit(f"crossed: unknown benches {sorted(unknown)}")
+
+    # Run the chosen benches, then report every bench from its last run
+    tasks = [(corner, bench) for corner in crossed_corners() for bench in chosen]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda task: run(*task, jobs=1), tasks))
+        list(pool.map(lambda task: run(*task, jobs=1), tasks))
+    results = [saved(corner, bench) for corner in crossed_corners() for bench in BENCHES]
     misses = write_report(results)
     print(f"crossed: {len(results)} runs, {len(misses)} rows missed or failed; written to {REPORT}")
     for corner, bench, (name, status, text) in misses:
         print(f"crossed: {status} {corner['name']} {bench} {name}: {text}")
-    return 1 if any(status == "failed" for _, _, (_, status, _) in misses) else 0
+    return 1 if any(status != "missed" for _, _, (_, status, _) in misses) else 0
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 KIT_SPICE = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT_LIBERTY = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 
@@ -68,8 +69,42 @@ def convert(json_path, top, out_path, kit_path=KIT_SPICE):
     return len(module["cells"])
 
 
+def pin_capacitance(liberty_text, cell, pin):
+    """Capacitance of one input pin in the Liberty's own unit."""
+    start = liberty_text.find(f'cell ("{cell}")')
+    if start < 0:
+        raise SystemExit(f"cell {cell} is not in the Liberty")
+    end = liberty_text.find("cell (", start + 1)
+    body = liberty_text[start:end if end > 0 else len(liberty_text)]
+    match = re.search(rf'pin \("{pin}"\)\s*{{(?:[^{{}}]|{{[^{{}}]*}})*?\bcapacitance : ([0-9.eE+-]+);', body)
+    if not match:
+        raise SystemExit(f"pin {pin} of {cell} has no capacitance in the Liberty")
+    return float(match.group(1))
+
+
+def input_load(json_path, top, liberty_path=KIT_LIBERTY):
+    """Summed pin capacitance (pF) that each input port of top drives, from the Liberty."""
+    module = json.loads(Path(json_path).read_text())["modules"][top]
+    liberty = Path(liberty_path).read_text()
+    if 'capacitive_load_unit(1.0000000000, "pf")' not in liberty:
+        raise SystemExit("the Liberty's capacitance unit is not 1 pF")
+    loads = {}
+    for name, port in module["ports"].items():
+        if port["direction"] != "input":
+            continue
+        bits = set(port["bits"])
+        loads[name] = sum(pin_capacitance(liberty, cell["type"], pin)
+                          for cell in module["cells"].values()
+                          for pin, connected in cell["connections"].items()
+                          if cell["port_directions"][pin] == "input" and bits & set(connected))
+    return loads
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         raise SystemExit("usage: logic_to_spice.py NETLIST.json OUT.spice")
     cells = convert(sys.argv[1], "rx_logic", sys.argv[2])
     print(f"logic_to_spice: {cells} cells written to {sys.argv[2]}")
+    loads = input_load(sys.argv[1], "rx_logic")
+    print("logic_to_spice: input pin load from the tt Liberty: "
+          + ", ".join(f"{name} {1000 * value:.1f} fF" for name, value in loads.items()))

@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Results table for the README from the spec/values.csv of a sign-off run."""
+import csv
+import re
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ["tt", "ss_n40C_1v62", "ff_125C_1v98"]
+NETLISTS = {"layout": "extracted core", "schematic": "schematic"}
+
+
+def rows_of(config):
+    """The [[spec]] rows of a configuration and of the files it includes, in file order."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    rows = []
+    if "include" in data:
+        rows += rows_of(data["include"])
+    return rows + data.get("spec", [])
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    unit = f" {row['unit']}" if "unit" in row else ""
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}{unit}"
+    return f"at least {low:g}{unit}" if low is not None else f"at most {high:g}{unit}"
+
+
+def place(where):
+    """Corner and the rest of a where field: 'ss_n40C_1v62 temp=125 order=2' or 'tt sample 3'."""
+    corner = where.split()[0].rstrip(",")
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner in '{where}'")
+    if "3sigma" in where:
+        return corner, "3 sigma"
+    if "sample" in where:
+        return corner, "samples"
+    temp = re.search(r"temp=(-?[0-9.]+)", where)
+    return corner, f"{float(temp.group(1)):g} °C" if temp else "corner"
+
+
+def span(values):
+    low, high = min(values), max(values)
+    text = f"{low:.4g}" if abs(high - low) < 1e-9 else f"{low:.4g} to {high:.4g}"
+    return text
+
+
+def read_values(path):
+    figures = defaultdict(lambda: defaultdict(list))
+    netlists = defaultdict(set)
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner, group = place(record["where"])
+            figures[record["row"]][(corner, group)].append(float(record["value"]))
+            netlists[record["row"]].add(NETLISTS.get(record["netlist"], record["netlist"]))
+    if not figures:
+        raise ValueError(f"{path}: no figures")
+    return figures, netlists
+
+
+def cell(groups, corner):
+    parts = [(group, values) for (where, group), values in sorted(groups.items()) if where == corner]
+    if not parts:
+        return ""
+    if len(parts) == 1:
+        group, values = parts[0]
+        if group == "3 sigma":
+            return f"{span(values)} (mean ± 3 sigma)"
+        return span(values) + (f" ({len(values)} samples)" if group == "samples" else "")
+    return " / ".join(f"{span(values)} at {group}" for group, values in parts)
+
+
+def table(config, values):
+    figures, netlists = read_values(values)
+    lines = ["| Row | Limit | tt | ss, 1.62 V | ff, 1.98 V | Netlist |", "| --- | --- | --- | --- | --- | --- |"]
+    for row in rows_of(config):
+        name = row["name"]
+        if name not in figures:
+            lines.append(f"| {name} | {limit_text(row)} | no figure | | | |")
+            continue
+        cells = [cell(figures[name], corner) for corner in CORNERS]
+        stretch = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"| {name}{stretch} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {', '.join(sorted(netlists[name]))} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: results_table.py CONFIG VALUES_CSV")
+    print(table(argv[1], argv[2]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
