@@ -14,7 +14,7 @@ at_options = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
 LOGIC_SOURCES := rtl/rx_shift.sv rtl/rx_prbs_check.sv rtl/rx_logic.sv
 
-.PHONY: all setup logic cases tables sizes sim testmode test signoff pending layout ext model-ber datasheet clean
+.PHONY: all setup logic cases tables sizes sim testmode test signoff pending layout ext crossed model-ber datasheet clean
 
 all: sim
 
@@ -80,9 +80,14 @@ CORE_CELLS := rx_amp rx_slicer
 layout: build/.setup
 	$(PYTHON) layout/draw_core.py --out build/layout --png doc
 
-# Extract the drawn core into build/extracted
-ext: layout
+# Extract the drawn core into build/extracted and rerun test mode with it at tt
+ext: layout logic
 	signoff extract signoff/core.toml $(CORE_CELLS)
+	signoff sim $(CONFIG) testmode --corner tt
+
+# Run each block's shortest bench at the crossed corners, outside CI, into doc/crossed_corners.rst
+crossed: layout
+	$(PYTHON) python/crossed.py 4
 
 # Not built yet
 model-ber datasheet:
