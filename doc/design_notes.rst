@@ -79,7 +79,7 @@ Lumped cable held the time step
    The ten-section LC ladder rings near its cutoff, about 290 MHz, after every edge, and the ringing decays slowly because it never reaches the matched source. The time step stayed near 0.4 ns for the whole run (26,500 points for 10 us of rx_afe). A 200 Ohm resistor across each 55 nH inductor damps it and cuts the points to about 4,600, while the probe-end edges move by under 0.1 ns.
 
 Slow transistor-level logic
-   Each time point of the 223-cell logic costs about 0.1 s in ngspice, so a 5 us run of rx_top at ss, 1.62 V, -40 °C took 10 min 42 s with the undamped cable. With the damped cable, ``.options bypass=1`` (which halves the cost of a time point) and KLU, the same 5 us run took 1 min 17 s, and the whole 54 us decode run at tt took 17 min 43 s. The rx_top benches are allowed 45 minutes each.
+   Each time point of the 223-cell logic costs about 0.1 s in ngspice, so a 5 us run of rx_top at ss, 1.62 V, -40 °C took 10 min 42 s with the undamped cable. With the damped cable, ``.options bypass=1`` (which halves the cost of a time point) and KLU, the same 5 us run took 1 min 17 s, and the whole 54 us decode run at tt took 17 min 43 s. The rx_top benches now co-simulate the logic in Icarus (next entry), so this cost is left only in decode's logic-current run.
 
 Logic state lost in the whole-receiver transient
    With the logic as kit cells on transistors, decode read 64 bit errors and testmode never raised pass at tt, although rxd and rxc were right. ngspice stepped over the rxc edges (a 7.8 ns step from 0 to 1.77 V was measured at tt), so the flip-flops switched inside one Newton step and some settled in the wrong state. Neither method=gear, trtol=1, chgtol=1e-16, newtrunc, a 1 ns maximum step nor dropping bypass cured it. rx_top therefore runs the synthesised netlist in Icarus, with the kit's Verilog models, as a d_cosim instance in the same ngspice run. The bridges read rxc, rxd_late and the control pins at vdd/2 and drive the outputs from 0 to vdd, and the input-pin capacitance from the tt Liberty stands on the bridged nets. At tt decode then reads no bit error, and testmode reads an error count of 0 with pass high at tt, ss_n40C_1v62 and ff_125C_1v98. Because ngspice no longer sees the logic's supply current, decode adds it from a run of the same netlist on kit cells, driven by the decode run's own waveforms, over the busiest 10 us of the frame. That run must end the window in the state that Icarus gave, or the bench fails. At tt a testmode run takes about 3 minutes and decode about 14, of which 9 are the run on kit cells.
