@@ -65,11 +65,14 @@ Other targets:
 | `make testmode AMP=0.2` | The tester's run: tm high, 32 '0' bits and 62 bits of PRBS-5 at AMP volts peak to peak, then pass and the error count. |
 | `make tables` | ngspice sweeps of nfet_01v8, nfet_01v8_lvt and pfet_01v8 (gm/ID, gm/gds and ft against VGS and L) and an inverter delay table, into build/tables. |
 | `make sizes` | Sizes every device of the leaves from the tables and the targets in sizing/, and prints each W and L with its target. |
-| `make logic` | Yosys synthesis of rtl/ onto sky130_fd_sc_hd, written as SPICE (build/logic/rx_logic.spice). |
+| `make logic` | Yosys synthesis of rtl/ onto sky130_fd_sc_hd. It writes the gate-level netlist, compiles it with the PDK's cell models into build/logic/rx_logic_cosim.vvp for the co-simulated benches, and writes it as SPICE (build/logic/rx_logic.spice) for the logic-current run. |
 | `make cases` | Writes the PWL sources of the benches into tests/cases. |
-| `make layout`, `make ext`, `make model-ber`, `make datasheet` | Not built yet. Each says so and exits non-zero. |
+| `make layout` | Draws rx_amp and rx_slicer with gdstk into build/layout and writes doc/rx_amp.png and doc/rx_slicer.png. |
+| `make ext` | Extracts the drawn core with Magic into build/extracted and reruns test mode at tt with it. |
+| `make crossed` | Runs each block's shortest bench at six crossed corners, outside CI, and writes doc/crossed_corners.rst. |
+| `make model-ber`, `make datasheet` | Not built yet. Each says so and exits non-zero. |
 
-You need ngspice, Yosys, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that this project is judged by. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice with XSPICE and its Icarus shim, Yosys, Icarus Verilog, Magic and netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that this project is judged by. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Interface
 
@@ -87,18 +90,21 @@ You need ngspice, Yosys, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, and 
 
 A frame is at least 32 '0' bits, a '1' start bit and 64 data bits. The framing arms after eight consecutive '0' bits, takes exactly the 64 bits after the start bit and then raises valid. After en rises, the start bit must come at least 50 us later, with '0' bits before it, so that the coupling network has recovered. In test mode the tester raises tm, sends 32 '0' bits and then 62 bits of PRBS-5 (x^5 + x^3 + 1, seed 11111) at 200 mVpp. The checker arms after eight '0' bits, locks on the five '1' bits that open the sequence, counts mismatches up to 15 and raises pass once 62 bits have been checked with no error.
 
+The cable may reach its 3 V before vdd is up, and en may be low while it does. While en is low and vdd is up, a switch holds the amplifier's summing node to vss, and while vdd is down a clamp that needs no supply takes the coupling capacitor's ramp current into vdd. The stress bench covers four power-up orders at every corner and both temperature ends: vdd, cable and en together, the cable 20 us ahead with en following vdd, the cable 20 us ahead with en held low, and en raised 5 us after both ramps.
+
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
 | circuits/ | one hand-written SPICE subcircuit a cell; rx_afe and rx_top are the parents |
 | rtl/ | rx_shift, rx_prbs_check and rx_logic in SystemVerilog |
+| layout/ | the gdstk script that draws rx_amp and rx_slicer |
 | benches/ | ngspice decks of the sign-off benches, the cable model and the output loads |
-| python/ | stimuli, edge and delay measurements, sizing |
-| scripts/ | device tables, logic synthesis and its SPICE writer |
+| python/ | stimuli, edge, delay and device-voltage measurements, the decode command bench, sizing, the crossed-corner runner and the results table |
+| scripts/ | device tables, logic synthesis, the co-simulation wrapper and the SPICE writer |
 | sizing/ | the design target of every MOSFET |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, the logic testbench and the generated PWL sources (tests/cases) |
-| doc/ | design review and design notes |
+| signoff/ | the sign-off configurations of the receiver (funrx.toml) and of the drawn core (core.toml), their locked limits and the pending list |
+| tests/ | pytest tests, the logic testbench, the generated PWL sources (tests/cases) and the planted faults (tests/faults) |
+| doc/ | design review, design notes, crossed corners and the layout plots |
 
 The reference for the single-cable scheme is R. N. Nagarkar, "An ASIC with Bipolar High-Voltage Transmit Switching for a Single-Cable Intra-Vascular Ultrasound Probe", MSc thesis, Delft University of Technology, 2019, section 1.4.
