@@ -64,6 +64,13 @@ xmn_gain stage2 stage1 tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 nf=1 ad
 xmp_pull stage2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sets stage2 high during clear, so the latch cannot set when rst falls
 xmp_clr stage2 switch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Stage1 is tied to the tail during clear, so it starts each ramp where it rests until the crossing.
+* Left high, it took the reset edge of the ramp through xmn_inp and xmn_gain and rose up to 0.21 V over vdd.
+* The tail follows the ramp's edge up to about 0.9 V, which an nfet alone cannot pass.
+* tie, nfet side; minimum, it carries only the load's few uA into the tail
+xmn_tie stage1 clear tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tie, pfet side; minimum
+xmp_tie stage1 switch_n tail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * restore edges
 * minimum inverter, trip is high once the ramp is below vref
@@ -73,6 +80,9 @@ xmp_s1 trip stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 
 * latch, clear wins
 * A set that comes after the first trip, or chatter at the crossing, cannot make a second rxc edge.
+* Each stacked pfet node is pulled to vss while the pfet above it is off. Left floating at vdd, such a
+* node took the gate edge and the channel charge of that pfet as it turned off, and rose up to 0.4 V
+* over the supply.
 * held = nor(clear, held_n), minimum logic
 xmn_q1 held clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor pull-down on held_n
@@ -81,14 +91,18 @@ xmn_q2 held held_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 xmp_q1 held_stack clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet of the nor
 xmp_q2 held held_n held_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties held_stack while clear is high; lvt and twice minimum, so it conducts before xmp_q1 turns off
+xmn_q5 held_stack clear vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * held_n = nor(trip, held), minimum logic
 xmn_q3 held_n trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor pull-down on held
 xmn_q4 held_n held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series pfet of the nor, on the vdd side so that the stack does not swing as trip sets the latch
+xmp_q4 held_n_stack held vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet of the nor
-xmp_q3 held_n_stack trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* series pfet of the nor
-xmp_q4 held_n held held_n_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp_q3 held_n trip held_n_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties held_n_stack while held is high; as xmn_q5
+xmn_q6 held_n_stack held vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * output buffer
 * The logic is taken to have its own clock buffer. This pair still drives 300 fF with edges under 0.5 ns at tt.

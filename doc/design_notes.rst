@@ -109,7 +109,7 @@ Cut rows off the grid
    The first drawn rx_amp and rx_slicer failed licon.2 (0.17 um) and mcon spacing (0.19 um) in both KLayout and Magic. Each cut of a row was centred and then rounded to the 5 nm grid on its own, so the pitch alternated between 0.355 and 0.365 um and some cuts stood 0.185 um apart. The script now rounds the first cut only and steps by the exact pitch.
 
 Wire estimates in the LVS netlist
-   LVS refused both schematics because the estimated wire capacitors (cw_*) are ideal elements with nothing drawn for them. The drawn cells no longer carry wire estimates, because every bench now simulates them extracted, and the extraction brings the real wiring capacitance (171 fF in rx_amp and 122 fF in rx_slicer).
+   LVS refused both schematics because the estimated wire capacitors (cw_*) are ideal elements with nothing drawn for them. The drawn cells no longer carry wire estimates, because every bench now simulates them extracted, and the extraction brings the real wiring capacitance (about 174 fF in rx_amp and 125 fF in rx_slicer).
 
 Gate contact of the ABBA pair at L 1
    With 0.29 um of diffusion between gates, the inner gate of the slicer's pair had no contact place at least 0.8 um from the middle drain's riser and 0.55 um from every column, and the script stopped. The script now widens the diffusion between the pair's gates until the contact fits (0.4 um in the slicer, 0.29 um kept in the amplifier).
@@ -143,8 +143,17 @@ startup_en at the default trtol
 Trapezoidal ringing read as overvoltage
    With the default trapezoidal integration the stress bench read rx_timer's clear_stack at -1.06 V for 6 ns at tt. Gear integration gives no such dip, so the stress bench runs with method=gear.
 
-Latch nodes of rx_timer above vdd (open)
-   The stacked nodes of rx_timer's nor latch (held_stack, held_n_stack) rise above vdd at the latch's first events after en rises or the supply ramp ends, up to 407 mV at tt, -40 °C in order 4, which forward-biases their p+ junctions into the n-well. The rise stays with reltol=1e-4 and a 0.5 ns step, so it is not numerical. rx_slicer's enable inverter output also overshoots the supply by 126 mV at the kit buffer's en edge (ss, -40 °C, order 4). Both cells are outside this change, and soa_overvoltage and soa_forward stand in signoff/pending for them.
+Latch nodes of rx_timer above vdd
+   The stacked nodes of rx_timer's nor latch (held_stack, held_n_stack) rose above vdd at the latch's first events after en rose or the supply ramp ended, up to 407 mV at tt, -40 °C in order 4, which forward-biased their p+ junctions into the n-well. The rise stayed with reltol=1e-4 and a 0.5 ns step. It happened when the upper pfet of a stack turned off while the lower one was already off. The gate edge and the channel charge of that pfet then lifted the node, which floated until it leaked away, for microseconds at -40 °C. Each stacked node now has an lvt nfet of W 0.84 to vss, driven by the gate of the pfet above it, so the node is held low whenever that pfet is off. With a minimum regular nfet the node still rose 134 mV over the supply on the clear edge (ss, -40 °C, order 4), because the nfet conducted only after the pfet had let go. In the held_n nor, xmp_q4 (gate held) now sits on the vdd side. With trip there, the stack swung at every set and pulled held 118 mV below vss in the timer bench at tt. The clear nor's stack stays within 10 mV of the supply in every order and is unchanged.
+
+Comparator stage1 at the ramp reset
+   With the latch nodes held, stage1 of the timer's comparator rose 130 to 150 mV over vdd at the first reset in order 4, and 144 to 208 mV at every reset of the timer bench (ss, tt and ff at -40 °C, every node saved). Before a reset the ramp is below vref, so stage1 rests at the supply. The ramp's reset edge of about 1.6 V in 1 ns then reaches it through xmn_inp and, as the tail follows the ramp, through xmn_gain. A transmission gate (xmn_tie, xmp_tie) now ties stage1 to the tail during clear, which is where stage1 rests once the ramp is above vref. An nfet alone did not hold it, because the tail follows the ramp's edge up to about 0.9 V. The sampling delay grows by about 1 ns. In the same timer bench no node of rx_timer now leaves the rails by more than 92 mV.
+
+Enable inverters of the drawn core
+   rx_slicer's enb overshot the supply by 126 mV at the kit buffer's en edge (ss, -40 °C, order 4), and rx_amp's by 113 mV. The extracted netlists held 1.7 fF from en to enb in the slicer and 1.5 fF in the amplifier, where their tracks and risers ran side by side, against about 7 fF on enb. The drawing now places en and enb at opposite ends of the routing channel, which leaves 0.85 fF in each cell. The slicer's xmenn is also three times the minimum width (W 1.26), so it discharges enb before the edge's charge can lift it. enb now peaks 40 mV over the supply in the slicer (ff, -40 °C) and 75 mV in the amplifier (ss, -40 °C), whose enable inverter is unchanged.
+
+Result
+   In the stress bench with rx_amp and rx_slicer extracted, the largest overvoltage and the largest forward bias with vdd up are both 75 mV (rx_amp's enb, ss, -40 °C, order 4), and the largest forward bias while vdd ramps is 519 mV (the input clamp, ss, -40 °C, orders 2 and 3).
 
 Crossed corners
 ---------------

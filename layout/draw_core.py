@@ -539,7 +539,7 @@ def amp_extras(cell, core, channel_low):
 
 def rx_amp():
     nmos = [
-        mos("xmenn", "n", "enb", "en", "vss", 0.42, 0.15),
+        mos("xmenn", "n", "enb", "en", "vss", 1.26, 0.15),
         mos("xmoff", "n", "ib", "enb", "vss", 0.42, 0.15),
         mos("xm0", "n", "ib", "ib", "vss", 2.0, 1.0),
         mos("xm5", "n", "tail", "ib", "vss", 5.4, 1.0, fingers=2),
@@ -555,14 +555,15 @@ def rx_amp():
         mos("xm4", "p", "d2", "d1", "vdd", 24.0, 1.5, fingers=4),
         mos("xm6", "p", "out", "d2", "vdd", 72.0, 1.5, fingers=12),
     ]
-    order = ["vss", "ib", "tail", "inn", "inp", "en", "enb", "d1", "d2", "out", "vdd"]
+    # Keep en and enb at opposite ends of the channel, so that their risers do not run side by side
+    order = ["vss", "enb", "ib", "tail", "inn", "inp", "d1", "d2", "out", "en", "vdd"]
     ports = ["vdd", "vss", "en", "inp", "inn", "out", "ib"]
     return CoreCell("rx_amp", nmos, pmos, ports, order, amp_extras)
 
 
 def rx_slicer():
     nmos = [
-        mos("xmenn", "n", "enb", "en", "vss", 0.42, 0.15),
+        mos("xmenn", "n", "enb", "en", "vss", 1.26, 0.15),
         mos("xmoff", "n", "ib", "enb", "vss", 0.42, 0.15),
         mos("xm0", "n", "ib", "ib", "vss", 2.0, 1.0),
         mos("xm5", "n", "tail", "ib", "vss", 4.0, 1.0, fingers=2),
@@ -584,7 +585,8 @@ def rx_slicer():
         mos("xm9", "p", "dout", "db", "vdd", 6.0, 1.0),
         mos("xminvp", "p", "out", "dout", "vdd", 2.0, 0.15),
     ]
-    order = ["vss", "ib", "tail", "inp", "inn", "en", "enb", "da", "db", "dc", "dout", "out", "vdd"]
+    # Keep en and enb at opposite ends of the channel, so that their risers do not run side by side
+    order = ["vss", "enb", "ib", "tail", "inp", "inn", "da", "db", "dc", "dout", "out", "en", "vdd"]
     ports = ["vdd", "vss", "en", "inp", "inn", "out", "ib"]
     return CoreCell("rx_slicer", nmos, pmos, ports, order)
 
