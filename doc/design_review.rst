@@ -80,13 +80,13 @@ The plan was reviewed before any circuit was drawn, and again later from the spe
    * - R3-2
      - With en low while vdd and the cable ramp, Cc drove 10 to 20 uA through Rin and Rf into the undriven aout. sum reached 2.84 V at 1.62 V supply, and aout forward-biased the output PMOS drain by 0.8 V. With en high and the cable 20 us ahead of vdd, sum reached 2.00 V.
      - high
-     - While en is low and vdd is up, a switch holds the input network to vss. While vdd is down, a clamp that needs no supply limits it.
-     - stress at every corner and both temperature ends, in four ramp orders (project rows overvoltage, forward_bias and forward_bias_ramp); startup_en for the recovery.
+     - While en is low, or the bias start-up is still active, switches in rx_input hold the summing node to vss. While vdd is down, an lvt diode in its own p-well clamps the summing node into vdd.
+     - stress at every corner and both temperature ends, in four ramp orders (project rows soa_overvoltage, soa_forward and soa_forward_ramp); startup_en and its row at ss, 125 °C for the recovery.
    * - R3-3
      - Each rising en made the bias start-up kick drag fb to -0.87 V through the Miller capacitor, and xmsup saw 2.85 V from source to gate.
      - medium
-     - fb is kept above about -0.3 V.
-     - the stress rows, whose fourth order raises en after the ramps.
+     - The bias loop is compensated by 13 pF from gate to vdd in place of the Miller capacitor to fb, so fb stays above -27 mV in every order.
+     - the stress rows, whose fourth order raises en after the ramps; bias_loop and bias_startup.
    * - R3-4
      - The distance from rxc to rxd's falling edges, which decides each bit, was printed nowhere. It was 32 to 35 ns at the worst corners.
      - medium
