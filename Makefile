@@ -85,7 +85,7 @@ ext: layout logic
 	signoff extract signoff/core.toml $(CORE_CELLS)
 	signoff sim $(CONFIG) testmode --corner tt
 
-# Run each block's shortest bench at the crossed corners, outside CI, into doc/crossed_corners.rst
+# Run each block's shortest bench at the crossed corners, outside CI, into doc/crossed_corners_table.rst
 crossed: layout
 	$(PYTHON) python/crossed.py 4
 

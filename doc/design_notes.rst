@@ -160,3 +160,6 @@ Crossed corners
 
 Coupling time constant with res and cap low at ss
    The crossed corner of ss transistors with res and cap low at 1.62 V, -40 °C read a coupling time constant of 3.92 us, under the specification's 4 us, while the locked corners read at least 4.2 us. The measured time constant runs about 10% below Rin·Cc, and it was lower at ss than at ff with the same passives (4.20 us). Cc went from 86 to 100 MIM units (about 175 pF), which gives 4.56 us there, with 8.5% droop.
+
+Sampling delay at ff with res and cap high
+   At ff, 1.98 V, 125 °C with res and cap high the sampling delay read 338 to 340 ns, past the specification's 335 ns, and startup_en's first bit failed there for the same reason. The plan's budget puts that crossing near 311 ns. The L 0.15 reset switch leaked about 4% of the discharge current at ff and 125 °C. A switch of W 80 and L 0.5 made it worse (339 to 343 ns), because its larger overlap lifts the ramp above vdd as it opens. W 40 at L 0.3 gives 325 to 330 ns there and 178 ns at the low end (ff, -40 °C, res and cap low), and Ct went from 34.85 to 34.6 um on a side to centre the two ends.

@@ -10,7 +10,7 @@ from pathlib import Path
 
 CONFIG = Path("benches/crossed.toml")
 OUT = Path("build/crossed")
-REPORT = Path("doc/crossed_corners.rst")
+REPORT = Path("doc/crossed_corners_table.rst")
 BENCHES = ["bias_loop", "bias_startup", "amp_loop", "coupling", "timing", "startup_en", "stress"]
 BLOCKS = {
     "bias_loop": "rx_bias_ota and rx_bias",
@@ -59,15 +59,15 @@ def corner_label(corner):
 
 
 def write_report(results):
-    lines = ["Crossed corners", "===============", "",
-             "This file is written by ``make crossed`` (python/crossed.py) and is not edited by hand.",
-             "Each block's shortest bench was run once, on the schematic, at each crossing below. "
-             "A row that is missed or a bench that failed is listed as it was seen.", ""]
+    lines = [".. This file is written by make crossed (python/crossed.py) and is not edited by hand.", "",
+             "Each block's shortest bench was run once at each crossing below, with rx_amp and rx_slicer "
+             "extracted and the other cells from their schematics. A row that is missed or a bench that "
+             "failed is listed as it was seen. The locked corners are not repeated here.", ""]
     misses = [(corner, bench, row) for corner, bench, rows in results for row in rows if row[1] != "met"]
     lines += [f"{len(results)} runs, {len(misses)} rows missed or failed.", ""]
     for corner in crossed_corners():
         title = f"{corner['name']} ({corner_label(corner)})"
-        lines += [title, "-" * len(title), "",
+        lines += [title, "~" * len(title), "",
                   ".. list-table::", "   :header-rows: 1", "",
                   "   * - Bench", "     - Row", "     - Result", "     - Figure"]
         for done, bench, rows in results:

@@ -69,7 +69,7 @@ Other targets:
 | `make cases` | Writes the PWL sources of the benches into tests/cases. |
 | `make layout` | Draws rx_amp and rx_slicer with gdstk into build/layout and writes doc/rx_amp.png and doc/rx_slicer.png. |
 | `make ext` | Extracts the drawn core with Magic into build/extracted and reruns test mode at tt with it. |
-| `make crossed` | Runs each block's shortest bench at six crossed corners, outside CI, and writes doc/crossed_corners.rst. |
+| `make crossed` | Runs each block's shortest bench at six crossed corners, outside CI, and writes its table into doc/crossed_corners_table.rst. |
 | `make model-ber`, `make datasheet` | Not built yet. Each says so and exits non-zero. |
 
 You need ngspice with XSPICE and its Icarus shim, Yosys, Icarus Verilog, Magic and netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that this project is judged by. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
