@@ -2,8 +2,10 @@
 .subckt rx_bias vdd vss en gate fb ib_ota ib_amp ib_slc ib_tmr kick
 
 * PMOS source and Rb
-* gm/ID 15 at 10 uA; wide for a low VSG, the OTA output cannot go below about 0.45 V at ss, -40 C
-xmsrc fb gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=81.2 ps=81.2
+* gm/ID 15 at 10 uA; wide for a low VSG, the OTA output cannot go below about 0.45 V at ss, -40 C.
+* L 2 and 160 um2 for the timer's copy: at L 1 this pair's mismatch alone gave about 3.9 ns sigma
+* of sampling delay.
+xmsrc fb gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=161.2 ps=161.2
 * 90 kOhm at tt, 27 C; 0.69 um wide to reduce the width spread
 xrb fb vss vss sky130_fd_pr__res_high_po_0p69 l=190
 
@@ -14,11 +16,11 @@ xcc gate vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
 * output mirrors
 * a quarter of the source, 2.5 uA for the OTA tail
-xmota ib_ota gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmota ib_ota gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 1:1 copies of the source, 10 uA each
-xmamp ib_amp gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=81.2 ps=81.2
-xmslc ib_slc gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=81.2 ps=81.2
-xmtmr ib_tmr gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=81.2 ps=81.2
+xmamp ib_amp gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=161.2 ps=161.2
+xmslc ib_slc gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=161.2 ps=161.2
+xmtmr ib_tmr gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=161.2 ps=161.2
 
 * output decoupling
 * Each rising en lets the slicer and amplifier diodes float at zero current while gate falls

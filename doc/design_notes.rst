@@ -155,6 +155,9 @@ Enable inverters of the drawn core
 Result
    In the stress bench with rx_amp and rx_slicer extracted, the largest overvoltage and the largest forward bias with vdd up are both 75 mV (rx_amp's enb, ss, -40 °C, order 4), and the largest forward bias while vdd ramps is 519 mV (the input clamp, ss, -40 °C, orders 2 and 3).
 
+Timer spread over mismatch
+   The first 30-sample run of the timer bench at tt gave a sampling-delay sigma of 4.71 ns, against the plan's budget of 2 ns for the mirror and comparator. Mean plus or minus 3 sigma added to the corner extremes (176 to 320 ns) then reached 162 ns, under the specification's 165 ns. The 1:1 PMOS mirror from the bias source to the timer (W 40, L 1) was the largest part, about 3.9 ns by the change below. Every PMOS of the bias mirror is now at L 2 with twice the width, four times the area at the same W/L, which gives 3.31 ns. The remaining spread, about 2.7 ns, is left in the comparator, the ramp mirror and the reference.
+
 Crossed corners
 ---------------
 

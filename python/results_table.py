@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Results table for the README from the spec/values.csv of a sign-off run."""
+"""Results table for the README from the spec folder of a sign-off run."""
 import csv
 import re
 import sys
@@ -8,7 +8,7 @@ from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ["tt", "ss_n40C_1v62", "ff_125C_1v98"]
-NETLISTS = {"layout": "extracted core", "schematic": "schematic"}
+NETLISTS = {"layout": "extracted", "schematic": "schematic", "configured": "RTL in Icarus"}
 
 
 def rows_of(config):
@@ -51,30 +51,48 @@ def span(values):
 def read_values(path):
     figures = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
+    samples = defaultdict(set)
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             corner, group = place(record["where"])
             figures[record["row"]][(corner, group)].append(float(record["value"]))
             netlists[record["row"]].add(NETLISTS.get(record["netlist"], record["netlist"]))
+            if group == "samples":
+                samples[record["row"]].add(record["where"])
     if not figures:
         raise ValueError(f"{path}: no figures")
+    for row, names in samples.items():
+        figures[row]["sample count"] = len(names)
     return figures, netlists
 
 
+def core_extracted(spec_folder, bench):
+    """Whether the run folders of a bench simulated rx_amp and rx_slicer from their extraction."""
+    texts = [deck.read_text() for deck in Path(spec_folder, bench).glob("*/cells.spice")]
+    texts = [text for text in texts if ".subckt rx_" in text]
+    if not texts:
+        return None
+    with_core = [text for text in texts if ".subckt rx_amp" in text]
+    return bool(with_core) and all("rx_amp, extracted by Magic" in text for text in with_core)
+
+
 def cell(groups, corner):
-    parts = [(group, values) for (where, group), values in sorted(groups.items()) if where == corner]
+    count = groups.get("sample count")
+    parts = [(group, values) for (where, group), values in sorted(item for item in groups.items()
+                                                                  if item[0] != "sample count")
+             if where == corner]
     if not parts:
         return ""
     if len(parts) == 1:
         group, values = parts[0]
         if group == "3 sigma":
             return f"{span(values)} (mean ± 3 sigma)"
-        return span(values) + (f" ({len(values)} samples)" if group == "samples" else "")
+        return span(values) + (f" ({count} samples)" if group == "samples" else "")
     return " / ".join(f"{span(values)} at {group}" for group, values in parts)
 
 
-def table(config, values):
-    figures, netlists = read_values(values)
+def table(config, spec_folder):
+    figures, netlists = read_values(Path(spec_folder, "values.csv"))
     lines = ["| Row | Limit | tt | ss, 1.62 V | ff, 1.98 V | Netlist |", "| --- | --- | --- | --- | --- | --- |"]
     for row in rows_of(config):
         name = row["name"]
@@ -83,14 +101,19 @@ def table(config, values):
             continue
         cells = [cell(figures[name], corner) for corner in CORNERS]
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {name}{stretch} | {limit_text(row)} | " + " | ".join(cells)
-                     + f" | {', '.join(sorted(netlists[name]))} |")
+        netlist = ", ".join(sorted(netlists[name]))
+        extracted = core_extracted(spec_folder, row["figure"].split(".")[0])
+        if extracted:
+            netlist = "core extracted, the rest schematic"
+        elif extracted is False:
+            netlist = "schematic"
+        lines.append(f"| {name}{stretch} | {limit_text(row)} | " + " | ".join(cells) + f" | {netlist} |")
     return "\n".join(lines)
 
 
 def main(argv):
     if len(argv) != 3:
-        raise SystemExit("usage: results_table.py CONFIG VALUES_CSV")
+        raise SystemExit("usage: results_table.py CONFIG SPEC_FOLDER (of a sign-off run, holding values.csv)")
     print(table(argv[1], argv[2]))
     return 0
 

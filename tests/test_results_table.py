@@ -23,7 +23,7 @@ def test_cells_per_corner_and_temperature(tmp_path):
     assert results_table.cell(figures["sample_delay"], "tt") == "230 to 232 at -40 °C / 254 at 125 °C"
     assert results_table.cell(figures["sample_delay"], "ss_n40C_1v62") == "321"
     assert results_table.cell(figures["sample_delay"], "ff_125C_1v98") == ""
-    assert netlists["amp_phase_margin"] == {"extracted core"}
+    assert netlists["amp_phase_margin"] == {"extracted"}
 
 
 def test_samples_and_three_sigma(tmp_path):
@@ -43,3 +43,21 @@ def test_unknown_corner_and_empty_file_fail(tmp_path):
         results_table.read_values(write(tmp_path / "a.csv", ["offset,nokit_corner temp=27,1.0,mV,layout"]))
     with pytest.raises(ValueError):
         results_table.read_values(write(tmp_path / "b.csv", []))
+
+
+def test_core_extracted_from_run_folders(tmp_path):
+    def run(bench, corner, text):
+        folder = tmp_path / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(text)
+
+    run("amp_loop", "tt", "* rx_amp, extracted by Magic\n.subckt rx_amp vdd\n.ends\n.subckt rx_ref vdd\n.ends\n")
+    run("mixed", "tt", "* rx_amp, extracted by Magic\n.subckt rx_amp vdd\n.ends\n")
+    run("mixed", "ss", "* rx_amp\n.subckt rx_amp vdd\n.ends\n")
+    run("bias_loop", "tt", "* rx_ref\n.subckt rx_ref vdd\n.ends\n")
+    run("rtl_logic", "tt", "* The cells of bench rtl_logic\n")
+    assert results_table.core_extracted(tmp_path, "amp_loop") is True
+    assert results_table.core_extracted(tmp_path, "mixed") is False
+    assert results_table.core_extracted(tmp_path, "bias_loop") is False
+    assert results_table.core_extracted(tmp_path, "rtl_logic") is None
+    assert results_table.core_extracted(tmp_path, "missing") is None
