@@ -17,37 +17,74 @@ The clock is recovered by a ratiometric timer. Each rising edge of the recovered
 
 ## Results
 
-All figures below come from one `signoff run signoff/funrx.toml` of commit b9bd31e, made by `.ci/run` in a fresh clone with an empty HOME. Every analog figure is from the schematic (hand-written SPICE with estimated wire loads), simulated in ngspice, and rtl_logic_failures is from the RTL in Icarus. No layout is drawn, so no figure is from an extracted layout, and the real-number model is not built, so none is from the model. A row marked open is listed in signoff/pending with its reason.
+Every figure below comes from one `signoff run signoff/funrx.toml` and one `signoff run signoff/core.toml` of commit 828c6d4, made on a machine with 8 cores. python/results_table.py wrote the first table from the run's spec folder. In the funrx run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. signoff itself labels every funrx figure "schematic", because some cells of each bench are. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The real-number model is not built, so no figure comes from a model.
 
-| Row | Limit | tt | ss, 1.62 V | ff, 1.98 V | Status |
+| Row | Limit | tt | ss, 1.62 V | ff, 1.98 V | Netlist |
 | --- | --- | --- | --- | --- | --- |
-| decode_errors | 0 | 64 | tt only | tt only | open: missed, the logic loses its state in the transient (design notes) |
-| supply_current | at most 600 uA | 157.9 uA | tt only | tt only | met |
-| testmode_errors | 0 | 0 (no bit checked) | 12 | 15 | open: missed, see the design notes |
-| testmode_pass | 1 | 0 | 0 | 0 | open: missed, see the design notes |
-| sample_delay | 165 to 335 ns | 230.3 to 254.2 | 295.5 to 322.1 | 175.9 to 199.2 | met |
-| sample_delay_stretch | 200 to 300 ns | 230.3 to 254.2 | 295.5 to 322.1 | 175.9 to 199.2 | stretch, unmet at ss and ff |
-| amp_phase_margin | at least 55° | 77.0 / 74.8 | 81.6 / 79.3 | 70.0 / 68.9 | met |
-| bias_phase_margin | at least 50° | 67.1 / 68.5 | 69.5 / 70.7 | 64.2 / 65.9 | met |
-| bias_startup | at most 50 us | 9.4 to 9.5, 5.7 to 6.2 | 9.2 to 9.5, 7.0 to 7.7 | 9.5 to 9.5, 4.5 to 4.8 | met |
-| startup_first_bit | 1 | 1 | 1 | 1 | met |
-| offset | \|mean\| + 3 sigma at most 20 mV | 7.04 mV (mean 0.30, sigma 2.25, 30 samples) | tt only | tt only | met |
-| hysteresis | at most 8 mV | 2.24 to 5.58 mV (30 samples) | tt only | tt only | met |
-| model_delay, model_ber | | not built | | | open: no model |
-| logic_bench, logic_reset, flow rows | | not built | | | open |
+| decode_errors | at most 0 | 0 |  |  | core extracted, the rest schematic |
+| testmode_errors | at most 0 | 0 | 0 | 0 | core extracted, the rest schematic |
+| testmode_pass | at least 1 | 1 | 1 | 1 | core extracted, the rest schematic |
+| sample_delay | 165 to 335 ns | 231.4 to 231.7 at -40 °C / 250.8 to 252.6 at 125 °C | 294.8 to 296.6 at -40 °C / 315.9 to 321.1 at 125 °C | 176.3 to 177.1 at -40 °C / 191.6 to 192.4 at 125 °C | core extracted, the rest schematic |
+| sample_delay_stretch (stretch) | 200 to 300 ns | 231.4 to 231.7 at -40 °C / 250.8 to 252.6 at 125 °C | 294.8 to 296.6 at -40 °C / 315.9 to 321.1 at 125 °C | 176.3 to 177.1 at -40 °C / 191.6 to 192.4 at 125 °C | core extracted, the rest schematic |
+| amp_phase_margin | at least 55 deg | 72.55 at -40 °C / 69.96 at 125 °C | 76.74 at -40 °C / 74.07 at 125 °C | 66.12 at -40 °C / 64.61 at 125 °C | core extracted, the rest schematic |
+| bias_phase_margin | at least 50 deg | 64.28 at -40 °C / 75.4 at 125 °C | 68.71 at -40 °C / 78.35 at 125 °C | 59.72 at -40 °C / 72.23 at 125 °C | schematic |
+| startup_first_bit | at least 1 | 1 | 1 | 1 | core extracted, the rest schematic |
+| bias_startup | at most 50 us | 5.766 to 9.415 at -40 °C / 6.308 to 9.542 at 125 °C | 7.092 to 9.195 at -40 °C / 7.778 to 9.523 at 125 °C | 4.508 to 9.497 at -40 °C / 4.912 to 9.549 at 125 °C | schematic |
+| offset | -20 to 20 mV | -5.11 to 4.147 (mean ± 3 sigma) |  |  | core extracted, the rest schematic |
+| hysteresis | at most 8 mV | 2.76 to 6.395 (30 samples) |  |  | core extracted, the rest schematic |
+| supply_current | at most 600 uA | 154.6 |  |  | core extracted, the rest schematic |
+| model_delay | -15 to 15 ns | no figure | | | |
+| model_ber | at most 0.0001 | no figure | | | |
+| model_ber_bits | at least 100000 | no figure | | | |
+| logic_bench | at most 0 | no figure | | | |
+| logic_reset | at most 0 | no figure | | | |
+| flow_violations | at most 0 | no figure | | | |
+| flow_setup_slack | at least 0 ns | no figure | | | |
+| flow_hold_slack | at least 0 ns | no figure | | | |
+| flow_derate | at least 5 % | no figure | | | |
+| coupling_tau | at least 4 us | 6.262 at -40 °C / 6.818 at 125 °C | 7.907 at -40 °C / 9.282 at 125 °C | 4.884 at -40 °C / 5.274 at 125 °C | core extracted, the rest schematic |
+| coupling_droop | at most 10 % | 6.054 at -40 °C / 5.552 at 125 °C | 4.147 at -40 °C / 1.328 at 125 °C | 7.728 at -40 °C / 7.521 at 125 °C | core extracted, the rest schematic |
+| cable_rxd_delay | 0 to 60 ns | 5.07 to 26.24 at -40 °C / 18.73 to 31.41 at 125 °C | 17.35 to 33.11 at -40 °C / 21.76 to 38.39 at 125 °C | 5.22 to 21.22 at -40 °C / 15.8 to 25.74 at 125 °C | core extracted, the rest schematic |
+| sample_guard | at least 20 ns | 81.93 to 154.3 at -40 °C / 95.3 to 137.1 at 125 °C | 77.6 to 172.7 at -40 °C / 55.33 to 195.1 at 125 °C | 34.15 to 206 at -40 °C / 44.44 to 193.6 at 125 °C | core extracted, the rest schematic |
+| timer_sample_delay | 165 to 335 ns | 230.7 to 244 (30 samples) |  |  | schematic |
+| startup_en_first_bit | at least 1 | 1 | 1 | 1 | core extracted, the rest schematic |
+| soa_overvoltage | at most 100 mV | 0 to 59.9 at -40 °C / 0 to 61.1 at 125 °C | 0 to 69.7 at -40 °C / 0 to 54 at 125 °C | 0 to 77.9 at -40 °C / 0 to 76.7 at 125 °C | core extracted, the rest schematic |
+| soa_forward | at most 300 mV | 0 to 56.9 at -40 °C / 0 to 53.5 at 125 °C | 0 to 69.7 at -40 °C / 0 to 41.9 at 125 °C | 0 to 76.9 at -40 °C / 0 to 67.6 at 125 °C | core extracted, the rest schematic |
+| soa_forward_ramp | at most 600 mV | 404.6 to 500.8 at -40 °C / 256.5 to 433.2 at 125 °C | 450.7 to 519.3 at -40 °C / 308.2 to 450 at 125 °C | 325.6 to 481.8 at -40 °C / 199.7 to 414.9 at 125 °C | core extracted, the rest schematic |
+| rtl_logic_failures | at most 0 | 0 |  |  | RTL in Icarus |
+| rtl_logic_checks | at least 16 | 16 |  |  | RTL in Icarus |
+| testmode_errors_ss_125C | at most 0 |  | 0 |  | core extracted, the rest schematic |
+| testmode_pass_ss_125C | at least 1 |  | 1 |  | core extracted, the rest schematic |
+| testmode_errors_ff_n40C | at most 0 |  |  | 0 | core extracted, the rest schematic |
+| testmode_pass_ff_n40C | at least 1 |  |  | 1 | core extracted, the rest schematic |
+| startup_first_bit_ss_125C | at least 1 |  | 1 |  | core extracted, the rest schematic |
+| startup_en_first_bit_ss_125C | at least 1 |  | 1 |  | core extracted, the rest schematic |
 
-Project rows, from the same run:
+Where a cell holds two figures, they are at -40 °C and at 125 °C. A range gives the least and the greatest figure of the run, over the bits, the samples or the four ramp orders of the stress bench. The locked testmode and startup rows run at each corner's own temperature, and the rows ending in _ss_125C and _ff_n40C run the whole receiver at the other end. bias_startup gives the settling time from en rising and from the start of the 10 us supply ramp. A row with no figure is not built yet and stands in signoff/pending. sample_delay_stretch is a stretch row and gates nothing: the RC spread of the PDK alone is wider than its window.
 
-| Row | Limit | tt | ss, 1.62 V | ff, 1.98 V | Status |
-| --- | --- | --- | --- | --- | --- |
-| coupling_tau | at least 4 us | 5.43 / 5.97 | 6.88 / 8.03 | 4.22 / 4.56 | met |
-| coupling_droop | under 10% over 375 ns | 6.6 / 5.5 | 4.3 / 1.3 | 8.7 / 8.3 | met |
-| cable_rxd_delay | 0 to 60 ns | 6.5 to 26.7 | 13.4 to 32.5 | 9.5 to 22.4 | met |
-| startup_en_first_bit | 1 | 1 | 1 | 1 | met |
-| rtl_logic_failures | 0 | 0 of 16 checks | | | met |
+The supply current at tt is 154.6 uA. Of this, 151.3 uA is the analog front end, from ngspice's supply current over the frame in the co-simulated run, and 3.3 uA is the logic, from a run of the synthesised netlist on the PDK's transistor-level cells driven by the same run's own rxc, rxd_late and control waveforms over its busiest 10 us.
 
-Where a cell holds two figures, they are at -40 °C and 125 °C. The run took 22 min 38 s of wall time on 8 cores, most of it in the rx_top benches. bias_startup gives the settling time from the start of the 10 us supply ramp, then from en rising. The sampling delay is measured on every bit of a 32-bit preamble and 32 mixed bits at 200 mVpp.
+The 30 samples of the timer bench at tt give a sampling delay of 237.7 ns mean and 3.3 ns sigma, so mean ± 3 sigma is 227.8 to 247.6 ns. Over the locked corners and both temperature ends the timing bench reads 176.3 ns (ff, -40 °C) to 321.1 ns (ss, 125 °C), and 176.3 to 326.9 ns at the crossed corners (doc/crossed_corners.rst). With the 3-sigma spread added, the locked extremes become 166.4 and 330.9 ns, inside 165 to 335 ns. From the probe-end edge of the cable, the sampling edge lies 182.3 to 359.2 ns into the bit over the locked corners. The guard from the sampling edge to the nearest falling edge of rxd is at least 34.2 ns (ff, -40 °C).
 
+### Drawn core
+
+rx_amp and rx_slicer are drawn by layout/draw_core.py with common-centroid input pairs and dummies, matched loads side by side and guard rings, and the amplifier holds its Miller capacitor and nulling resistor. signoff/core.toml judges each cell alone: zero DRC errors in KLayout and Magic, an LVS match in netgen, and the two rows below with the cell extracted. Both planted faults of that configuration (a via left out of the layout script, and the Miller capacitor at half its length in schematic and layout) are caught. The schematic figures come from `signoff sim signoff/core.toml amp_loop offset --schematic` on the same commit.
+
+| Row | Limit | Corner | Extracted | Schematic |
+| --- | --- | --- | --- | --- |
+| amp_phase_margin | at least 55° | tt, -40 / 125 °C | 72.6 / 70.0 | 74.1 / 71.3 |
+| | | ss, -40 / 125 °C | 76.7 / 74.1 | 78.4 / 75.7 |
+| | | ff, -40 / 125 °C | 66.1 / 64.6 | 67.3 / 65.5 |
+| hysteresis | at most 8 mV | tt, 30 samples | 2.76 to 6.40 | 2.79 to 6.04 |
+
+| Cell | Area | Size |
+| --- | --- | --- |
+| rx_amp | 1922 um² | 55.4 x 34.7 um |
+| rx_slicer | 1128.4 um² | 37.1 x 30.4 um |
+
+![rx_amp](doc/rx_amp.png)
+
+![rx_slicer](doc/rx_slicer.png)
 
 ## Set-up and use
 
