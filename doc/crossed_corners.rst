@@ -66,7 +66,7 @@ Two binding figures were missed at the crossings when they were first run. Both 
      - sample_delay, and startup_en_first_bit through it
      - 338 to 340 ns (at most 335 ns), first_bit_ok 0
      - rx_timer's reset switch at L 0.3, Ct re-centred
-     - 321 to 325 ns, first_bit_ok 1
+     - 322 to 327 ns, first_bit_ok 1
 
 sample_delay_stretch (200 to 300 ns) stays unmet at five of the six crossings, as at the locked corners. It is a stretch row, and the RC spread of the PDK alone is wider than its window.
 

@@ -17,39 +17,39 @@ ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
    * - bias_loop (rx_bias_ota and rx_bias)
      - bias_phase_margin
      - met
-     - 67.9208 deg (at least 50) at ss_rclow_n40C_1v62 temp=-40.0
+     - 66.4629 deg (at least 50) at ss_rclow_n40C_1v62 temp=-40.0
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.38313 us (at most 50) at ss_rclow_n40C_1v62 temp=-40.0; 2 values from 4.2356 to 9.3831
+     - 9.398882 us (at most 50) at ss_rclow_n40C_1v62 temp=-40.0; 2 values from 4.2192 to 9.3989
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 60.9737 deg (at least 55) at ss_rclow_n40C_1v62 temp=-40.0
+     - 60.985 deg (at least 55) at ss_rclow_n40C_1v62 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 4.555129 us (at least 4) at ss_rclow_n40C_1v62 temp=-40.0
+     - 4.555258 us (at least 4) at ss_rclow_n40C_1v62 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 8.496094 % (at most 10) at ss_rclow_n40C_1v62 temp=-40.0
+     - 8.494321 % (at most 10) at ss_rclow_n40C_1v62 temp=-40.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 178.04 ns (at least 165, at most 335) at ss_rclow_n40C_1v62 temp=-40.0; 21 values from 178.04 to 178.29
+     - 178.08 ns (at least 165, at most 335) at ss_rclow_n40C_1v62 temp=-40.0; 21 values from 178.08 to 178.35
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 178.04 ns (at least 200, at most 300) at ss_rclow_n40C_1v62 temp=-40.0; 21 values from 178.04 to 178.29, 21 outside
+     - 178.08 ns (at least 200, at most 300) at ss_rclow_n40C_1v62 temp=-40.0; 21 values from 178.08 to 178.35, 21 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 15.2 ns (at least 0, at most 60) at ss_rclow_n40C_1v62 temp=-40.0; 58 values from 15.2 to 26.46
+     - 15.2 ns (at least 0, at most 60) at ss_rclow_n40C_1v62 temp=-40.0; 63 values from 15.2 to 26.45
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 37.5 ns (at least 20) at ss_rclow_n40C_1v62 temp=-40.0; 56 values from 37.5 to 203.01
+     - 37.59 ns (at least 20) at ss_rclow_n40C_1v62 temp=-40.0; 56 values from 37.59 to 202.95
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -61,11 +61,11 @@ ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 71.8 mV (at most 100) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 71.8
+     - 70.6 mV (at most 100) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 70.6
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 71.8 mV (at most 300) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 71.8
+     - 70.6 mV (at most 300) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 70.6
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
@@ -84,39 +84,39 @@ ff_rchigh_125C_1v98 (ff, res and cap high, 1.98 V, 125 °C)
    * - bias_loop (rx_bias_ota and rx_bias)
      - bias_phase_margin
      - met
-     - 75.6335 deg (at least 50) at ff_rchigh_125C_1v98 temp=125.0
+     - 74.2637 deg (at least 50) at ff_rchigh_125C_1v98 temp=125.0
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.540398 us (at most 50) at ff_rchigh_125C_1v98 temp=125.0; 2 values from 8.2285 to 9.5404
+     - 9.554238 us (at most 50) at ff_rchigh_125C_1v98 temp=125.0; 2 values from 8.2063 to 9.5542
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 78.7671 deg (at least 55) at ff_rchigh_125C_1v98 temp=125.0
+     - 78.7099 deg (at least 55) at ff_rchigh_125C_1v98 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 10.11773 us (at least 4) at ff_rchigh_125C_1v98 temp=125.0
+     - 10.12233 us (at least 4) at ff_rchigh_125C_1v98 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 0.649669 % (at most 10) at ff_rchigh_125C_1v98 temp=125.0
+     - 0.6363794 % (at most 10) at ff_rchigh_125C_1v98 temp=125.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 325.31 ns (at least 165, at most 335) at ff_rchigh_125C_1v98 temp=125.0; 46 values from 321.33 to 325.31
+     - 326.85 ns (at least 165, at most 335) at ff_rchigh_125C_1v98 temp=125.0; 39 values from 322.18 to 326.85
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 325.31 ns (at least 200, at most 300) at ff_rchigh_125C_1v98 temp=125.0; 46 values from 321.33 to 325.31, 46 outside
+     - 326.85 ns (at least 200, at most 300) at ff_rchigh_125C_1v98 temp=125.0; 39 values from 322.18 to 326.85, 39 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 18.18 ns (at least 0, at most 60) at ff_rchigh_125C_1v98 temp=125.0; 62 values from 18.18 to 32.7
+     - 18.23 ns (at least 0, at most 60) at ff_rchigh_125C_1v98 temp=125.0; 61 values from 18.23 to 32.79
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 53.36 ns (at least 20) at ff_rchigh_125C_1v98 temp=125.0; 55 values from 53.36 to 197.14
+     - 51.39 ns (at least 20) at ff_rchigh_125C_1v98 temp=125.0; 56 values from 51.39 to 199.15
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -128,15 +128,15 @@ ff_rchigh_125C_1v98 (ff, res and cap high, 1.98 V, 125 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 55.1 mV (at most 100) at ff_rchigh_125C_1v98 order=4 temp=125.0; 4 values from 0 to 55.1
+     - 65.3 mV (at most 100) at ff_rchigh_125C_1v98 order=4 temp=125.0; 4 values from 0 to 65.3
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 55.1 mV (at most 300) at ff_rchigh_125C_1v98 order=4 temp=125.0; 4 values from 0 to 55.1
+     - 55.3 mV (at most 300) at ff_rchigh_125C_1v98 order=4 temp=125.0; 4 values from 0 to 55.3
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
-     - 413.5 mV (at most 600) at ff_rchigh_125C_1v98 order=2 temp=125.0; 4 values from 191.1 to 413.5
+     - 413.5 mV (at most 600) at ff_rchigh_125C_1v98 order=2 temp=125.0; 4 values from 191 to 413.5
 
 ss_125C_1v62 (ss, res and cap high, 1.62 V, 125 °C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -151,39 +151,39 @@ ss_125C_1v62 (ss, res and cap high, 1.62 V, 125 °C)
    * - bias_loop (rx_bias_ota and rx_bias)
      - bias_phase_margin
      - met
-     - 79.59 deg (at least 50) at ss_125C_1v62 temp=125.0
+     - 78.349 deg (at least 50) at ss_125C_1v62 temp=125.0
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.505277 us (at most 50) at ss_125C_1v62 temp=125.0; 2 values from 7.7972 to 9.5053
+     - 9.523047 us (at most 50) at ss_125C_1v62 temp=125.0; 2 values from 7.7778 to 9.523
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 74.0787 deg (at least 55) at ss_125C_1v62 temp=125.0
+     - 74.0694 deg (at least 55) at ss_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 9.281556 us (at least 4) at ss_125C_1v62 temp=125.0
+     - 9.282351 us (at least 4) at ss_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 1.33063 % (at most 10) at ss_125C_1v62 temp=125.0
+     - 1.327937 % (at most 10) at ss_125C_1v62 temp=125.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 320.38 ns (at least 165, at most 335) at ss_125C_1v62 temp=125.0; 26 values from 315.39 to 320.38
+     - 321.05 ns (at least 165, at most 335) at ss_125C_1v62 temp=125.0; 23 values from 315.95 to 321.05
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 320.38 ns (at least 200, at most 300) at ss_125C_1v62 temp=125.0; 26 values from 315.39 to 320.38, 26 outside
+     - 321.05 ns (at least 200, at most 300) at ss_125C_1v62 temp=125.0; 23 values from 315.95 to 321.05, 23 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 38.35 ns (at least 0, at most 60) at ss_125C_1v62 temp=125.0; 63 values from 21.74 to 38.35
+     - 38.39 ns (at least 0, at most 60) at ss_125C_1v62 temp=125.0; 62 values from 21.76 to 38.39
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 55.98 ns (at least 20) at ss_125C_1v62 temp=125.0; 56 values from 55.98 to 194.46
+     - 55.33 ns (at least 20) at ss_125C_1v62 temp=125.0; 56 values from 55.33 to 195.13
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -195,11 +195,11 @@ ss_125C_1v62 (ss, res and cap high, 1.62 V, 125 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 41.7 mV (at most 100) at ss_125C_1v62 order=4 temp=125.0; 4 values from 0 to 41.7
+     - 54 mV (at most 100) at ss_125C_1v62 order=1 temp=125.0; 4 values from 0 to 54
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 41.7 mV (at most 300) at ss_125C_1v62 order=4 temp=125.0; 4 values from 0 to 41.7
+     - 41.9 mV (at most 300) at ss_125C_1v62 order=4 temp=125.0; 4 values from 0 to 41.9
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
@@ -218,39 +218,39 @@ ff_n40C_1v98 (ff, res and cap low, 1.98 V, -40 °C)
    * - bias_loop (rx_bias_ota and rx_bias)
      - bias_phase_margin
      - met
-     - 61.0368 deg (at least 50) at ff_n40C_1v98 temp=-40.0
+     - 59.7231 deg (at least 50) at ff_n40C_1v98 temp=-40.0
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.48926 us (at most 50) at ff_n40C_1v98 temp=-40.0; 2 values from 4.5187 to 9.4893
+     - 9.496868 us (at most 50) at ff_n40C_1v98 temp=-40.0; 2 values from 4.5084 to 9.4969
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 66.1379 deg (at least 55) at ff_n40C_1v98 temp=-40.0
+     - 66.1181 deg (at least 55) at ff_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 4.884946 us (at least 4) at ff_n40C_1v98 temp=-40.0
+     - 4.884211 us (at least 4) at ff_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 7.718728 % (at most 10) at ff_n40C_1v98 temp=-40.0
+     - 7.727935 % (at most 10) at ff_n40C_1v98 temp=-40.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 176.32 ns (at least 165, at most 335) at ff_n40C_1v98 temp=-40.0; 20 values from 176.32 to 176.52
+     - 176.3 ns (at least 165, at most 335) at ff_n40C_1v98 temp=-40.0; 20 values from 176.3 to 177.11
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 176.32 ns (at least 200, at most 300) at ff_n40C_1v98 temp=-40.0; 20 values from 176.32 to 176.52, 20 outside
+     - 176.3 ns (at least 200, at most 300) at ff_n40C_1v98 temp=-40.0; 20 values from 176.3 to 177.11, 20 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 5.2 ns (at least 0, at most 60) at ff_n40C_1v98 temp=-40.0; 61 values from 5.2 to 21.17
+     - 5.22 ns (at least 0, at most 60) at ff_n40C_1v98 temp=-40.0; 63 values from 5.22 to 21.22
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 33.5 ns (at least 20) at ff_n40C_1v98 temp=-40.0; 55 values from 33.5 to 206.67
+     - 34.15 ns (at least 20) at ff_n40C_1v98 temp=-40.0; 56 values from 34.15 to 206.03
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -262,11 +262,11 @@ ff_n40C_1v98 (ff, res and cap low, 1.98 V, -40 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 61.2 mV (at most 100) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 61.2
+     - 77.9 mV (at most 100) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 77.9
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 59.6 mV (at most 300) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 59.6
+     - 76.9 mV (at most 300) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 76.9
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
@@ -285,39 +285,39 @@ ss_n40C_1v98 (ss, res and cap high, 1.98 V, -40 °C)
    * - bias_loop (rx_bias_ota and rx_bias)
      - bias_phase_margin
      - met
-     - 63.9883 deg (at least 50) at ss_n40C_1v98 temp=-40.0
+     - 61.8476 deg (at least 50) at ss_n40C_1v98 temp=-40.0
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.35442 us (at most 50) at ss_n40C_1v98 temp=-40.0; 2 values from 7.1086 to 9.3544
+     - 9.362765 us (at most 50) at ss_n40C_1v98 temp=-40.0; 2 values from 7.0943 to 9.3628
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 81.11739 deg (at least 55) at ss_n40C_1v98 temp=-40.0
+     - 81.09672 deg (at least 55) at ss_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 7.976642 us (at least 4) at ss_n40C_1v98 temp=-40.0
+     - 7.977003 us (at least 4) at ss_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 3.804189 % (at most 10) at ss_n40C_1v98 temp=-40.0
+     - 3.802456 % (at most 10) at ss_n40C_1v98 temp=-40.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 288.96 ns (at least 165, at most 335) at ss_n40C_1v98 temp=-40.0; 20 values from 287.52 to 288.96
+     - 289.95 ns (at least 165, at most 335) at ss_n40C_1v98 temp=-40.0; 19 values from 288.45 to 289.95
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - met
-     - 288.96 ns (at least 200, at most 300) at ss_n40C_1v98 temp=-40.0; 20 values from 287.52 to 288.96
+     - 289.95 ns (at least 200, at most 300) at ss_n40C_1v98 temp=-40.0; 19 values from 288.45 to 289.95
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 5.11 ns (at least 0, at most 60) at ss_n40C_1v98 temp=-40.0; 64 values from 5.11 to 27.44
+     - 5.12 ns (at least 0, at most 60) at ss_n40C_1v98 temp=-40.0; 64 values from 5.12 to 27.49
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 86.22 ns (at least 20) at ss_n40C_1v98 temp=-40.0; 56 values from 86.22 to 164.11
+     - 85.21 ns (at least 20) at ss_n40C_1v98 temp=-40.0; 56 values from 85.21 to 165.12
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -329,11 +329,11 @@ ss_n40C_1v98 (ss, res and cap high, 1.98 V, -40 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 60.3 mV (at most 100) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 60.3
+     - 61.1 mV (at most 100) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 61.1
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 60.3 mV (at most 300) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 60.3
+     - 53.1 mV (at most 300) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 53.1
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
@@ -352,39 +352,39 @@ ff_125C_1v62 (ff, res and cap low, 1.62 V, 125 °C)
    * - bias_loop (rx_bias_ota and rx_bias)
      - bias_phase_margin
      - met
-     - 77.7696 deg (at least 50) at ff_125C_1v62 temp=125.0
+     - 76.8093 deg (at least 50) at ff_125C_1v62 temp=125.0
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.54894 us (at most 50) at ff_125C_1v62 temp=125.0; 2 values from 4.9242 to 9.5489
+     - 9.565312 us (at most 50) at ff_125C_1v62 temp=125.0; 2 values from 4.9089 to 9.5653
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 62.4805 deg (at least 55) at ff_125C_1v62 temp=125.0
+     - 62.4773 deg (at least 55) at ff_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 5.213586 us (at least 4) at ff_125C_1v62 temp=125.0
+     - 5.212024 us (at least 4) at ff_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 8.155409 % (at most 10) at ff_125C_1v62 temp=125.0
+     - 8.171253 % (at most 10) at ff_125C_1v62 temp=125.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 193.48 ns (at least 165, at most 335) at ff_125C_1v62 temp=125.0; 24 values from 193.48 to 193.73
+     - 193.81 ns (at least 165, at most 335) at ff_125C_1v62 temp=125.0; 24 values from 193.81 to 194.1
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 193.48 ns (at least 200, at most 300) at ff_125C_1v62 temp=125.0; 24 values from 193.48 to 193.73, 24 outside
+     - 193.81 ns (at least 200, at most 300) at ff_125C_1v62 temp=125.0; 24 values from 193.81 to 194.1, 24 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 18.52 ns (at least 0, at most 60) at ff_125C_1v62 temp=125.0; 62 values from 18.52 to 29.62
+     - 18.54 ns (at least 0, at most 60) at ff_125C_1v62 temp=125.0; 61 values from 18.54 to 29.66
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 46.04 ns (at least 20) at ff_125C_1v62 temp=125.0; 56 values from 46.04 to 191.93
+     - 46.37 ns (at least 20) at ff_125C_1v62 temp=125.0; 56 values from 46.37 to 191.43
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -396,11 +396,11 @@ ff_125C_1v62 (ff, res and cap low, 1.62 V, 125 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 53.1 mV (at most 100) at ff_125C_1v62 order=4 temp=125.0; 4 values from 0 to 53.1
+     - 60.4 mV (at most 100) at ff_125C_1v62 order=4 temp=125.0; 4 values from 0 to 60.4
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 53.1 mV (at most 300) at ff_125C_1v62 order=4 temp=125.0; 4 values from 0 to 53.1
+     - 53.4 mV (at most 300) at ff_125C_1v62 order=4 temp=125.0; 4 values from 0 to 53.4
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
