@@ -35,7 +35,8 @@ xmn_off ib en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6
 * gm/ID 8.5 at 10 uA, a copy of xmn_d; stays saturated down to VDD/2 at ss
 xmn_dis ramp ib vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
-* wide enough that Ct is within 2 mV of VDD when the switch opens at ss, 1.62 V, -40 C
+* wide enough that Ct reaches VDD before the switch opens at ss, 1.62 V, -40 C (it reads 7.6 mV
+* above VDD at the middle of the opening edge, lifted through the overlap)
 * L 0.3 because at L 0.15 the switch's leakage at ff, 1.98 V, 125 C took about 4% of the discharge
 * current. A wider switch does not help, because its overlap lifts the ramp as it opens.
 xmp_sw ramp switch_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
