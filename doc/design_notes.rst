@@ -99,6 +99,9 @@ Opening bit after rest
 Sizing tables and source-coupled pairs
    The gm/ID tables are taken with the body at the source. Pairs whose source sits above the body (the bias OTA's pair by 0.41 V) read a different gm/ID at the same current density, so their target rows give the table figure and name the figure the circuit reads.
 
+Guard on the opening bits
+   The first timing run with the guard printed on every bit read 11.3 ns on the first bit at tt, 125 °C, against the 20 ns of the guard row. That bit follows the bench's rest state, in which the AC-coupled input sits on the threshold, so its rxd pulse is stretched up to the sampling edge. The guard then grew to 57 ns on the second bit and over 100 ns by the ninth. The logic arms only after eight '0' bits and the preamble has 32, so the opening bits decide nothing, and the guard is now taken from the ninth bit on. The sampling delay and the cable-to-rxd delay are still judged on every bit.
+
 Time step of the decision benches
    Finding R3-6 of the design review: at reltol=1e-3 and ngspice's default trtol of 7, rx_timer's clear latch flipped inside one 1 ns step in three of 36 front-end runs at the cold corners, so rxc rose 5 to 11 ns after an rxd edge and a '0' read as '1'. Every bench that judges bits or edges (timing, timer, offset, startup_en) now runs with ``.options trtol=1``, and the co-simulated rx_top benches get trtol=1 from XSPICE. The timing bench at ss, 1.62 V, -40 °C was run once at reltol=1e-3 and once at reltol=1e-4, both at trtol=1. Over all 63 bits the largest change was 0.12 ns in the sampling delay, 0.07 ns from cable to rxd, 0.12 ns in the guard and 0.18 ns from the probe-end edge, so reltol stays at 1e-3.
 
