@@ -32,16 +32,16 @@ KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 logic: build/logic/rx_logic.spice build/logic/rx_logic_cosim.vvp
 
-build/logic/rx_logic.v build/logic/rx_logic.json &: $(LOGIC_SOURCES) scripts/synth_logic.tcl | build/.setup
+build/logic/rx_logic.v build/logic/rx_logic.json &: $(LOGIC_SOURCES) flow/synth_logic.tcl | build/.setup
 	@mkdir -p build/logic
-	yosys -q -l build/logic/synth.log -c scripts/synth_logic.tcl
+	yosys -q -l build/logic/synth.log -c flow/synth_logic.tcl
 
-build/logic/rx_logic.spice: build/logic/rx_logic.json scripts/logic_to_spice.py
-	$(PYTHON) scripts/logic_to_spice.py build/logic/rx_logic.json $@
+build/logic/rx_logic.spice: build/logic/rx_logic.json python/logic_to_spice.py
+	$(PYTHON) python/logic_to_spice.py build/logic/rx_logic.json $@
 
-build/logic/rx_logic_cosim.vvp: build/logic/rx_logic.v scripts/rx_logic_cosim.v
+build/logic/rx_logic_cosim.vvp: build/logic/rx_logic.v benches/rx_logic_cosim.v
 	iverilog -g2005 -DFUNCTIONAL -DUNIT_DELAY=#1 -s rx_logic_cosim -I $(KIT_VERILOG) -o $@ \
-	  scripts/rx_logic_cosim.v build/logic/rx_logic.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	  benches/rx_logic_cosim.v build/logic/rx_logic.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 # Write the PWL sources of the benches
 cases:
@@ -49,7 +49,7 @@ cases:
 
 # Sweep the devices and size the leaves
 tables: build/.setup
-	$(PYTHON) scripts/tables.py
+	$(PYTHON) python/tables.py
 
 sizes: tables
 	$(PYTHON) python/size_devices.py --json build/sizing/sizes.json

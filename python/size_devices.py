@@ -61,7 +61,7 @@ def load_tables(folder):
     for model in MIN_WIDTH:
         path = Path(folder, f"{model}.csv")
         if not path.exists():
-            raise SizingError(f"{path} is missing; run scripts/tables.py")
+            raise SizingError(f"{path} is missing; run python/tables.py")
         tables[model] = load_table(path)
     return tables
 
@@ -80,7 +80,7 @@ def current_density(curves, gm_id, length, model=""):
     lengths = sorted(curves)
     if not lengths[0] <= length <= lengths[-1]:
         raise SizingError(f"L {length:g} is outside the table's {lengths[0]:g} to {lengths[-1]:g} for {model}; "
-                          "add it to LENGTHS in scripts/tables.py")
+                          "add it to LENGTHS in python/tables.py")
     if length in curves:
         return density_on_curve(curves[length], gm_id, model, length)
     for short, long in zip(lengths, lengths[1:]):

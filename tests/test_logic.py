@@ -87,7 +87,7 @@ def rx_top_instance(name):
 
 def test_cosim_ports_match_wrapper():
     print("test_logic: rx_top's bridges against the wrapper's ports")
-    wrapper = (ROOT / "scripts/rx_logic_cosim.v").read_text()
+    wrapper = (ROOT / "benches/rx_logic_cosim.v").read_text()
     header = re.search(r"module rx_logic_cosim \((.*?)\);", wrapper, re.DOTALL).group(1)
     inputs, outputs = [], []
     for direction, names in re.findall(r"(input|output)\s+([^;]*?)(?=,\s*(?:input|output)|\s*$)", header, re.DOTALL):

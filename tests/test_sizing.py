@@ -57,12 +57,12 @@ def circuit_mosfets(cell):
 
 @pytest.fixture(scope="session")
 def tables():
-    """Load the tables, running scripts/tables.py first if any is missing."""
+    """Load the tables, running python/tables.py first if any is missing."""
     if not all((TABLES / f"{model}.csv").exists() for model in size_devices.MIN_WIDTH):
         assert shutil.which("ngspice"), "ngspice is not installed, so the tables cannot be made"
-        print("test_sizing: making the tables with scripts/tables.py", flush=True)
-        run = subprocess.run([sys.executable, str(ROOT / "scripts" / "tables.py")], cwd=ROOT)
-        assert run.returncode == 0, "scripts/tables.py failed"
+        print("test_sizing: making the tables with python/tables.py", flush=True)
+        run = subprocess.run([sys.executable, str(ROOT / "python" / "tables.py")], cwd=ROOT)
+        assert run.returncode == 0, "python/tables.py failed"
     return size_devices.load_tables(TABLES)
 
 

@@ -46,7 +46,7 @@ def convert(json_path, top, out_path, kit_path=KIT_SPICE):
         return names.setdefault(bit, f"n{bit}")
 
     # Write one instance a cell, pins in the kit's order
-    lines = [f"* rx_logic, written by scripts/logic_to_spice.py from {Path(json_path).name}; do not edit",
+    lines = [f"* rx_logic, written by python/logic_to_spice.py from {Path(json_path).name}; do not edit",
              f".subckt {top} vdd vss {' '.join(ports)}"]
     for count, (name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]

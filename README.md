@@ -136,9 +136,9 @@ The cable may reach its 3 V before vdd is up, and en may be low while it does. W
 | circuits/ | one hand-written SPICE subcircuit a cell; rx_afe and rx_top are the parents |
 | rtl/ | rx_shift, rx_prbs_check and rx_logic in SystemVerilog |
 | layout/ | the gdstk script that draws rx_amp and rx_slicer |
-| benches/ | ngspice decks of the sign-off benches, the cable model and the output loads |
-| python/ | stimuli, edge, delay and device-voltage measurements, the decode command bench, sizing, the crossed-corner runner and the results table |
-| scripts/ | device tables, logic synthesis, the co-simulation wrapper and the SPICE writer |
+| benches/ | ngspice decks of the sign-off benches, the cable model, the output loads and the logic's co-simulation wrapper |
+| python/ | all the project's Python: stimuli, device tables and sizing, edge, delay and device-voltage measurements, the command benches, the logic's SPICE writer, the crossed-corner runner and the results table |
+| flow/ | the Yosys script of the co-simulated netlist |
 | sizing/ | the design target of every MOSFET |
 | signoff/ | the sign-off configurations of the receiver (funrx.toml) and of the drawn core (core.toml), their locked limits and the pending list |
 | tests/ | pytest tests, the logic testbench, the generated PWL sources (tests/cases) and the planted faults (tests/faults) |
