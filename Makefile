@@ -14,7 +14,7 @@ at_options = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
 LOGIC_SOURCES := rtl/rx_shift.sv rtl/rx_prbs_check.sv rtl/rx_logic.sv
 
-.PHONY: all setup logic cases tables sizes sim testmode test signoff pending layout ext crossed model-ber datasheet clean
+.PHONY: all setup logic cases tables sizes sim testmode test signoff pending layout ext crossed model-ber datasheet flow clean
 
 all: sim
 
@@ -85,12 +85,20 @@ ext: layout logic
 	signoff extract signoff/core.toml $(CORE_CELLS)
 	signoff sim $(CONFIG) testmode --corner tt
 
+# Run the stock OpenROAD flow on the logic into build/flow and print its figures
+flow:
+	$(PYTHON) python/flow_bench.py
+
 # Run each block's shortest bench at the crossed corners, outside CI, into doc/crossed_corners_table.rst
 crossed: layout
 	$(PYTHON) python/crossed.py 4
 
+# Run long bit-error records of the model at every corner and an amplitude sweep, into doc/model_ber.rst
+model-ber: layout
+	$(PYTHON) python/model_ber_records.py
+
 # Not built yet
-model-ber datasheet:
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending"
 	@exit 1
 

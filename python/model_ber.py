@@ -55,7 +55,7 @@ def read_noise(params_path):
 def build(folder):
     """Compile the model and its record bench with Verilator into the run folder."""
     print("model_ber: compiling the model with Verilator", flush=True)
-    result = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+    result = subprocess.run(["verilator", "--binary", "--timing", "-O3", "-CFLAGS", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                              "-Wno-ZERODLY", "--top-module", "tb_model_ber", "--Mdir", "obj_dir", "-o", "ber",
                              *map(str, SOURCES)], cwd=folder, capture_output=True, text=True)
     Path(folder, "verilator.log").write_text(result.stdout + result.stderr)
@@ -85,6 +85,17 @@ def make_params(folder):
     if result.returncode != 0 or not params.is_file():
         raise BerError("the block runs for the model's parameters failed")
     return params
+
+
+def append_record(path, amplitude, noise, records):
+    """Add this corner's record to a CSV file of long records."""
+    new = not path.is_file()
+    with path.open("a") as handle:
+        if new:
+            handle.write("corner,temp_c,vdd_v,amplitude_mv,noise_uv,bits,errors_positive,errors_negative\n")
+        handle.write(f"{os.environ.get('SIGNOFF_CORNER', 'none')},{os.environ.get('SIGNOFF_TEMP', 'none')},"
+                     f"{os.environ.get('SIGNOFF_VDD', 'none')},{amplitude * 1e3:.4g},{noise * 1e6:.4g},"
+                     f"{records['positive']['bits']},{records['positive']['errors']},{records['negative']['errors']}\n")
 
 
 def main(argv=None):
@@ -119,6 +130,8 @@ def main(argv=None):
     print(f"bits = {min(counts['bits'] for counts in records.values())}")
     for name, counts in records.items():
         print(f"errors_{name} = {counts['errors']}")
+    if os.environ.get("MODEL_BER_RECORD"):
+        append_record(Path(os.environ["MODEL_BER_RECORD"]), args.amplitude, noise, records)
     print(f"noise_rms_uv = {noise * 1e6:.4g}")
     print(f"offset_mv = {OFFSET_3SIGMA_V * 1e3:.4g}")
     print(f"amplitude_mv = {args.amplitude * 1e3:.4g}")
