@@ -60,6 +60,9 @@ let loop_deg = cph(loop)*180/pi
 let dc_loop_gain_db = loop_db[0]
 print dc_loop_gain_db
 
+* keep the loop gain and phase for the datasheet
+wrdata amp_loop.dat loop_db loop_deg
+
 * find the crossover; a failed measure leaves the preset value
 let crossover = -1
 meas ac crossover when loop_db=0 fall=1
