@@ -97,10 +97,9 @@ crossed: layout
 model-ber: layout
 	$(PYTHON) python/model_ber_records.py
 
-# Not built yet
-datasheet:
-	@echo "make $@: not built yet; see signoff/pending"
-	@exit 1
+# Write doc/datasheet.md and its plots from the last signoff run of signoff/funrx.toml
+datasheet: build/.setup
+	$(PYTHON) python/datasheet.py
 
 clean:
 	rm -rf build

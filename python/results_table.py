@@ -10,6 +10,14 @@ from pathlib import Path
 CORNERS = ["tt", "ss_n40C_1v62", "ff_125C_1v98"]
 NETLISTS = {"layout": "extracted", "schematic": "schematic", "configured": "RTL in Icarus"}
 
+# Command benches whose figures come from something other than a netlist of the analog cells
+BENCH_NETLISTS = {
+    "model_delay": "model against transistors, core extracted, the rest schematic",
+    "model_ber": "model",
+    "logic": "model with the RTL, and the synthesised netlist, in Icarus",
+    "flow": "routed layout of the stock flow",
+}
+
 
 def rows_of(config):
     """The [[spec]] rows of a configuration and of the files it includes, in file order."""
@@ -102,8 +110,11 @@ def table(config, spec_folder):
         cells = [cell(figures[name], corner) for corner in CORNERS]
         stretch = " (stretch)" if row.get("stretch") else ""
         netlist = ", ".join(sorted(netlists[name]))
-        extracted = core_extracted(spec_folder, row["figure"].split(".")[0])
-        if extracted:
+        bench = row["figure"].split(".")[0]
+        extracted = core_extracted(spec_folder, bench)
+        if bench in BENCH_NETLISTS:
+            netlist = BENCH_NETLISTS[bench]
+        elif extracted:
             netlist = "core extracted, the rest schematic"
         elif extracted is False:
             netlist = "schematic"

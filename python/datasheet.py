@@ -1,0 +1,300 @@
+#!/usr/bin/env python3
+"""Datasheet from the last sign-off run."""
+import argparse
+import csv
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import results_table  # noqa: E402
+from funrx import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER_LABELS = {"tt": "tt, 1.8 V", "ss_n40C_1v62": "ss, 1.62 V", "ff_125C_1v98": "ff, 1.98 V"}
+FIGURE_SIZE = (6.0, 3.4)
+
+
+class DatasheetError(Exception):
+    """A figure or run file that the datasheet needs and cannot find."""
+
+
+def run_folder(spec, bench, pattern):
+    """The one run folder of a bench whose name matches a glob pattern."""
+    folders = sorted(Path(spec, bench).glob(pattern))
+    if not folders:
+        raise DatasheetError(f"no run folder {bench}/{pattern} in {spec}")
+    return folders[0]
+
+
+def values_of(spec, row):
+    """(where, value) of every figure of one row in the run's values.csv."""
+    with open(Path(spec, "values.csv"), newline="") as handle:
+        found = [(record["where"], float(record["value"])) for record in csv.DictReader(handle)
+                 if record["row"] == row]
+    if not found:
+        raise DatasheetError(f"values.csv holds no figure of {row}")
+    return found
+
+
+def temperature_of(where):
+    match = re.search(r"temp=(-?[0-9.]+)", where)
+    if not match:
+        raise DatasheetError(f"no temperature in '{where}'")
+    return float(match.group(1))
+
+
+# Plots
+
+def plot_sample_delay(spec, out):
+    """Sampling delay against temperature at each corner, least and greatest over the bits."""
+    spread = defaultdict(lambda: defaultdict(list))
+    for where, value in values_of(spec, "sample_delay"):
+        spread[where.split()[0]][temperature_of(where)].append(value)
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for corner, label in CORNER_LABELS.items():
+        temps = sorted(spread[corner])
+        if not temps:
+            raise DatasheetError(f"no sample_delay at {corner}")
+        low = [min(spread[corner][t]) for t in temps]
+        high = [max(spread[corner][t]) for t in temps]
+        axis.fill_between(temps, low, high, alpha=0.3)
+        axis.plot(temps, [(a + b) / 2 for a, b in zip(low, high)], marker="o", label=label)
+    axis.axhspan(165, 335, color="0.9", zorder=0, label="165 to 335 ns")
+    axis.set_xlabel("Temperature (°C)")
+    axis.set_ylabel("rxd to rxc delay (ns)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(figure, out)
+
+
+def plot_loop(spec, out):
+    """Loop gain and phase of the data amplifier at tt, both temperature ends."""
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True)
+    for folder in sorted(Path(spec, "amp_loop").glob("tt_temp_*")):
+        data = np.loadtxt(folder / "amp_loop.dat")
+        if data.ndim != 2 or data.shape[1] < 4:
+            raise DatasheetError(f"{folder / 'amp_loop.dat'} does not hold the loop gain and phase")
+        label = f"{temperature_of(folder.name.replace('_temp_', ' temp=')):g} °C"
+        gain_axis.semilogx(data[:, 0], data[:, 1], label=label)
+        phase_axis.semilogx(data[:, 0], data[:, 3], label=label)
+    if not gain_axis.lines:
+        raise DatasheetError("no amp_loop run at tt")
+    gain_axis.axhline(0, color="0.5", linewidth=0.8)
+    gain_axis.set_ylabel("Loop gain (dB)")
+    phase_axis.axhline(-180, color="0.5", linewidth=0.8)
+    phase_axis.set_ylabel("Phase (°)")
+    phase_axis.set_xlabel("Frequency (Hz)")
+    gain_axis.legend(fontsize=8)
+    gain_axis.grid(alpha=0.3)
+    phase_axis.grid(alpha=0.3)
+    save(figure, out)
+
+
+def plot_offset(spec, out):
+    """Histogram of the input-referred offset over the mismatch samples."""
+    values = [value for _, value in values_of(spec, "offset")]
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    axis.hist(values, bins=12, edgecolor="black")
+    axis.set_xlabel("Input-referred offset (mV)")
+    axis.set_ylabel("Samples")
+    axis.set_title(f"{len(values)} samples, mean {np.mean(values):.2f} mV, sigma {np.std(values, ddof=1):.2f} mV",
+                   fontsize=9)
+    save(figure, out)
+    return len(values)
+
+
+def plot_waveforms(spec, out):
+    """Probe voltage, aout, rxd and rxc of four bits at tt, 200 mVpp."""
+    folder = run_folder(spec, "timing", "tt_temp_125")
+    names = ["probe", "rxd", "rxc", "aout", "vref"]
+    time, waves = measure.read_wrdata(folder / "timing.dat", names)
+    start, stop = 17.0e-6, 19.0e-6
+    keep = (time >= start) & (time <= stop)
+    micro = time[keep] * 1e6
+    figure, axes = plt.subplots(3, 1, figsize=(6.0, 5.0), sharex=True)
+    axes[0].plot(micro, waves["probe"][keep], color="C0")
+    axes[0].set_ylabel("Probe (V)")
+    axes[1].plot(micro, waves["aout"][keep], color="C1", label="aout")
+    axes[1].plot(micro, waves["vref"][keep], color="0.5", linestyle="--", label="vref")
+    axes[1].set_ylabel("aout (V)")
+    axes[1].legend(fontsize=8, loc="upper right")
+    axes[2].plot(micro, waves["rxd"][keep], color="C2", label="rxd")
+    axes[2].plot(micro, waves["rxc"][keep], color="C3", label="rxc")
+    axes[2].set_ylabel("Logic (V)")
+    axes[2].set_xlabel("Time (us)")
+    axes[2].legend(fontsize=8, loc="upper right")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    save(figure, out)
+
+
+def plot_model_delay(spec, out):
+    """Sampling delay of the model and of the transistors, bit by bit, at every corner."""
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for index, (corner, label) in enumerate(CORNER_LABELS.items()):
+        folder = run_folder(spec, "model_delay", f"{corner}*")
+        path = folder / "model_delay.csv"
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing")
+        with path.open(newline="") as handle:
+            records = list(csv.DictReader(handle))
+        if not records:
+            raise DatasheetError(f"{path} is empty")
+        bits = [int(record["bit"]) for record in records]
+        axis.plot(bits, [float(record["transistor_rxd_ns"]) for record in records], marker="o", markersize=3,
+                  linestyle="none", color=f"C{index}", label=f"{label}, transistors")
+        axis.plot(bits, [float(record["model_rxd_ns"]) for record in records], color=f"C{index}",
+                  label=f"{label}, model")
+    axis.set_xlabel("Bit")
+    axis.set_ylabel("rxd to rxc delay (ns)")
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    save(figure, out)
+
+
+def save(figure, out):
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+    print(f"datasheet: wrote {out.relative_to(ROOT)}", flush=True)
+
+
+# Text
+
+def interface():
+    return """## Interface
+
+| Pin | Direction | Allowed range | Description |
+| --- | --- | --- | --- |
+| cable | input | 0 to 3.5 V | probe end of the cable: 3 V with 200 to 500 mVpp of modulation |
+| vdd | supply | 1.62 to 1.98 V | supply of the analog cells and the logic |
+| vss | supply | 0 V | ground |
+| en | input | 0 to vdd | high to receive. Low powers the analog cells down and returns the framing to idle. cfg and valid are kept. |
+| rst_n | input | 0 to vdd | asynchronous reset of all logic, low active |
+| tm | input | 0 to vdd | high enables the PRBS-5 checker. Low holds it clear. |
+| cfg[63:0] | output | 0 to vdd | configuration word. Each bit enters cfg[0], so the first data bit of a frame ends in cfg[63]. |
+| valid | output | 0 to vdd | high once a whole frame has been taken, low from the next start bit |
+| pass, err[3:0] | output | 0 to vdd | test-mode result and saturating error count |
+| rxd, rxc | output | 0 to vdd | recovered data and sampling clock |
+
+The cable may reach its 3 V before vdd is up, and en may be low while it does. You may power the receiver up in any of the four orders that the stress bench covers at every corner and both temperature ends:
+
+| Order | Sequence |
+| --- | --- |
+| 1 | vdd, cable and en ramp together over 10 us |
+| 2 | the cable ramps 20 us ahead of vdd, and en follows vdd |
+| 3 | the cable ramps 20 us ahead of vdd, and en stays low |
+| 4 | en rises 5 us after both ramps |
+
+In every order no terminal pair of a 1.8 V MOSFET sees more than the supply plus 100 mV. Once vdd is up no junction is forward biased by more than 300 mV, and while vdd ramps by no more than 600 mV.
+"""
+
+
+def operation():
+    return """## Operating conditions
+
+| Quantity | Range |
+| --- | --- |
+| Supply vdd | 1.62 to 1.98 V |
+| Temperature | -40 to 125 °C |
+| Cable DC level | 3 V |
+| Modulation | 200 to 500 mVpp, rising at the start of every bit |
+| Bit rate | 2 Mb/s, 500 ns a bit |
+| '0' and '1' | line high for 125 ns and for 375 ns |
+| Cable | 2 m, 42 AWG, matched at the system end |
+
+## Using the receiver
+
+You send a frame as at least 32 '0' bits, a '1' start bit and 64 data bits. The framing arms after eight consecutive '0' bits, takes exactly the 64 bits after the start bit and then raises valid. It ignores the line until it is armed again, so a stray edge on an idle line never reaches cfg. After en rises, send the start bit at least 50 us later, with '0' bits before it, so that the coupling network has recovered.
+
+To test a die, raise tm, send 32 '0' bits and then 62 bits of PRBS-5 (x^5 + x^3 + 1, seed 11111, first bits 11111000110111) at 200 mVpp. The checker arms after eight '0' bits, locks on the five '1' bits that open the sequence, counts mismatches up to 15 and raises pass once 62 bits have been checked with no error. cfg is not changed by a test run.
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", default=str(ROOT / "build" / "signoff" / "funrx" / "spec"),
+                        help="spec folder of the sign-off run of signoff/funrx.toml")
+    parser.add_argument("--commit", help="commit of the sign-off run (default: HEAD)")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    args = parser.parse_args(argv)
+
+    spec = Path(args.spec)
+    out = Path(args.out)
+    commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                           text=True).stdout.strip()
+    try:
+        for name in ("table.md", "values.csv"):
+            if not Path(spec, name).is_file():
+                raise DatasheetError(f"{spec / name} is missing; run signoff run signoff/funrx.toml first")
+        table = results_table.table(ROOT / "signoff" / "funrx.toml", spec)
+        plot_sample_delay(spec, out.parent / "datasheet_sample_delay.png")
+        plot_loop(spec, out.parent / "datasheet_amp_loop.png")
+        samples = plot_offset(spec, out.parent / "datasheet_offset.png")
+        plot_waveforms(spec, out.parent / "datasheet_waveforms.png")
+        plot_model_delay(spec, out.parent / "datasheet_model_delay.png")
+    except (DatasheetError, OSError, ValueError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    run = f"the sign-off run of signoff/funrx.toml on commit {commit}"
+    text = f"""<!-- Written by python/datasheet.py (make datasheet) from {run}; do not edit. -->
+
+# funrx
+
+funrx receives the configuration word of a single-cable intravascular ultrasound probe ASIC. The system end of the cable holds the line at 3 V and raises it for each bit, and funrx recovers the bits and a sampling clock from that modulation, shifts a framed 64-bit word into its configuration register, and in test mode checks a PRBS-5 sequence. It is built in SKY130 on 1.8 V devices.
+
+The sampling clock comes from a ratiometric timer. Each rising edge of the recovered data charges a MIM capacitor to vdd, and a copy of the bias current vdd/(2 Rb) discharges it. A comparator raises rxc when the ramp crosses vdd/2, so the sampling delay is Rb·Ct and holds no vdd.
+
+{interface()}
+{operation()}
+## Results
+
+Every figure in this table comes from {run}. In it, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, and every other analog cell from its schematic with estimated wire loads. Where a cell holds two figures, they are at -40 °C and at 125 °C, and a range gives the least and the greatest figure over the bits, samples or ramp orders. The model rows come from the real-number model with parameters from block runs at the same corner, the logic rows from Icarus, and the flow rows from the routed layout of the stock OpenROAD flow.
+
+{table}
+
+## Curves
+
+Sampling delay against temperature at each corner, the band covering every bit of the timing bench at 200 mVpp (schematic with the core extracted, {run}):
+
+![Sampling delay](datasheet_sample_delay.png)
+
+Loop gain and phase of the data amplifier at tt, opened at aout with its real loads (schematic with the core extracted, {run}):
+
+![Amplifier loop](datasheet_amp_loop.png)
+
+Input-referred offset over the {samples} mismatch samples of the offset bench at tt (schematic with the core extracted, {run}):
+
+![Offset](datasheet_offset.png)
+
+Probe voltage, aout, rxd and rxc over four bits at 200 mVpp, tt and 125 °C, from the timing bench (schematic with the core extracted, {run}):
+
+![Waveforms](datasheet_waveforms.png)
+
+Sampling delay of the real-number model and of the transistors, bit by bit, on the timing bench's pattern (model with parameters from block runs against the schematic with the core extracted, {run}):
+
+![Model against transistors](datasheet_model_delay.png)
+
+Layout of the drawn core, rx_amp and rx_slicer, from layout/draw_core.py:
+
+![rx_amp](rx_amp.png)
+
+![rx_slicer](rx_slicer.png)
+"""
+    out.write_text(text)
+    print(f"datasheet: wrote {out.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
