@@ -165,7 +165,7 @@ def save(figure, out):
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     plt.close(figure)
-    print(f"datasheet: wrote {out.relative_to(ROOT)}", flush=True)
+    print(f"datasheet: wrote {out.name}", flush=True)
 
 
 # Text
@@ -292,7 +292,7 @@ Layout of the drawn core, rx_amp and rx_slicer, from layout/draw_core.py:
 ![rx_slicer](rx_slicer.png)
 """
     out.write_text(text)
-    print(f"datasheet: wrote {out.relative_to(ROOT)}")
+    print(f"datasheet: wrote {out.name}")
     return 0
 
 
