@@ -22,7 +22,7 @@ all: sim
 setup: build/.setup
 build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
-	@for tool in ngspice yosys iverilog vvp signoff; do \
+	@for tool in ngspice yosys iverilog vvp verilator openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "setup: PDK_ROOT does not hold sky130A"; exit 1; }
 	@mkdir -p build && touch $@

@@ -107,9 +107,11 @@ Other targets:
 | `make layout` | Draws rx_amp and rx_slicer with gdstk into build/layout and writes doc/rx_amp.png and doc/rx_slicer.png. |
 | `make ext` | Extracts the drawn core with Magic into build/extracted and reruns test mode at tt with it. |
 | `make crossed` | Runs each block's shortest bench at six crossed corners, outside CI, and writes its table into doc/crossed_corners_table.rst. |
-| `make model-ber`, `make datasheet` | Not built yet. Each says so and exits non-zero. |
+| `make flow` | Runs the PDK's stock OpenROAD flow on rx_logic (sky130hd) into build/flow and prints its violations, slacks at the slow and fast Liberty corners and area. |
+| `make model-ber` | Long bit-error records of the real-number model: 1e6 bits at 100 mVpp at every corner and temperature end, and an amplitude sweep at tt. The results go into doc/model_ber.rst, failed runs too. |
+| `make datasheet` | Writes doc/datasheet.md and its plots from the last `signoff run signoff/funrx.toml`. |
 
-You need ngspice with XSPICE and its Icarus shim, Yosys, Icarus Verilog, Magic and netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that this project is judged by. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice with XSPICE and its Icarus shim, Yosys, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic and netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that this project is judged by. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Interface
 
@@ -138,7 +140,8 @@ The cable may reach its 3 V before vdd is up, and en may be low while it does. W
 | layout/ | the gdstk script that draws rx_amp and rx_slicer |
 | benches/ | ngspice decks of the sign-off benches, the cable model, the output loads and the logic's co-simulation wrapper |
 | python/ | all the project's Python: stimuli, device tables and sizing, edge, delay and device-voltage measurements, the command benches, the logic's SPICE writer, the crossed-corner runner and the results table |
-| flow/ | the Yosys script of the co-simulated netlist |
+| model/ | the real-number model of the chain, the cable source and the model's bit-error bench |
+| flow/ | the Yosys script of the co-simulated netlist, and the constraints and configuration of the stock OpenROAD flow |
 | sizing/ | the design target of every MOSFET |
 | signoff/ | the sign-off configurations of the receiver (funrx.toml) and of the drawn core (core.toml), their locked limits and the pending list |
 | tests/ | pytest tests, the logic testbench, the generated PWL sources (tests/cases) and the planted faults (tests/faults) |
