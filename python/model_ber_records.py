@@ -54,6 +54,14 @@ def write_table(record, failed, out, commit):
         lines += [f"   * - {row['corner']}", f"     - {float(row['temp_c']):g}", f"     - {row['amplitude_mv']}",
                   f"     - {row['noise_uv']}", f"     - {row['bits']}", f"     - {row['errors_positive']}",
                   f"     - {row['errors_negative']}"]
+    sweep = [row for row in rows if row["corner"] == "tt" and int(row["bits"]) < max(int(r["bits"]) for r in rows)]
+    clean = [float(row["amplitude_mv"]) for row in sweep
+             if int(row["errors_positive"]) == 0 and int(row["errors_negative"]) == 0]
+    failing = [float(row["amplitude_mv"]) for row in sweep if float(row["amplitude_mv"]) not in clean]
+    if clean and failing:
+        lines += ["", f"In the amplitude sweep at tt, the lowest amplitude with no error in either record is "
+                      f"{min(a for a in clean if a > max(failing)):g} mVpp, and errors start at "
+                      f"{max(failing):g} mVpp."]
     if failed:
         lines += ["", "These runs failed and have no row:", ""]
         lines += [f"- {item}" for item in failed]
@@ -66,14 +74,20 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=1000000, help="bits per record at each corner")
     parser.add_argument("--sweep-bits", type=int, default=100000, help="bits per record of the amplitude sweep")
     parser.add_argument("--out", default=str(ROOT / "doc" / "model_ber.rst"))
+    parser.add_argument("--table-only", action="store_true", help="rewrite the page from the last records")
     args = parser.parse_args(argv)
 
     folder = ROOT / "build" / "model_ber_records"
     folder.mkdir(parents=True, exist_ok=True)
     record = folder / "records.csv"
+    if args.table_only:
+        commit = (folder / "commit").read_text().strip()
+        write_table(record, [], Path(args.out), commit)
+        return 0
     record.unlink(missing_ok=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
+    (folder / "commit").write_text(commit + "\n")
 
     # Run the long records at every corner and temperature end, then sweep the amplitude at tt
     failed = []
