@@ -42,12 +42,12 @@ abridge_out [
 + ] logic_out
 
 * input pins of the logic, from the tt Liberty of sky130_fd_sc_hd
-* rxc: 37 dfrtp_1 CLK and the dlclkp_4 CLK; rst_n: 65 dfrtp_1 RESET_B and two gates
-cpin_rxc rxc vss 71.03f
-cpin_rxd rxd_late vss 36.45f
-cpin_rst rst_n vss 237.53f
+* rxc: 37 dfrtp_1 CLK and the and2 ahead of the dlclkp_4; rst_n: 65 dfrtp_1 RESET_B and three gates
+cpin_rxc rxc vss 67.79f
+cpin_rxd rxd_late vss 30.86f
+cpin_rst rst_n vss 239.13f
 cpin_en en vss 3.84f
-cpin_tm tm vss 6.27f
+cpin_tm tm vss 6.37f
 
 * wire estimates
 cw_rxc rxc vss 30f

@@ -90,6 +90,11 @@ Second clock edge at reltol 1e-3
 Unknown register after reset in Icarus
    The clock gate of rx_shift is a dlclkp latch with no reset. In decode the receiver's operating point holds rxc high, so the latch never opens before rst_n is released at 0.5 us, and the kit's Verilog models then make cfg unknown from its first bits (all 64 by 0.6 us) until the frame shifts known bits in. Silicon cannot clock the register there, because the gated clock can only rise after rxc has fallen and the latch has taken the idle enable. decode reads cfg only after the frame, so it is not affected, but a reset test in Icarus with rxc high at reset would find unknown outputs. A clock gate that reset clears, or a reset test that first lets rxc fall, avoids this.
 
+Clock gate held by reset
+   The reset test of the synthesised netlist (tests/logic/tb_reset.sv, Icarus with the kit's models) counted 1064 unknown output bits over its ten checks, all in the cases where rxc stayed high from power-up through reset. The kit's flip-flop keeps its state when reset is released only while its clock is known. With the gated clock unknown, cfg[0] went unknown at the release whenever rxd was high, and every later change at a bit's input carried the unknown one bit further, so all 64 bits were unknown 64 ns later (the models give each cell 1 ns). With rxd low at the release, the unknown entered at rxd's next change, and it stayed until a frame shifted it out.
+
+   rst_n now also gates the clock of the dlclkp (one and2 from rxc). The latch is transparent while reset is low and takes the idle enable, so the gated clock is low when rst_n rises, whatever rxc does. The 64 register bits keep the clock gate and have no enable muxes. The reset test now counts no unknown output, the logic bench passes all 31 checks around the model with parameters from block runs on the schematic at tt, and testmode on the schematic at tt reads an error count of 0 with pass high. The and2 delays the latch's closing edge by about 0.08 ns in the tt Liberty, which comes off the hold margin of the gate's enable. By the same tables that margin was about 0.15 ns before the change (0.28 ns from clock to output of the framing flip-flop against a 0.13 ns hold time). A frame through the new netlist on kit cells in ngspice at tt, with 1 ns rxc edges and no wiring, left the register holding the sent word with valid high, so the start bit was not taken and the last bit was.
+
 Power-domain cells in the synthesised logic
    abc first mapped two gates onto sky130_fd_sc_hd__lpflow_inputiso1p_1 and lpflow_isobufsrc_1, which are isolation cells of the low-power flow and have no place in a single-supply block. Synthesis now excludes the lpflow cells from dfflibmap and abc.
 

@@ -19,14 +19,20 @@ def run(folder):
                     str(kit / "primitives.v"), str(kit / "sky130_fd_sc_hd.v"), *sources,
                     str(ROOT / "tests/logic/tb_rx_logic.sv")], check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
-    checks = re.findall(r"^(ok|FAIL) ", result.stdout, re.MULTILINE)
-    summary = re.search(r"^(\d+) failures$", result.stdout, re.MULTILINE)
-    if not checks or not summary:
+    checks, failures = count_checks(result.stdout)
+    return checks, failures, result.stdout
+
+
+def count_checks(log):
+    """Checks and failures of a self-checking testbench, its ok and FAIL lines against its one summary line."""
+    checks = re.findall(r"^(ok|FAIL) ", log, re.MULTILINE)
+    summary = re.findall(r"^(\d+) failures$", log, re.MULTILINE)
+    if not checks or len(summary) != 1:
         raise RuntimeError("the logic testbench printed no checks or no summary")
     failures = checks.count("FAIL")
-    if failures != int(summary.group(1)):
+    if failures != int(summary[0]):
         raise RuntimeError("the logic testbench's summary disagrees with its checks")
-    return len(checks), failures, result.stdout
+    return len(checks), failures
 
 
 def main():

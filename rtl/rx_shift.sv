@@ -56,10 +56,13 @@ module rx_shift (
     end
   end
 
-  // Gate the register clock to the 64 data bits
+  // Gate the register clock to the 64 data bits. Reset holds the gate's own clock low, so that its
+  // latch, which has no reset, takes the idle enable even while rxc stays high.
+  logic gate_clk;
   logic shift_clk;
+  assign gate_clk = clk & rst_n;
   sky130_fd_sc_hd__dlclkp_4 shift_gate (
-      .CLK (clk),
+      .CLK (gate_clk),
       .GATE(shifting),
       .GCLK(shift_clk)
   );

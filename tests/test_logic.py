@@ -64,7 +64,14 @@ def test_netlist_clock_gate(netlist):
     gates = re.findall(r"^x\d+ (.*) sky130_fd_sc_hd__dlclkp_4$", netlist, re.MULTILINE)
     assert len(gates) == 1
     pins = dict(zip(order, gates[0].split()))
-    assert pins["CLK"] == "rxc"
+
+    # Reset holds the gate's own clock low through one and2 from rxc
+    and_order = kit_order("sky130_fd_sc_hd__and2_0")
+    ands = [dict(zip(and_order, line.split()))
+            for line in re.findall(r"^x\d+ (.*) sky130_fd_sc_hd__and2_\d+$", netlist, re.MULTILINE)]
+    drivers = [pins_of for pins_of in ands if pins_of["X"] == pins["CLK"]]
+    assert len(drivers) == 1
+    assert {drivers[0]["A"], drivers[0]["B"]} == {"rxc", "rst_n"}
 
 
 @pytest.fixture(scope="module")
