@@ -174,3 +174,12 @@ Coupling time constant with res and cap low at ss
 
 Sampling delay at ff with res and cap high
    At ff, 1.98 V, 125 °C with res and cap high the sampling delay read 338 to 340 ns, past the specification's 335 ns, and startup_en's first bit failed there for the same reason. The plan's budget puts that crossing near 311 ns. The L 0.15 reset switch leaked about 4% of the discharge current at ff and 125 °C. A switch of W 80 and L 0.5 made it worse (339 to 343 ns), because its larger overlap lifts the ramp above vdd as it opens. W 40 at L 0.3 gives 325 to 330 ns there and 178 ns at the low end (ff, -40 °C, res and cap low), and Ct went from 34.85 to 34.6 um on a side to centre the two ends.
+
+Model
+-----
+
+Amplifier faster in the model than on transistors
+   The model's amplifier is one pole at the measured closed-loop bandwidth (28 MHz at tt), which has 5.6 ns of group delay. An .ac run of the front end at 2 to 5 MHz reads 10.3 ns at tt, 11.7 ns at ss and 9.1 ns at ff, because the second pole and the zero of Cf add to it. On the timing bench's pattern the model's aout therefore reaches its midpoint about 4 ns ahead of the transistors, and the model's sampling edge is 3 to 5 ns early from the source at ss and ff (model_delay reads -5.0 and -5.4 ns there). A dead time equal to the missing group delay brought the last bits to within 0.5 ns at tt, but moved the first bit from +8.6 to +12.7 ns, so it was not taken. The one-pole amplifier stays, and model_delay holds the error to 15 ns.
+
+Opening bits of the timing bench
+   At ss and ff the transistors' slicer starts with rxd high, because aout rests inside the hysteresis and the operating point settles the latch high. The first bit then has no rising edge of rxd on transistors. model_delay leaves such opening bits out of both sides, at most eight of them, as the guard row does. At tt the first bit's slicer trips about 6 ns late from its operating-point state, which gives the +8.6 ns of the worst bit there.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again later from the specification and the plan alone. Each row below is a failing case that was shown for the plan, with its severity, the fix that was taken and the test or run that now covers it. A row marked pending has no covering run yet, and the reason is given.
+The plan was reviewed before any circuit was drawn, and again later from the specification and the plan alone. Each row below is a failing case that was shown for the plan, with its severity, the fix that was taken and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before any circuit was drawn, and again later from the spe
      - An idle AC-coupled line drifts onto the threshold, so the die's offset can make a stray rxd edge after a frame, and rxc shifted a false '1' into cfg.
      - high
      - Framing: 32 '0' bits, a '1' start bit and 64 data bits. rx_shift arms after eight '0' bits, takes exactly 64 bits through a clock gate and raises valid. en low returns the framing to idle and keeps cfg.
-     - tests/logic/tb_rx_logic.sv in pytest (stray edges after a frame, an en cycle, a short preamble). The decode bench ends with an en cycle before cfg is read. The logic bench around the model (logic_bench) is pending, because the model is not built.
+     - the logic bench around the model (logic_bench at tt, tests/logic/tb_model_logic.sv): a 50 us idle after a frame with the input-referred offset at +20, -20 and -5 mV, then an en cycle, with cfg and valid unchanged, and a check that the negative offsets did make stray clock edges. The RTL testbench (rtl_logic) and the decode bench's closing en cycle.
    * - DR3
      - The test-mode checker started on the first '1', so one false '1' in the preamble or the idle line failed a good die.
      - high
      - The checker arms after eight '0' bits and locks on the five '1' bits that open PRBS-5, which count as the first five of the 62 checked bits.
-     - tests/logic/tb_rx_logic.sv in pytest (a false '1' inside the preamble, a corrupted opening run, saturation, a single error). testmode on transistors at every corner.
+     - the logic bench around the model: a false '1' at preamble bits 4 and 13, a stray '1' on the idle line in test mode, and a corrupted opening run that must leave pass low. The RTL testbench (rtl_logic) and testmode on transistors at every corner.
    * - DR4
      - res_high_po has a positive temperature coefficient and the MIM none, so Rb·Ct peaks with res and cap high at 125 °C, a case no corner ran.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was drawn, and again later from the spe
      - After a test run the next preamble completed a frame that rx_shift had started on the PRBS data, so valid rose with PRBS bits in cfg.
      - high
      - rx_shift is held idle, with its clock gate closed, while tm is high.
-     - tests/logic/tb_rx_logic.sv: a test run followed by a normal frame.
+     - the logic bench around the model and the RTL testbench: a test run followed by a normal frame, with cfg and valid unchanged by the test run.
    * - R2-2
      - A bias that never restarts after en passed the start-up row, because settling was judged against the final current.
      - high
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, and again later from the spe
      - It was not defined whether valid survives en low.
      - low
      - en low keeps valid with cfg. Only rst_n or a new start bit clears valid.
-     - tests/logic/tb_rx_logic.sv: en low after a frame keeps cfg and valid.
+     - the logic bench around the model and the RTL testbench: en low after a frame keeps cfg and valid, and they survive en rising again.
    * - R3-1
      - In the whole-receiver decode at tt, ngspice stepped 3 to 9 ns across the recovered clock's edges, and the transistor-level flip-flops of the logic skipped counts and moved on falling clock edges, so decode read 64 errors and test mode never passed while rxd and rxc were right.
      - high
@@ -116,4 +116,4 @@ The plan was reviewed before any circuit was drawn, and again later from the spe
      - The logic's timing constraints were to state a data window of 40 ns either side of the sampling edge, wider than the analog gives.
      - low
      - The guard row's 20 ns is the input window of the constraints.
-     - sample_guard; the flow's slack is pending with the flow.
+     - sample_guard, and the flow bench, whose constraints hold rxd stable 20 ns either side of each rxc edge (flow_setup_slack and flow_hold_slack at the slow and fast corners).
