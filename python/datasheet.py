@@ -138,7 +138,7 @@ def plot_waveforms(spec, out):
 
 
 def plot_model_delay(spec, out):
-    """Sampling delay of the model and of the transistors, bit by bit, at every corner."""
+    """Source edge to sampling edge of the model and of the transistors, bit by bit, at every corner."""
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     for index, (corner, label) in enumerate(CORNER_LABELS.items()):
         folder = run_folder(spec, "model_delay", f"{corner}*")
@@ -150,12 +150,12 @@ def plot_model_delay(spec, out):
         if not records:
             raise DatasheetError(f"{path} is empty")
         bits = [int(record["bit"]) for record in records]
-        axis.plot(bits, [float(record["transistor_rxd_ns"]) for record in records], marker="o", markersize=3,
+        axis.plot(bits, [float(record["transistor_source_ns"]) for record in records], marker="o", markersize=3,
                   linestyle="none", color=f"C{index}", label=f"{label}, transistors")
-        axis.plot(bits, [float(record["model_rxd_ns"]) for record in records], color=f"C{index}",
+        axis.plot(bits, [float(record["model_source_ns"]) for record in records], color=f"C{index}",
                   label=f"{label}, model")
     axis.set_xlabel("Bit")
-    axis.set_ylabel("rxd to rxc delay (ns)")
+    axis.set_ylabel("Source to rxc delay (ns)")
     axis.legend(fontsize=7, ncol=2)
     axis.grid(alpha=0.3)
     save(figure, out)
@@ -281,7 +281,7 @@ Probe voltage, aout, rxd and rxc over four bits at 200 mVpp, tt and 125 °C, fro
 
 ![Waveforms](datasheet_waveforms.png)
 
-Sampling delay of the real-number model and of the transistors, bit by bit, on the timing bench's pattern (model with parameters from block runs against the schematic with the core extracted, {run}):
+Delay from the source edge at the system end to the sampling edge, of the real-number model and of the transistors, bit by bit, on the timing bench's pattern (model with parameters from block runs against the schematic with the core extracted, {run}):
 
 ![Model against transistors](datasheet_model_delay.png)
 

@@ -140,6 +140,16 @@ def compare(model, transistors):
     }
 
 
+def write_delays(path, first_bit, model, transistors):
+    """Bit-by-bit delays of the model and the transistors, in ns, for plots."""
+    (model_rxd, model_source), (spice_rxd, spice_source) = model, transistors
+    lines = ["bit,model_rxd_ns,transistor_rxd_ns,model_source_ns,transistor_source_ns"]
+    for index in range(model_rxd.size):
+        lines.append(f"{first_bit + index},{model_rxd[index] / NS:.4f},{spice_rxd[index] / NS:.4f},"
+                     f"{model_source[index] / NS:.4f},{spice_source[index] / NS:.4f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def run_model(folder, params, bits, start_ns, amplitude):
     """Compile the model bench with the RTL logic in Icarus, run it and return its output."""
     kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
@@ -220,6 +230,7 @@ def main():
         except measure.MeasureError as error:
             raise measure.MeasureError(f"transistors: {error}") from None
         figures = compare(model, spice)
+        write_delays(folder / "model_delay.csv", skipped, model, spice)
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"model_delay: {error}", file=sys.stderr)
         return 1

@@ -145,3 +145,14 @@ def test_deck_amplitude(tmp_path):
     path.write_text("title\n.param amplitude=0.35\n")
     with pytest.raises(model_delay.BenchError):
         model_delay.deck_amplitude(path)
+
+
+def test_delays_are_written_bit_by_bit(tmp_path):
+    model = (np.array([240e-9, 241e-9]), np.array([270e-9, 272e-9]))
+    spice = (np.array([238e-9, 239e-9]), np.array([268e-9, 275e-9]))
+    path = tmp_path / "delays.csv"
+    model_delay.write_delays(path, 1, model, spice)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "bit,model_rxd_ns,transistor_rxd_ns,model_source_ns,transistor_source_ns"
+    assert lines[1] == "1,240.0000,238.0000,270.0000,268.0000"
+    assert lines[2] == "2,241.0000,239.0000,272.0000,275.0000"

@@ -17,7 +17,7 @@ The clock is recovered by a ratiometric timer. Each rising edge of the recovered
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/funrx.toml` and one `signoff run signoff/core.toml` of commit 828c6d4, made on a machine with 8 cores. python/results_table.py wrote the first table from the run's spec folder. In the funrx run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. signoff itself labels every funrx figure "schematic", because some cells of each bench are. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The real-number model is not built, so no figure comes from a model.
+Every figure below comes from one `signoff run signoff/funrx.toml` and one `signoff run signoff/core.toml` of commit 82163e1, made on a machine with 8 cores. Both ended in SIGNOFF PASS. python/results_table.py wrote the first table from the run's spec folder. In the funrx run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. signoff itself labels every funrx figure "schematic", because some cells of each bench are. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The model rows come from the real-number model in model/, whose parameters come from block runs at the same corner, and the flow rows from the routed layout of the stock OpenROAD flow.
 
 | Row | Limit | tt | ss, 1.62 V | ff, 1.98 V | Netlist |
 | --- | --- | --- | --- | --- | --- |
@@ -32,16 +32,16 @@ Every figure below comes from one `signoff run signoff/funrx.toml` and one `sign
 | bias_startup | at most 50 us | 5.766 to 9.415 at -40 °C / 6.308 to 9.542 at 125 °C | 7.092 to 9.195 at -40 °C / 7.778 to 9.523 at 125 °C | 4.508 to 9.497 at -40 °C / 4.912 to 9.549 at 125 °C | schematic |
 | offset | -20 to 20 mV | -5.11 to 4.147 (mean ± 3 sigma) |  |  | core extracted, the rest schematic |
 | hysteresis | at most 8 mV | 2.76 to 6.395 (30 samples) |  |  | core extracted, the rest schematic |
-| supply_current | at most 600 uA | 154.6 |  |  | core extracted, the rest schematic |
-| model_delay | -15 to 15 ns | no figure | | | |
-| model_ber | at most 0.0001 | no figure | | | |
-| model_ber_bits | at least 100000 | no figure | | | |
-| logic_bench | at most 0 | no figure | | | |
-| logic_reset | at most 0 | no figure | | | |
-| flow_violations | at most 0 | no figure | | | |
-| flow_setup_slack | at least 0 ns | no figure | | | |
-| flow_hold_slack | at least 0 ns | no figure | | | |
-| flow_derate | at least 5 % | no figure | | | |
+| supply_current | at most 600 uA | 154.9 |  |  | core extracted, the rest schematic |
+| model_delay | -15 to 15 ns | 8.604 | -5.035 | -5.392 | model against transistors, core extracted, the rest schematic |
+| model_ber (stretch) | at most 0.0001 | 0 | 0 | 0 | model |
+| model_ber_bits (stretch) | at least 100000 | 1e+05 | 1e+05 | 1e+05 | model |
+| logic_bench | at most 0 | 0 |  |  | model with the RTL, and the synthesised netlist, in Icarus |
+| logic_reset | at most 0 | 0 |  |  | model with the RTL, and the synthesised netlist, in Icarus |
+| flow_violations | at most 0 | 0 |  |  | routed layout of the stock flow |
+| flow_setup_slack | at least 0 ns | 17.63 |  |  | routed layout of the stock flow |
+| flow_hold_slack | at least 0 ns | 0.206 |  |  | routed layout of the stock flow |
+| flow_derate | at least 5 % | 5 |  |  | routed layout of the stock flow |
 | coupling_tau | at least 4 us | 6.262 at -40 °C / 6.818 at 125 °C | 7.907 at -40 °C / 9.282 at 125 °C | 4.884 at -40 °C / 5.274 at 125 °C | core extracted, the rest schematic |
 | coupling_droop | at most 10 % | 6.054 at -40 °C / 5.552 at 125 °C | 4.147 at -40 °C / 1.328 at 125 °C | 7.728 at -40 °C / 7.521 at 125 °C | core extracted, the rest schematic |
 | cable_rxd_delay | 0 to 60 ns | 5.07 to 26.24 at -40 °C / 18.73 to 31.41 at 125 °C | 17.35 to 33.11 at -40 °C / 21.76 to 38.39 at 125 °C | 5.22 to 21.22 at -40 °C / 15.8 to 25.74 at 125 °C | core extracted, the rest schematic |
@@ -60,11 +60,23 @@ Every figure below comes from one `signoff run signoff/funrx.toml` and one `sign
 | startup_first_bit_ss_125C | at least 1 |  | 1 |  | core extracted, the rest schematic |
 | startup_en_first_bit_ss_125C | at least 1 |  | 1 |  | core extracted, the rest schematic |
 
-Where a cell holds two figures, they are at -40 °C and at 125 °C. A range gives the least and the greatest figure of the run, over the bits, the samples or the four ramp orders of the stress bench. The locked testmode and startup rows run at each corner's own temperature, and the rows ending in _ss_125C and _ff_n40C run the whole receiver at the other end. bias_startup gives the settling time from en rising and from the start of the 10 us supply ramp. A row with no figure is not built yet and stands in signoff/pending. sample_delay_stretch is a stretch row and gates nothing: the RC spread of the PDK alone is wider than its window.
+Where a cell holds two figures, they are at -40 °C and at 125 °C. A range gives the least and the greatest figure of the run, over the bits, the samples or the four ramp orders of the stress bench. The locked testmode and startup rows run at each corner's own temperature, and the rows ending in _ss_125C and _ff_n40C run the whole receiver at the other end. bias_startup gives the settling time from en rising and from the start of the 10 us supply ramp. sample_delay_stretch is a stretch row and gates nothing: the RC spread of the PDK alone is wider than its window, so it stays unmet at ss and ff. model_ber and model_ber_bits are stretch rows too, and are met.
 
-The supply current at tt is 154.6 uA. Of this, 151.3 uA is the analog front end, from ngspice's supply current over the frame in the co-simulated run, and 3.3 uA is the logic, from a run of the synthesised netlist on the PDK's transistor-level cells driven by the same run's own rxc, rxd_late and control waveforms over its busiest 10 us.
+The supply current at tt is 154.9 uA. Of this, 151.3 uA is the analog front end, from ngspice's supply current over the frame in the co-simulated run, and 3.6 uA is the logic, from a run of the synthesised netlist on the PDK's transistor-level cells driven by the same run's own rxc, rxd_late and control waveforms over its busiest 10 us.
 
 The 30 samples of the timer bench at tt give a sampling delay of 237.7 ns mean and 3.3 ns sigma, so mean ± 3 sigma is 227.8 to 247.6 ns. Over the locked corners and both temperature ends the timing bench reads 176.3 ns (ff, -40 °C) to 321.1 ns (ss, 125 °C), and 176.3 to 326.9 ns at the crossed corners (doc/crossed_corners.rst). With the 3-sigma spread added, the locked extremes become 166.4 and 330.9 ns, inside 165 to 335 ns. From the probe-end edge of the cable, the sampling edge lies 182.3 to 359.2 ns into the bit over the locked corners. The guard from the sampling edge to the nearest falling edge of rxd is at least 34.2 ns (ff, -40 °C).
+
+### Model, logic and flow
+
+The real-number model (model/rx_model.sv) runs the chain on a 1 ns step: the cable as a dead time and one pole, the coupling as the probe voltage less its running mean over Rin·Cc, the amplifier as one pole with a slew limit and the rails, the slicer with its two trip points and delays, the one-shot, and the timer as Rb·Ct/k plus its fixed delays. python/model_params.py takes every parameter from block runs of the cells at the corner (benches/model_*.sp), never from the timing bench. model_delay then runs the model in Icarus on the timing bench's pattern, with its rxd and rxc driving the RTL, and the timing deck on transistors, and compares the delay from the source edge and from the rxd edge to the rxc edge on every bit. The largest difference is +8.6 ns at tt, -5.0 ns at ss and -5.4 ns at ff. The rxd-to-rxc delays alone agree within 1.4 ns, and the rest comes from the amplifier, whose single pole has about 4.5 ns less group delay than the transistors (doc/design_notes.rst).
+
+model_ber sends 1e5 bits of PRBS-15 at 100 mVpp through the model at each corner, once with the input-referred offset at +20 mV and once at -20 mV, the largest 3-sigma offset that the offset row lets through. The input-referred noise, 597 uV rms at tt, is estimated from .noise of the front end at the corner, integrated from 20 kHz to 500 MHz, and applied as a seeded Gaussian at every step. No record has an error. `make model-ber` runs 1e6 bits at every corner and temperature end, all without error, and an amplitude sweep at tt, in which errors start at 80 mVpp (doc/model_ber.rst).
+
+The logic bench (tests/logic/tb_model_logic.sv) drives the RTL from the model with the tt parameters. Its 31 checks cover frames at 500 and 200 mVpp, test runs, and every logic case of the design review: stray edges after a frame at +20, -20 and -5 mV of offset with an en cycle, false '1' bits in the preamble and the idle line, a corrupted opening run, a test run followed by a frame, and valid kept through en low. The reset test (tests/logic/tb_reset.sv) runs 32 copies of the synthesised netlist in Icarus with the PDK's cell models, with rxc low, high, rising or falling through reset and every state of en, tm and rxd, and finds no unknown output.
+
+The stock OpenROAD flow (python/flow_bench.py, flow/rx_logic.sdc) places and routes rx_logic on sky130hd with rxc at 500 ns and rxd stable 20 ns either side of each rxc edge. It ends with no routing, DRC, antenna, slew, capacitance or fanout violation, 347 cells on 5031 um² of cell area in a core of 8678 um², and a worst setup slack of 17.63 ns (slow corner) and a worst hold slack of 0.206 ns (fast corner), with a 5% derate. The fanout count holds no information, because neither the Liberty nor the constraints set a fanout limit.
+
+The funrx run caught both of its planted faults: a wrong tap of the test-mode checker's generator (tests/faults/prbs_tap_wrong.patch) fails logic_bench, and rx_timer's discharge mirror drawn at a ratio of 2 (tests/faults/timer_mirror_ratio.patch) fails timer_sample_delay, while it moves the model's timer_discharge_s from about 225 to 106 ns at tt. doc/datasheet.md gives the same results as a user guide, with the main curves.
 
 ### Drawn core
 
