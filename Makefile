@@ -62,12 +62,30 @@ sim: logic layout
 testmode: logic layout
 	signoff sim $(CONFIG) testmode --corner $(corner_name) --at amp=$(AMP) $(at_options)
 
-# Run the tests, the whole sign-off of every configuration, and print what is still open
+# Run the tests, the whole sign-off of every configuration, and print what is still open. The tests and the
+# short configurations run beside signoff/funrx.toml, whose decode bench is the longest job, and their
+# logs follow it. A missing status counts as a failure.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
 test: logic layout
-	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do echo "test: signoff run $$config"; signoff run $$config || exit 1; done
+	@rm -rf build/test && mkdir -p build/test
+	@echo "test: pytest and $(OTHER_CONFIGS) run beside $(CONFIG)"
+	@( $(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1; echo $$? > build/test/pytest.status ) & \
+	for config in $(OTHER_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	done; \
+	echo "test: signoff run $(CONFIG)"; signoff run $(CONFIG); echo $$? > build/test/$(notdir $(basename $(CONFIG))).status; \
+	wait; \
+	echo "test: pytest"; cat build/test/pytest.log; \
+	for config in $(OTHER_CONFIGS); do echo "test: signoff run $$config"; cat build/test/$$(basename $$config .toml).log; done; \
+	failed=0; \
+	for name in pytest $(notdir $(basename $(CONFIGS))); do \
+	  status=$$(cat build/test/$$name.status 2>/dev/null); \
+	  if [ "$$status" != 0 ]; then echo "test: $$name failed (status '$$status')"; failed=1; fi; \
+	done; \
+	exit $$failed
 	@$(MAKE) --no-print-directory pending
 
 pending:

@@ -105,7 +105,7 @@ On a fresh machine two commands do all the set-up. Each installs the Python pack
 | Command | What it does |
 | --- | --- |
 | `make sim` | Synthesises the logic and runs the whole receiver on transistors in ngspice: a 64-bit frame through the cable model. `CORNER` (tt, ss or ff, default tt), `VDD` and `T` select the corner. |
-| `make test` | Runs the tests (pytest), `signoff run` on each configuration in signoff/, and prints signoff/pending. |
+| `make test` | Runs the tests (pytest) and `signoff run` on each configuration in signoff/, the tests and the short configurations beside signoff/funrx.toml, then prints their logs and signoff/pending. |
 
 Other targets:
 
