@@ -4,8 +4,10 @@ logic_current: synthesised logic on kit cells, driven by the decode run's own wa
 .include logic_inputs.spice
 
 * The logic runs here on the PDK's transistor-level cells only to give its supply current, which
-* the co-simulated decode cannot. Its clock comes from PWL sources, not from rx_timer, and
-* python/decode_bench.py fails the bench if any output ends the window in another state than in Icarus.
+* the co-simulated decode cannot. Its clock comes from PWL sources, not from rx_timer. The run starts
+* about 1 us ahead of the window, in a low phase of rxc, with every flip-flop's slave latch set by .ic
+* to the state that Icarus gives there (logic_inputs.spice), and python/decode_bench.py fails the bench
+* if any output ends the window in another state than in Icarus.
 
 * the logic alone on vlogic; input sources and output loads on vbench
 vlogic vlogic 0 {vdd}

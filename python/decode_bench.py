@@ -2,6 +2,7 @@
 """Decode bench with the logic's supply current."""
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,11 +12,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from funrx import measure, stimuli  # noqa: E402
 from funrx.bench import FAILURES, BenchError, figure, kit_cells, run_deck  # noqa: E402,F401
 
+ROOT = Path(__file__).resolve().parent.parent
 NS = 1e-9
 US = 1e-6
 
-# Length of the window of the logic's current
+# Length of the window of the logic's current, and the run on kit cells ahead of it
 WINDOW = 10 * US
+RUN_IN = 1 * US
+LOW_MARGIN = 50 * NS
+
+# Slave latch of the kit's flip-flop: the first node holds Q and the second its complement
+SLAVE_CELL = "sky130_fd_sc_hd__dfrtp_1"
+SLAVE_NODES = ("a_1108_47#", "a_1283_21#")
 
 INPUTS = ["rxc", "rxd_late", "rst_n", "en", "tm"]
 OUTPUTS = ["valid", "pass", "err0", "err1", "err2", "err3"] + [f"cfg{i}" for i in range(64)]
@@ -43,15 +51,23 @@ def edges(time, values, vdd):
     return sorted(result)
 
 
-def pwl_points(time, values, vdd, stop):
-    """PWL corners of a logic waveform up to stop: its rails between the ramps of its edges."""
-    first = vdd if values[0] > vdd / 2 else 0.0
-    points = [(0.0, first)]
+def pwl_points(time, values, vdd, stop, begin=0.0):
+    """PWL corners of a logic waveform from begin to stop, on a time scale that starts at begin.
+
+    The waveform sits on its rails between the ramps of its edges. An edge across begin raises MeasureError.
+    """
+    level = vdd if values[0] > vdd / 2 else 0.0
+    points = [(0.0, level)]
     for start, end, before, after in edges(time, values, vdd):
         if end > stop:
             break
-        points += [(max(start, points[-1][0] + 1e-12), before), (end, after)]
-    points.append((max(stop, points[-1][0] + 1e-12), points[-1][1]))
+        if end <= begin:
+            points = [(0.0, after)]
+            continue
+        if start <= begin:
+            raise measure.MeasureError(f"an edge crosses the start of the run at {begin:g} s")
+        points += [(max(start - begin, points[-1][0] + 1e-12), before), (end - begin, after)]
+    points.append((max(stop - begin, points[-1][0] + 1e-12), points[-1][1]))
     return points
 
 
@@ -93,14 +109,93 @@ def busiest_window(events, first, last, length, step):
     return float(starts[best]), int(counts[best])
 
 
-def write_inputs(path, time, waves, vdd, start, stop):
-    """PWL sources of the logic's inputs and the window's parameters."""
-    lines = [f".param window_start={start:.12g} window_stop={stop:.12g}"]
+def run_start(time, rxc, vdd, before):
+    """The last time ahead of before at which rxc has been low for LOW_MARGIN and stays low for as long.
+
+    There the clock gate's latch and every flip-flop's master latch are transparent, so only the slave
+    latches hold state.
+    """
+    falls = measure.crossings(time, rxc, vdd / 2, -1)
+    rises = measure.crossings(time, rxc, vdd / 2, 1)
+    for fall in falls[::-1]:
+        begin = fall + LOW_MARGIN
+        later = rises[rises > fall]
+        if begin <= before and (not later.size or later[0] >= begin + LOW_MARGIN):
+            return begin
+    raise measure.MeasureError(f"rxc is never low for {2 * LOW_MARGIN:g} s before {before:g} s")
+
+
+def input_events(time, waves, vdd, until):
+    """Initial level and (time, input, level) of every edge of the logic's inputs before until."""
+    initial = {name: int(waves[name][0] > vdd / 2) for name in INPUTS}
+    events = []
     for name in INPUTS:
-        points = pwl_points(time, waves[name], vdd, stop)
+        for direction in (1, -1):
+            for at in measure.crossings(time, waves[name], vdd / 2, direction):
+                if at < until:
+                    events.append((at, name, int(direction == 1)))
+    return initial, sorted(events)
+
+
+def dump_bench(initial, events, until, state):
+    """Icarus bench that replays the inputs on the netlist and prints every flip-flop's output at until."""
+    ports = {"rxd_late": "rxd"}
+    lines = ["`timescale 1ns/1ps", "module state_dump;", f"  reg {', '.join(INPUTS)};",
+             "  rx_logic_flat dut (" + ", ".join(f".{ports.get(name, name)}({name})" for name in INPUTS) + ");",
+             "  initial begin"]
+    lines += [f"    {name} = 1'b{level};" for name, level in initial.items()]
+    now = 0.0
+    for at, name, level in events:
+        lines.append(f"    #{(at - now) / NS:.3f} {name} = 1'b{level};")
+        now = at
+    lines.append(f"    #{(until - now) / NS:.3f};")
+    lines += [f'    $display("state {instance} %b", dut.{instance}.Q);' for instance, kind in state
+              if "__df" in kind]
+    lines += ["    $finish;", "  end", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def flip_flop_states(folder, time, waves, vdd, until):
+    """State of every flip-flop of the synthesised netlist at until, from Icarus with the kit's cell models."""
+    import logic_to_spice
+    text, state = logic_to_spice.structural_verilog(ROOT / "build/logic/rx_logic.json", "rx_logic")
+    odd = sorted({kind for _, kind in state if kind not in (SLAVE_CELL, "sky130_fd_sc_hd__dlclkp_4")})
+    if odd:
+        raise BenchError(f"no start state is known for {' '.join(odd)}")
+    initial, events = input_events(time, waves, vdd, until)
+    Path(folder, "logic_flat.v").write_text(text)
+    Path(folder, "state_dump.v").write_text(dump_bench(initial, events, until, state))
+    kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
+    compiled = subprocess.run(["iverilog", "-g2005", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "state_dump", "-I", str(kit),
+                               "-o", "state_dump.vvp", "state_dump.v", "logic_flat.v", str(kit / "primitives.v"),
+                               str(kit / "sky130_fd_sc_hd.v")], cwd=folder, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed on the state dump: {compiled.stderr.strip()[:300]}")
+    result = subprocess.run(["vvp", "-n", "state_dump.vvp"], cwd=folder, capture_output=True, text=True)
+    Path(folder, "state_dump.log").write_text(result.stdout + result.stderr)
+    states = dict(re.findall(r"^state (x\d+) (\S+)$", result.stdout, re.MULTILINE))
+    expected = [instance for instance, kind in state if kind == SLAVE_CELL]
+    if result.returncode != 0 or sorted(states) != sorted(expected):
+        raise BenchError("the state dump did not print every flip-flop; see state_dump.log")
+    unknown = [instance for instance, level in states.items() if level not in ("0", "1")]
+    if unknown:
+        raise BenchError(f"flip-flops unknown at the start of the run: {' '.join(unknown)}")
+    return {instance: int(level) for instance, level in states.items()}
+
+
+def write_inputs(path, time, waves, vdd, begin, start, stop, states):
+    """PWL sources of the logic's inputs from begin, the flip-flops' states there, and the window's parameters."""
+    lines = [f".param window_start={start - begin:.12g} window_stop={stop - begin:.12g}"]
+    for name in INPUTS:
+        points = pwl_points(time, waves[name], vdd, stop, begin)
         lines.append(f"v{name} {name} 0 pwl(")
         lines += [f"+ {t:.12g} {v:.6g}" for t, v in points]
         lines.append("+ )")
+
+    # Set each slave latch: the storage node holds Q and the next node its complement
+    for instance, level in sorted(states.items()):
+        held, inverse = (vdd, 0.0) if level else (0.0, vdd)
+        lines.append(f".ic v(xlogic.{instance}.{SLAVE_NODES[0]})={held:g} v(xlogic.{instance}.{SLAVE_NODES[1]})={inverse:g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -135,8 +230,13 @@ def main():
         stop = start + WINDOW
         print(f"decode_bench: busiest window {start / US:.1f} to {stop / US:.1f} us, {count} logic transitions")
 
-        # Run the logic on kit cells from the same waveforms up to the window's end
-        write_inputs(folder / "logic_inputs.spice", time, waves, vdd, start, stop)
+        # Run the logic on kit cells from the same waveforms, from a point shortly ahead of the window where
+        # Icarus gives every flip-flop's state, to the window's end
+        begin = run_start(time, waves["rxc"], vdd, start - RUN_IN)
+        states = flip_flop_states(folder, time, waves, vdd, begin)
+        print(f"decode_bench: the run on kit cells starts at {begin / US:.3f} us with {len(states)} flip-flops "
+              "set from Icarus", flush=True)
+        write_inputs(folder / "logic_inputs.spice", time, waves, vdd, begin, start, stop, states)
         log = run_deck("logic_current", folder, header, netlist)
         logic = figure(log, "idd_logic_ua")
         wrong = state_mismatches(log, grid, outputs, stop, vdd)

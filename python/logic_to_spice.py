@@ -24,12 +24,8 @@ def port_net(name, index, width):
     return name if width == 1 else f"{name}{index}"
 
 
-def convert(json_path, top, out_path, kit_path=KIT_SPICE):
-    design = json.loads(Path(json_path).read_text())
-    module = design["modules"][top]
-    orders = kit_port_orders(kit_path)
-
-    # Name every bit: ports by name, the rest by number
+def bit_names(module):
+    """Net name of every bit, ports by name and the rest by number, and the ports in order."""
     names = {}
     ports = []
     for name, port in module["ports"].items():
@@ -38,7 +34,43 @@ def convert(json_path, top, out_path, kit_path=KIT_SPICE):
             if not isinstance(bit, int):
                 raise SystemExit(f"port {name} has a constant bit {bit!r}")
             names[bit] = port_net(name, index, width)
-            ports.append(names[bit])
+            ports.append((names[bit], port["direction"]))
+    return names, ports
+
+
+def structural_verilog(json_path, top):
+    """The netlist as Verilog with the SPICE writer's instance and net names, for a state dump in Icarus.
+
+    Returns the text and the (instance, cell) pairs of its flip-flops and latches.
+    """
+    module = json.loads(Path(json_path).read_text())["modules"][top]
+    names, ports = bit_names(module)
+
+    def net(bit):
+        if not isinstance(bit, int):
+            raise SystemExit(f"constant {bit!r} left in the netlist: run hilomap")
+        return names.setdefault(bit, f"n{bit}")
+
+    cells, state = [], []
+    for count, (name, cell) in enumerate(sorted(module["cells"].items())):
+        connections = ", ".join(f".{pin}({net(bits[0])})" for pin, bits in sorted(cell["connections"].items()))
+        cells.append(f"  {cell['type']} x{count} ({connections});")
+        if re.search(r"__(df|dl)", cell["type"]):
+            state.append((f"x{count}", cell["type"]))
+    wires = sorted(set(names.values()) - {port for port, _ in ports})
+    lines = [f"module {top}_flat ({', '.join(port for port, _ in ports)});"]
+    lines += [f"  {direction} {port};" for port, direction in ports]
+    lines += [f"  wire {wire};" for wire in wires]
+    lines += cells + ["endmodule"]
+    return "\n".join(lines) + "\n", state
+
+
+def convert(json_path, top, out_path, kit_path=KIT_SPICE):
+    design = json.loads(Path(json_path).read_text())
+    module = design["modules"][top]
+    orders = kit_port_orders(kit_path)
+    names, named_ports = bit_names(module)
+    ports = [port for port, _ in named_ports]
 
     def net(bit):
         if not isinstance(bit, int):

@@ -1,4 +1,6 @@
 """Window, edge and log handling of the decode bench on known inputs."""
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -139,3 +141,79 @@ def test_state_mismatches_finds_a_wrong_bit():
     assert decode_bench.state_mismatches(log, grid, outputs, 20 * NS, VDD) == ["valid", "cfg5"]
     with pytest.raises(decode_bench.BenchError):
         decode_bench.state_mismatches(log.replace("state cfg63", "cfg63"), grid, outputs, 20 * NS, VDD)
+
+
+def test_pwl_points_from_a_later_start():
+    print("decode_bench: PWL corners on a time scale that starts at 250 ns")
+    time, values = ramp_wave([(100 * NS, 2 * NS, 1), (300 * NS, 4 * NS, -1), (600 * NS, 2 * NS, 1)], 800 * NS)
+    points = decode_bench.pwl_points(time, values, VDD, 700 * NS, begin=250 * NS)
+    assert points[0] == (0.0, VDD)
+    falls = [t for (t, v), (_, w) in zip(points, points[1:]) if v == VDD and w == 0.0]
+    assert falls[0] == pytest.approx(50 * NS, abs=1 * NS)
+    assert points[-1] == (pytest.approx(450 * NS), VDD)
+
+
+def test_pwl_points_refuse_an_edge_across_the_start():
+    time, values = ramp_wave([(100 * NS, 4 * NS, 1)], 300 * NS)
+    with pytest.raises(measure.MeasureError):
+        decode_bench.pwl_points(time, values, VDD, 200 * NS, begin=102 * NS)
+
+
+def test_run_start_lies_in_the_low_phase():
+    # rxc high from 0 to 100 ns, low to 400 ns, high to 450 ns, low to 480 ns, high after
+    time, values = ramp_wave([(0, 1 * NS, 1), (100 * NS, 1 * NS, -1), (400 * NS, 1 * NS, 1),
+                              (450 * NS, 1 * NS, -1), (480 * NS, 1 * NS, 1)], 1000 * NS)
+    begin = decode_bench.run_start(time, values, VDD, 900 * NS)
+    assert begin == pytest.approx(150.5 * NS, abs=1 * NS)
+    with pytest.raises(measure.MeasureError):
+        decode_bench.run_start(time, values, VDD, 120 * NS)
+
+
+def test_input_events_in_time_order():
+    time, rising = ramp_wave([(300 * NS, 1 * NS, 1)], 1000 * NS)
+    _, falling = ramp_wave([(0, 1 * NS, 1), (100 * NS, 1 * NS, -1)], 1000 * NS)
+    waves = {name: np.zeros_like(time) for name in decode_bench.INPUTS}
+    waves["rxc"], waves["rst_n"] = rising, falling
+    initial, events = decode_bench.input_events(time, waves, VDD, 900 * NS)
+    assert initial["rxc"] == 0
+    assert [(name, level) for _, name, level in events] == [("rst_n", 1), ("rst_n", 0), ("rxc", 1)]
+    assert [at for at, _, _ in events] == sorted(at for at, _, _ in events)
+
+
+def clocked_inputs(bits, period=500 * NS):
+    """Inputs of the logic for a run of bits: reset released at 100 ns, en high, one rxc edge a bit."""
+    stop = 200 * NS + len(bits) * period + 100 * NS
+    time, rst_n = ramp_wave([(100 * NS, 1 * NS, 1)], stop)
+    edges = []
+    for index in range(len(bits)):
+        edges += [(200 * NS + index * period, 1 * NS, 1), (200 * NS + index * period + 250 * NS, 1 * NS, -1)]
+    _, rxc = ramp_wave(edges, stop)
+    data = []
+    for index, bit in enumerate(bits):
+        if bit:
+            data += [(200 * NS + index * period - 100 * NS, 1 * NS, 1), (200 * NS + index * period + 100 * NS, 1 * NS, -1)]
+    _, rxd = ramp_wave(data, stop)
+    waves = {"rxc": rxc, "rxd_late": rxd, "rst_n": rst_n, "en": np.full_like(time, VDD), "tm": np.zeros_like(time)}
+    return time, waves, stop
+
+
+@pytest.fixture(scope="module")
+def logic_json():
+    path = decode_bench.ROOT / "build/logic/rx_logic.json"
+    if not path.is_file():
+        subprocess.run(["make", "-C", str(decode_bench.ROOT), "logic"], check=True)
+    return path
+
+
+def test_flip_flop_states_after_reset_are_zero(tmp_path, logic_json):
+    print("decode_bench: flip-flop states from Icarus right after reset")
+    time, waves, _ = clocked_inputs([])
+    states = decode_bench.flip_flop_states(tmp_path, time, waves, VDD, 150 * NS)
+    assert len(states) == 101
+    assert set(states.values()) == {0}
+
+
+def test_flip_flop_states_follow_a_frame(tmp_path, logic_json):
+    time, waves, stop = clocked_inputs([0] * 8 + [1] + [1, 1, 1])
+    states = decode_bench.flip_flop_states(tmp_path, time, waves, VDD, stop - 50 * NS)
+    assert 3 <= sum(states.values()) < 101
