@@ -182,6 +182,9 @@ Sampling delay at ff with res and cap high
 Model
 -----
 
+Model stuck at an event time
+   The first cut of the model woke for each rxd and rxc edge with a delay computed as a real number of nanoseconds. Icarus rounds a delay to the 1 ps grid, so the wait ended 0.3 ps short of the edge's time, the edge was not yet due, and the next wait was rounded to zero. The simulation stopped advancing at the first rxd edge. Event times are now placed on the 1 ps grid when they are scheduled, and an event counts as due within half a picosecond of its time. Icarus and Verilator then print the same edge times to the picosecond.
+
 Amplifier faster in the model than on transistors
    The model's amplifier is one pole at the measured closed-loop bandwidth (28 MHz at tt), which has 5.6 ns of group delay. An .ac run of the front end at 2 to 5 MHz reads 10.3 ns at tt, 11.7 ns at ss and 9.1 ns at ff, because the second pole and the zero of Cf add to it. On the timing bench's pattern the model's aout therefore reaches its midpoint about 4 ns ahead of the transistors, and the model's sampling edge is 3 to 5 ns early from the source at ss and ff (model_delay reads -5.0 and -5.4 ns there). A dead time equal to the missing group delay brought the last bits to within 0.5 ns at tt, but moved the first bit from +8.6 to +12.7 ns, so it was not taken. The one-pole amplifier stays, and model_delay holds the error to 15 ns.
 

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from funrx import measure, stimuli  # noqa: E402
-from funrx.bench import FAILURES, BenchError, figure, kit_cells, run_deck  # noqa: E402,F401
+from funrx.bench import FAILURES, BenchError, figure, kit_cells, kit_verilog, run_deck  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parent.parent
 NS = 1e-9
@@ -165,10 +165,10 @@ def flip_flop_states(folder, time, waves, vdd, until):
     initial, events = input_events(time, waves, vdd, until)
     Path(folder, "logic_flat.v").write_text(text)
     Path(folder, "state_dump.v").write_text(dump_bench(initial, events, until, state))
-    kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
+    kit, models = kit_verilog()
     compiled = subprocess.run(["iverilog", "-g2005", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "state_dump", "-I", str(kit),
-                               "-o", "state_dump.vvp", "state_dump.v", "logic_flat.v", str(kit / "primitives.v"),
-                               str(kit / "sky130_fd_sc_hd.v")], cwd=folder, capture_output=True, text=True)
+                               "-o", "state_dump.vvp", "state_dump.v", "logic_flat.v", *map(str, models)],
+                              cwd=folder, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed on the state dump: {compiled.stderr.strip()[:300]}")
     result = subprocess.run(["vvp", "-n", "state_dump.vvp"], cwd=folder, capture_output=True, text=True)

@@ -7,16 +7,17 @@ import sys
 import tempfile
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from funrx.bench import ROOT, BenchError, kit_verilog  # noqa: E402
 
 
 def run(folder):
     """Compile and run tests/logic/tb_rx_logic.sv on the RTL; return (checks, failures, log)."""
-    kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
+    kit, models = kit_verilog()
     image = Path(folder, "tb.vvp")
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(image), "-I", str(kit),
-                    str(kit / "primitives.v"), str(kit / "sky130_fd_sc_hd.v"), *sources,
+                    *map(str, models), *sources,
                     str(ROOT / "tests/logic/tb_rx_logic.sv")], check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
     checks, failures = count_checks(result.stdout)
@@ -39,7 +40,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp()
     try:
         checks, failures, log = run(folder)
-    except (subprocess.CalledProcessError, RuntimeError, KeyError) as error:
+    except (subprocess.CalledProcessError, RuntimeError, BenchError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
     print(log, end="")

@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from funrx.bench import ROOT, BenchError  # noqa: E402
+from funrx.bench import ROOT, BenchError, kit_verilog  # noqa: E402
 from logic_bench import count_checks  # noqa: E402
 
 MODEL_SOURCES = [ROOT / "model/rx_line.sv", ROOT / "model/rx_model.sv"]
@@ -20,13 +20,6 @@ RESET_BENCH = ROOT / "tests/logic/tb_reset.sv"
 SYNTHESIS_SECONDS = 600
 BLOCK_SECONDS = 3600
 BENCH_SECONDS = 1800
-
-
-def kit_verilog():
-    kit = Path(os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
-    if not (kit / "sky130_fd_sc_hd.v").is_file():
-        raise BenchError("PDK_ROOT does not hold the sky130_fd_sc_hd Verilog models")
-    return kit
 
 
 def run_tool(command, folder, name, timeout, cwd=None, env=None):
@@ -47,10 +40,10 @@ def run_tool(command, folder, name, timeout, cwd=None, env=None):
 
 def compile_bench(folder, name, sources):
     """Compile a testbench with the kit's cell models into NAME.vvp."""
-    kit = kit_verilog()
+    kit, models = kit_verilog()
     image = Path(folder, f"{name}.vvp")
     run_tool(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", name, "-I", kit, "-o", image,
-              kit / "primitives.v", kit / "sky130_fd_sc_hd.v", *sources], folder, f"{name}_compile", SYNTHESIS_SECONDS)
+              *models, *sources], folder, f"{name}_compile", SYNTHESIS_SECONDS)
     return image
 
 

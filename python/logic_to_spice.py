@@ -25,7 +25,7 @@ def port_net(name, index, width):
 
 
 def bit_names(module):
-    """Net name of every bit, ports by name and the rest by number, and the ports in order."""
+    """Namer of every bit's net, ports by name and the rest by number, the names given so far, and the ports."""
     names = {}
     ports = []
     for name, port in module["ports"].items():
@@ -35,7 +35,13 @@ def bit_names(module):
                 raise SystemExit(f"port {name} has a constant bit {bit!r}")
             names[bit] = port_net(name, index, width)
             ports.append((names[bit], port["direction"]))
-    return names, ports
+
+    def net(bit):
+        if not isinstance(bit, int):
+            raise SystemExit(f"constant {bit!r} left in the netlist: run hilomap")
+        return names.setdefault(bit, f"n{bit}")
+
+    return net, names, ports
 
 
 def structural_verilog(json_path, top):
@@ -44,12 +50,7 @@ def structural_verilog(json_path, top):
     Returns the text and the (instance, cell) pairs of its flip-flops and latches.
     """
     module = json.loads(Path(json_path).read_text())["modules"][top]
-    names, ports = bit_names(module)
-
-    def net(bit):
-        if not isinstance(bit, int):
-            raise SystemExit(f"constant {bit!r} left in the netlist: run hilomap")
-        return names.setdefault(bit, f"n{bit}")
+    net, names, ports = bit_names(module)
 
     cells, state = [], []
     for count, (name, cell) in enumerate(sorted(module["cells"].items())):
@@ -69,13 +70,8 @@ def convert(json_path, top, out_path, kit_path=KIT_SPICE):
     design = json.loads(Path(json_path).read_text())
     module = design["modules"][top]
     orders = kit_port_orders(kit_path)
-    names, named_ports = bit_names(module)
+    net, _, named_ports = bit_names(module)
     ports = [port for port, _ in named_ports]
-
-    def net(bit):
-        if not isinstance(bit, int):
-            raise SystemExit(f"constant {bit!r} left in the netlist: run hilomap")
-        return names.setdefault(bit, f"n{bit}")
 
     # Write one instance a cell, pins in the kit's order
     lines = [f"* rx_logic, written by python/logic_to_spice.py from {Path(json_path).name}; do not edit",

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_params  # noqa: E402
 from funrx import measure  # noqa: E402
 from post import ARMING_BITS  # noqa: E402
-from funrx.bench import ROOT, BenchError, run_deck  # noqa: E402
+from funrx.bench import ROOT, BenchError, kit_verilog, run_deck  # noqa: E402
 
 NS = 1e-9
 BIT = 500 * NS
@@ -152,12 +152,12 @@ def write_delays(path, first_bit, model, transistors):
 
 def run_model(folder, params, bits, start_ns, amplitude):
     """Compile the model bench with the RTL logic in Icarus, run it and return its output."""
-    kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
+    kit, models = kit_verilog()
     image = Path(folder, "tb_model_delay.vvp")
     rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     print("model_delay: running the model in Icarus", flush=True)
     result = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(image), "-I", str(kit),
-                             str(kit / "primitives.v"), str(kit / "sky130_fd_sc_hd.v"), *rtl,
+                             *map(str, models), *rtl,
                              *(str(path) for path in MODEL_SOURCES), str(BENCH)], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")

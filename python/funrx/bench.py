@@ -17,6 +17,15 @@ class BenchError(Exception):
     """A simulation that failed or printed no figure."""
 
 
+def kit_verilog():
+    """Folder of the kit's Verilog cell models, and the two files that Icarus compiles from it."""
+    kit = Path(os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
+    models = [kit / "primitives.v", kit / "sky130_fd_sc_hd.v"]
+    if not all(model.is_file() for model in models):
+        raise BenchError("PDK_ROOT does not hold the sky130_fd_sc_hd Verilog models")
+    return kit, models
+
+
 def kit_cells(names, kit_path=KIT_SPICE):
     """Subcircuits of the named kit cells, copied from the kit's SPICE."""
     text = Path(kit_path).read_text()
