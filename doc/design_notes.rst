@@ -91,6 +91,9 @@ Logic-current run as the longest job
    In the sign-off run of commit 82163e1 on 8 cores, decode took 26.5 minutes, 8.5 for the co-simulated frame and 18 for the logic on kit cells from 0 to the end of the busiest window (39.5 to 49.5 us), while every other bench shared the machine. That set the run's 29 minutes. A first attempt replayed the edges before the window eight times faster, in the same order, with the window and 1 us ahead of it in real time. The logic ended the window in the state that Icarus gave and drew the same 3.56 uA, but the run took 15.7 minutes, so the cost follows the edges and not the length of the run, and the change was not kept.
    The run on kit cells now starts 1 to 1.5 us ahead of the window, in a low phase of rxc. There the clock gate's latch and every master latch are transparent, so only the flip-flops' slave latches hold state. A separate Icarus run of the same netlist, replayed from the decode run's own input edges, gives each flip-flop's state at that point, and .ic sets each slave latch's storage node and its complement. On the run folder of commit 82163e1 this ended the window in the state that Icarus gave, with 3.5606 uA against 3.5602 uA from the full run, in 9.7 minutes while another CI job shared the machine. make test also runs pytest and signoff/core.toml beside signoff/funrx.toml.
 
+Time-outs of the whole-receiver benches
+   In the CI run of commit df0caa3 the machine ran slower than in the runs before it (233 CPU-minutes against 150 to 180 for the same work). The testmode runs at ss, 125 °C and ff, -40 °C, which signoff queues last, had not finished after their 15-minute time-out, which had been set when such a run took 8 to 10 minutes. Those four rows gave no value and the configuration failed. The time-outs of testmode and startup are now 40 minutes and that of startup_en 30 minutes, about four times a normal run, so only a hung simulation reaches them.
+
 Unknown register after reset in Icarus
    The clock gate of rx_shift is a dlclkp latch with no reset. In decode the receiver's operating point holds rxc high, so the latch never opens before rst_n is released at 0.5 us, and the kit's Verilog models then make cfg unknown from its first bits (all 64 by 0.6 us) until the frame shifts known bits in. Silicon cannot clock the register there, because the gated clock can only rise after rxc has fallen and the latch has taken the idle enable. decode reads cfg only after the frame, so it is not affected, but a reset test in Icarus with rxc high at reset would find unknown outputs. A clock gate that reset clears, or a reset test that first lets rxc fall, avoids this.
 
