@@ -23,7 +23,7 @@ xload vb 0 rxd_late rxc valid pass err0 err1 err2 err3
 + cfg0 cfg1 cfg2 cfg3 cfg4 cfg5 cfg6 cfg7 cfg8 cfg9 cfg10 cfg11 cfg12 cfg13 cfg14 cfg15
 + cfg16 cfg17 cfg18 cfg19 cfg20 cfg21 cfg22 cfg23 cfg24 cfg25 cfg26 cfg27 cfg28 cfg29 cfg30 cfg31
 + cfg32 cfg33 cfg34 cfg35 cfg36 cfg37 cfg38 cfg39 cfg40 cfg41 cfg42 cfg43 cfg44 cfg45 cfg46 cfg47
-+ cfg48 cfg49 cfg50 cfg51 cfg52 cfg53 cfg54 cfg55 cfg56 cfg57 cfg58 cfg59 cfg60 cfg61 cfg62 cfg63 rx_top_loads
++ cfg48 cfg49 cfg50 cfg51 cfg52 cfg53 cfg54 cfg55 cfg56 cfg57 cfg58 cfg59 cfg60 cfg61 cfg62 cfg63 rx_logic_loads
 
 .options klu bypass=1
 .csparam window_start={window_start}
@@ -37,7 +37,8 @@ set outputs = ( valid pass err0 err1 err2 err3
 + cfg32 cfg33 cfg34 cfg35 cfg36 cfg37 cfg38 cfg39 cfg40 cfg41 cfg42 cfg43 cfg44 cfg45 cfg46 cfg47
 + cfg48 cfg49 cfg50 cfg51 cfg52 cfg53 cfg54 cfg55 cfg56 cfg57 cfg58 cfg59 cfg60 cfg61 cfg62 cfg63 )
 save i(vlogic) $outputs
-tran 10n $&window_stop
+* let the step grow to 50 ns between input edges, where the logic is static
+tran 10n $&window_stop 0 50n
 
 * average supply current of the logic over the window
 meas tran idd_avg avg i(vlogic) from=$&window_start to=$&window_stop

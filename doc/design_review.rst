@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was drawn, and again later from the spe
    * - DR8
      - The CPU budget undercounted the transistors, and the rx_top runs overran CI.
      - medium
-     - A clock gate replaces 64 enable muxes. Every rx_top bench ends right after its last needed bit, and a 5 us run of rx_top at the slow corner sets each bench's time limit.
+     - A clock gate replaces 64 enable muxes. Every rx_top bench ends right after its last needed bit, runs the logic in Icarus and loads the logic's bridged outputs with capacitors. timing and startup_en run with device bypass. Each time limit is several times a normal run, so only a hung simulation reaches it.
      - the run times in the design notes and the CI log.
    * - R2-1
      - After a test run the next preamble completed a frame that rx_shift had started on the PRBS data, so valid rose with PRBS bits in cfg.
