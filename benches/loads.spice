@@ -2,7 +2,7 @@
 
 * rxd and rxc each drive a kit inverter. The logic's outputs come from dac_bridges, which no load
 * can slow, so each carries the input capacitance of a kit inverter from the tt Liberty (inv_1 pin A,
-* 2.3 fF). Seventy inverters on ideal drivers had doubled the cost of every time point.
+* 2.3 fF). Sixty-eight inverters on ideal drivers had doubled the cost of every time point.
 .subckt rx_top_loads vdd vss rxd rxc valid pass err0 err1 err2 err3
 + cfg0 cfg1 cfg2 cfg3 cfg4 cfg5 cfg6 cfg7 cfg8 cfg9 cfg10 cfg11 cfg12 cfg13 cfg14 cfg15 cfg16 cfg17 cfg18 cfg19 cfg20 cfg21 cfg22 cfg23 cfg24 cfg25 cfg26 cfg27 cfg28 cfg29 cfg30 cfg31 cfg32 cfg33 cfg34 cfg35 cfg36 cfg37 cfg38 cfg39 cfg40 cfg41 cfg42 cfg43 cfg44 cfg45 cfg46 cfg47 cfg48 cfg49 cfg50 cfg51 cfg52 cfg53 cfg54 cfg55 cfg56 cfg57 cfg58 cfg59 cfg60 cfg61 cfg62 cfg63 
 xrxd rxd vss vss vdd vdd rxd_b sky130_fd_sc_hd__inv_1

@@ -95,12 +95,12 @@ Time-outs of the whole-receiver benches
    In the CI run of commit df0caa3 the machine ran slower than in the runs before it (233 CPU-minutes against 150 to 180 for the same work). The testmode runs at ss, 125 °C and ff, -40 °C, which signoff queues last, had not finished after their 15-minute time-out, which had been set when such a run took 8 to 10 minutes. Those four rows gave no value and the configuration failed. The time-outs of testmode and startup are now 40 minutes and that of startup_en 30 minutes, about four times a normal run, so only a hung simulation reaches them.
 
 Output loads on ideal drivers
-   In rx_top's benches each of the logic's 68 outputs (cfg, valid, pass and err) carried a kit inverter, although those outputs come from dac_bridges that no load can slow. The 136 transistors doubled the cost of every time point. On the decode deck of commit df0caa3 at tt, run alone at reltol=1e-4, the co-simulated frame took 7.9 minutes with the inverters and 3.8 minutes with 2.3 fF capacitors in their place (the input capacitance of inv_1 in the tt Liberty). Both runs took 147,000 time points, read no bit error and 151.3 uA, and no rxc edge moved by more than 0.12 ns. rxd and rxc, which rx_afe drives, keep their kit inverters. The logic's run on kit cells keeps an inverter on every output, because there the outputs come from transistors and their load is part of the logic's current.
+   In rx_top's benches each of the logic's 68 outputs (cfg, valid, pass and err) carried a kit inverter, although those outputs come from dac_bridges that no load can slow. The 136 transistors doubled the cost of every time point. On the decode deck of commit df0caa3 at tt at reltol=1e-4, with three runs side by side on 8 cores, the co-simulated frame took 7.9 minutes with the inverters and 3.8 minutes with 2.3 fF capacitors in their place (the input capacitance of inv_1 in the tt Liberty). Both runs took 147,000 time points, read no bit error and 151.3 uA, and no rxc edge moved by more than 0.12 ns. rxd and rxc, which rx_afe drives, keep their kit inverters. The logic's run on kit cells keeps an inverter on every output, because there the outputs come from transistors and their load is part of the logic's current.
 
-   That run now lets its step grow to 50 ns between the input edges, where the logic is static. On the same run folder it took 3.4 minutes instead of 4.1, ended the window in the same state and read 3.5602 uA against 3.5606 uA.
+   That run now lets its step grow to 50 ns between the input edges, where the logic is static. On the same run folder, with the two runs side by side, it took 3.4 minutes instead of 4.1, ended the window in the same state and read 3.5602 uA against 3.5606 uA.
 
 Device bypass in the front-end benches
-   bypass=1 skips the evaluation of a device whose terminal voltages have not moved. On the timing run at ss, 1.62 V, -40 °C it cut the run from 113 to 88 s. Over the 63 bits it moved the sampling delay by at most 0.24 ns, the cable-to-rxd delay by 0.12 ns and the guard by 0.33 ns. At tt, -40 °C only the opening bit, which leaves the slicer's rest state, moved by more than 0.16 ns (2.5 ns, to 234.0 ns). On startup_en at tt the first bit's sampling delay stayed at 238.0 ns, in about 40% less time. KLU together with bypass made the timing run faster still (81 s), but it moved startup_en's first bit to 234.6 ns, so timing and startup_en take bypass alone. The offset, stress and timer benches gained 5% or less from either option and are unchanged. KLU alone moved the stress bench's largest overvoltage at ss, -40 °C, order 4 from 69.7 to 64.1 mV, so that figure depends on the step sequence by a few millivolts.
+   bypass=1 skips the evaluation of a device whose terminal voltages have not moved. On the timing run at ss, 1.62 V, -40 °C, with three runs side by side, it cut the run from 113 to 88 s. Over the 63 bits it moved the sampling delay by at most 0.24 ns, the cable-to-rxd delay by 0.12 ns and the guard by 0.33 ns. At tt, -40 °C only the opening bit, which leaves the slicer's rest state, moved by more than 0.16 ns (2.5 ns, to 234.0 ns). On startup_en at tt the first bit's sampling delay stayed at 238.0 ns, and the run took 2.4 minutes against 4.2, although the two runs shared the machine with other jobs. KLU together with bypass made the timing run faster still (81 s), but it moved startup_en's first bit to 234.6 ns, so timing and startup_en take bypass alone. The offset, stress and timer benches gained 5% or less from either option and are unchanged. KLU alone moved the stress bench's largest overvoltage at ss, -40 °C, order 4 from 69.7 to 64.1 mV, so that figure depends on the step sequence by a few millivolts. In the CI run of commit 7750989, model_delay at tt read +9.41 ns against +8.60 ns before, because its timing deck now runs with bypass.
 
 Unknown register after reset in Icarus
    The clock gate of rx_shift is a dlclkp latch with no reset. In decode the receiver's operating point holds rxc high, so the latch never opens before rst_n is released at 0.5 us, and the kit's Verilog models then make cfg unknown from its first bits (all 64 by 0.6 us) until the frame shifts known bits in. Silicon cannot clock the register there, because the gated clock can only rise after rxc has fallen and the latch has taken the idle enable. decode reads cfg only after the frame, so it is not affected, but a reset test in Icarus with rxc high at reset would find unknown outputs. A clock gate that reset clears, or a reset test that first lets rxc fall, avoids this.

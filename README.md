@@ -107,6 +107,8 @@ On a fresh machine two commands do all the set-up. Each installs the Python pack
 | `make sim` | Synthesises the logic and runs the whole receiver on transistors in ngspice: a 64-bit frame through the cable model. `CORNER` (tt, ss or ff, default tt), `VDD` and `T` select the corner. |
 | `make test` | Runs the tests (pytest) and `signoff run` on each configuration in signoff/, the tests and the short configurations beside signoff/funrx.toml, then prints their logs and signoff/pending. |
 
+On 8 cores `make test` takes about 20 minutes. In the CI run of commit 7750989, .ci/run took 19 min 43 s and 127 CPU-minutes in all.
+
 Other targets:
 
 | Command | What it does |
