@@ -107,7 +107,7 @@ On a fresh machine two commands do all the set-up. Each installs the Python pack
 | `make sim` | Synthesises the logic and runs the whole receiver on transistors in ngspice: a 64-bit frame through the cable model. `CORNER` (tt, ss or ff, default tt), `VDD` and `T` select the corner. |
 | `make test` | Runs the tests (pytest) and `signoff run` on each configuration in signoff/, the tests and the short configurations beside signoff/funrx.toml, then prints their logs and signoff/pending. |
 
-On 8 cores `make test` takes about 20 minutes. In the CI run of commit 7750989, .ci/run took 19 min 43 s and 127 CPU-minutes in all.
+On 8 cores `make test` takes 20 to 30 minutes, depending on how fast the machine runs that day. In two CI runs of the same work, on commits 7750989 and 97cd827, .ci/run took 19 min 43 s and 27 min 8 s, with 127 and 168 CPU-minutes in all.
 
 Other targets:
 
