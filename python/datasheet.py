@@ -99,9 +99,34 @@ def plot_loop(spec, out):
     save(figure, out)
 
 
+def sample_figures(spec, bench, name):
+    """One figure of every mismatch sample of a bench, from the run.log of each sample folder.
+
+    values.csv keeps only the two 3-sigma bounds of a row with a statistic, so the samples
+    themselves come from the run folders (BENCH/CORNER_sample_N/run.log).
+    """
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$")
+    samples = []
+    for log in Path(spec, bench).glob("*_sample_*/run.log"):
+        match = re.search(r"_sample_([0-9]+)$", log.parent.name)
+        if not match:
+            continue
+        found = [pattern.match(line) for line in log.read_text().splitlines()]
+        found = [item.group(1) for item in found if item]
+        if len(found) != 1:
+            raise DatasheetError(f"{log} holds {len(found)} lines of {name}, expected one")
+        try:
+            samples.append((int(match.group(1)), float(found[0])))
+        except ValueError:
+            raise DatasheetError(f"{log}: '{found[0]}' is not a number") from None
+    if not samples:
+        raise DatasheetError(f"no sample folder of {bench} in {spec}")
+    return [value for _, value in sorted(samples)]
+
+
 def plot_offset(spec, out):
     """Histogram of the input-referred offset over the mismatch samples."""
-    values = [value for _, value in values_of(spec, "offset")]
+    values = sample_figures(spec, "offset", "offset_mv")
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     axis.hist(values, bins=12, edgecolor="black")
     axis.set_xlabel("Input-referred offset (mV)")

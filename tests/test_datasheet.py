@@ -1,6 +1,12 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
 import datasheet
+
+# A spec folder as signoff writes it: values.csv and one run folder for each offset sample
+SIGNOFF_RUN = Path(__file__).resolve().parent / "cases" / "signoff_offset"
 
 VALUES = """row,where,value,unit,netlist
 sample_delay,tt temp=-40,230.0,ns,schematic
@@ -10,8 +16,8 @@ sample_delay,ss_n40C_1v62 temp=-40,295.0,ns,schematic
 sample_delay,ss_n40C_1v62 temp=125,320.0,ns,schematic
 sample_delay,ff_125C_1v98 temp=-40,176.0,ns,schematic
 sample_delay,ff_125C_1v98 temp=125,192.0,ns,schematic
-offset,tt sample 1,-1.0,mV,schematic
-offset,tt sample 2,2.0,mV,schematic
+offset,"tt, 3sigma of 30 samples",-4.5,mV,schematic
+offset,"tt, 3sigma of 30 samples",4.25,mV,schematic
 """
 
 
@@ -30,7 +36,7 @@ def test_sample_delay_plot_from_values(tmp_path):
 
 def test_values_of_one_row(tmp_path):
     (tmp_path / "values.csv").write_text(VALUES)
-    assert [value for _, value in datasheet.values_of(tmp_path, "offset")] == [-1.0, 2.0]
+    assert [value for _, value in datasheet.values_of(tmp_path, "offset")] == [-4.5, 4.25]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.values_of(tmp_path, "hysteresis")
 
@@ -46,3 +52,42 @@ def test_temperature_is_read_from_where():
     assert datasheet.temperature_of("tt temp=-40 order=2") == -40
     with pytest.raises(datasheet.DatasheetError):
         datasheet.temperature_of("tt sample 3")
+
+
+def test_values_of_signoff_file():
+    print("test_datasheet: values.csv as signoff writes it")
+    bounds = [value for _, value in datasheet.values_of(SIGNOFF_RUN, "offset")]
+    assert bounds == pytest.approx([-4.361101219835042, 4.465346479568376])
+    assert len(datasheet.values_of(SIGNOFF_RUN, "hysteresis")) == 3
+
+
+def test_offset_histogram_plots_every_sample(tmp_path):
+    print("test_datasheet: offset histogram from the three sample folders")
+    values = datasheet.sample_figures(SIGNOFF_RUN, "offset", "offset_mv")
+    assert values == pytest.approx([1.7096273957, -1.098451118, -0.4548083881], abs=1e-9)
+    out = tmp_path / "offset.png"
+    assert datasheet.plot_offset(SIGNOFF_RUN, out) == 3
+    assert out.stat().st_size > 1000
+
+
+def test_offset_sample_missing_figure_fails(tmp_path):
+    print("test_datasheet: a sample log without its figure, and one with it twice")
+    spec = tmp_path / "spec"
+    shutil.copytree(SIGNOFF_RUN, spec)
+    log = spec / "offset" / "tt_sample_2" / "run.log"
+    text = log.read_text()
+    log.write_text("\n".join(line for line in text.splitlines() if not line.startswith("offset_mv")))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.sample_figures(spec, "offset", "offset_mv")
+    log.write_text(text + "offset_mv = 3.0\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.sample_figures(spec, "offset", "offset_mv")
+    log.write_text(text.replace("offset_mv = ", "offset_mv = x"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.sample_figures(spec, "offset", "offset_mv")
+
+
+def test_offset_without_samples_fails(tmp_path):
+    (tmp_path / "offset").mkdir()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.sample_figures(tmp_path, "offset", "offset_mv")
