@@ -96,7 +96,8 @@ pending:
 CORE_CELLS := rx_amp rx_slicer
 
 layout: build/.setup
-	$(PYTHON) layout/draw_core.py --out build/layout --png doc
+	$(PYTHON) layout/rx_amp.py --out build/layout --png doc
+	$(PYTHON) layout/rx_slicer.py --out build/layout --png doc
 
 # Extract the drawn core into build/extracted and rerun test mode with it at tt
 ext: layout logic

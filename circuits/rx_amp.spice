@@ -21,6 +21,12 @@ xm5 tail ib vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=1 nf=1 ad=1.566 as=1.566 pd=
 xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * matched to xm1
 xm2 d2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* Dummy gates at both ends of the pair's two strips, as drawn: off, their diffusion on the tail,
+* so they are in the schematic for LVS (layout/rx_amp.py)
+xmdum1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=2 nf=1 ad=0.5438 as=0.5438 pd=4.04 ps=4.04
+xmdum2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=2 nf=1 ad=0.5438 as=0.5438 pd=4.04 ps=4.04
+xmdum3 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=2 nf=1 ad=0.5438 as=0.5438 pd=4.04 ps=4.04
+xmdum4 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=2 nf=1 ad=0.5438 as=0.5438 pd=4.04 ps=4.04
 * gm/ID 11 at 13 uA; W/L 16 leaves the pair 0.14 V of VDS at ss, 1.62 V, -40 C
 xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * matched to xm3

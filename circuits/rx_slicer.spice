@@ -21,6 +21,12 @@ xm5 tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58
 xm1 da inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * matched to xm1
 xm2 db inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Dummy gates at both ends of the pair's two strips, as drawn: off, their diffusion on the tail,
+* so they are in the schematic for LVS (layout/rx_slicer.py)
+xmdum1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+xmdum2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+xmdum3 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+xmdum4 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
 * gm/ID 14 at 4.9 uA at the trip; W/L 12 for headroom at 1.62 V and -40 C
 xm3 da da vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * matched to xm3
