@@ -27,7 +27,7 @@ clrxc rxc 0 80f
 cllate rxd_late 0 20f
 
 * A latch that a short pulse clears can flip inside one long step at the default trtol of 7
-.options trtol=1 bypass=1
+.options trtol=1
 
 .control
 set num_threads=1

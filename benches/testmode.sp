@@ -48,8 +48,9 @@ xload vb 0 rxd rxc valid pass err0 err1 err2 err3
 
 .control
 set num_threads=1
-save half pass err0 err1 err2 err3
+save half pass err0 err1 err2 err3 rxc
 tran 10n 48.3u
+wrdata testmode_rxc.dat rxc
 
 * read the result after the last bit
 let last = length(time) - 1

@@ -28,12 +28,12 @@ clrxc rxc 0 80f
 cllate rxd_late 0 20f
 
 * A latch that a short pulse clears can flip inside one long step at the default trtol of 7
-.options trtol=1 bypass=1
+.options trtol=1
 
 .control
 set num_threads=1
-save probe rxd rxc xdut.aout xdut.vref
-tran 1n 33.2u
-wrdata timing.dat v(probe) v(rxd) v(rxc) v(xdut.aout) v(xdut.vref)
+save probe rxd rxc xdut.aout xdut.vref rxd_late
+tran 1n 65.2u
+wrdata timing.dat v(probe) v(rxd) v(rxc) v(xdut.aout) v(xdut.vref) v(rxd_late)
 .endc
 .end

@@ -115,7 +115,7 @@ def plot_offset(spec, out):
 def plot_waveforms(spec, out):
     """Probe voltage, aout, rxd and rxc of four bits at tt, 200 mVpp."""
     folder = run_folder(spec, "timing", "tt_temp_125")
-    names = ["probe", "rxd", "rxc", "aout", "vref"]
+    names = ["probe", "rxd", "rxc", "aout", "vref", "rxd_late"]
     time, waves = measure.read_wrdata(folder / "timing.dat", names)
     start, stop = 17.0e-6, 19.0e-6
     keep = (time >= start) & (time <= stop)

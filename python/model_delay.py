@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_params  # noqa: E402
 from funrx import measure  # noqa: E402
-from post import ARMING_BITS  # noqa: E402
+from post import ARMING_BITS, TIMING_WAVES  # noqa: E402
 from funrx.bench import ROOT, BenchError, kit_verilog, run_deck  # noqa: E402
 
 NS = 1e-9
@@ -180,7 +180,7 @@ def deck_amplitude(path=ROOT / "benches/timing.sp"):
 
 def spice_edges(folder, vdd):
     """rxd and rxc rising edges of the timing run on transistors."""
-    time, wave = measure.read_wrdata(Path(folder, "timing.dat"), ["probe", "rxd", "rxc", "aout", "vref"])
+    time, wave = measure.read_wrdata(Path(folder, "timing.dat"), TIMING_WAVES)
     return measure.crossings(time, wave["rxd"], vdd / 2, 1), measure.crossings(time, wave["rxc"], vdd / 2, 1), time[-1]
 
 

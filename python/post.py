@@ -19,6 +19,12 @@ ARMING_BITS = 8
 # Pass-band gain of the amplifier (Rf/Rin), to refer aout to the input
 GAIN = 1.5
 
+# Vectors of the timing run's wrdata file, in its order
+TIMING_WAVES = ["probe", "rxd", "rxc", "aout", "vref", "rxd_late"]
+
+# rxd_late is rxd delayed in rx_edge by 5 to 10 ns; each rxd falling edge must show on it within this
+LATE_LAG = 50 * NS
+
 
 def setting(name):
     value = os.environ.get(f"SIGNOFF_{name.upper()}")
@@ -33,10 +39,32 @@ def sample_margin(time, wave, at, bit):
     return 1000 * (distance if bit else -distance) / GAIN
 
 
+def late_lags(rxd_falls, late_falls):
+    """Delay from each rxd falling edge to the one rxd_late falling edge that follows it within LATE_LAG.
+
+    A missing, doubled or stray edge on rxd_late raises MeasureError, so the guard is never taken to a
+    waveform that does not follow rxd.
+    """
+    rxd_falls = np.asarray(rxd_falls, dtype=float)
+    late_falls = np.asarray(late_falls, dtype=float)
+    if not rxd_falls.size:
+        raise measure.MeasureError("no rxd falling edges")
+    if late_falls.size != rxd_falls.size:
+        raise measure.MeasureError(f"{late_falls.size} rxd_late falling edges for {rxd_falls.size} on rxd")
+    lags = []
+    for fall in rxd_falls:
+        late = measure.edges_in(late_falls, fall, fall + LATE_LAG)
+        if late.size != 1:
+            raise measure.MeasureError(f"{late.size} rxd_late falling edges within {LATE_LAG / NS:.0f} ns "
+                                       f"of the rxd falling edge at {fall:g} s")
+        lags.append(late[0] - fall)
+    return np.array(lags)
+
+
 def timing(folder, vdd, vcable):
     """Cable-to-rxd and rxd-to-rxc delays on every bit of the timing run."""
     case = stimuli.CASES["timing"]
-    time, wave = measure.read_wrdata(Path(folder, "timing.dat"), ["probe", "rxd", "rxc", "aout", "vref"])
+    time, wave = measure.read_wrdata(Path(folder, "timing.dat"), TIMING_WAVES)
     starts = np.array(stimuli.bit_starts(case["bits"], case["start_ns"])) * NS
     if time[-1] < starts[-1] + stimuli.BIT_NS * NS:
         raise measure.MeasureError(f"run ends at {time[-1]:g} s, before the last bit")
@@ -47,8 +75,9 @@ def timing(folder, vdd, vcable):
     rxd_rises = measure.crossings(time, wave["rxd"], vdd / 2, 1)
     rxd_falls = measure.crossings(time, wave["rxd"], vdd / 2, -1)
     rxc_rises = measure.crossings(time, wave["rxc"], vdd / 2, 1)
+    late_falls = measure.crossings(time, wave["rxd_late"], vdd / 2, -1)
     bit = stimuli.BIT_NS * NS
-    cable_delays, sample_delays, probe_delays, guards = [], [], [], []
+    cable_delays, sample_delays, probe_delays, guards, guards_rxd = [], [], [], [], []
     settling = 0
     margins = []
     for index, start in enumerate(starts):
@@ -68,9 +97,14 @@ def timing(folder, vdd, vcable):
         sample_delays.append(rxc[0] - rxd[0])
         probe_delays.append(rxc[0] - cable[0])
         if index >= ARMING_BITS:
-            guards.append(measure.nearest_distance(rxd_falls, rxc[0]))
+            guards.append(measure.nearest_distance(late_falls, rxc[0]))
+            guards_rxd.append(measure.nearest_distance(rxd_falls, rxc[0]))
         if index >= stimuli.PREAMBLE_BITS:
             margins.append(sample_margin(time, wave, rxc[0], case["bits"][index]))
+
+    # Match every rxd falling edge of the judged bits with one on rxd_late
+    first = starts[ARMING_BITS]
+    lags = late_lags(measure.edges_in(rxd_falls, first, np.inf), measure.edges_in(late_falls, first, np.inf))
 
     # Print every bit
     for value in sample_delays:
@@ -79,13 +113,16 @@ def timing(folder, vdd, vcable):
         print(f"cable_rxd_delay_ns = {value / NS:.2f}")
     for value in guards:
         print(f"guard_ns = {value / NS:.2f}")
+    for value in guards_rxd:
+        print(f"guard_rxd_ns = {value / NS:.2f}")
     for value in probe_delays:
         print(f"probe_sample_delay_ns = {value / NS:.2f}")
     print(f"first_bits_margin_mv = {min(margins[:8]):.2f}")
     print(f"timing: {len(starts)} bits, {settling} opening bits without an rxd edge, sample delay {min(sample_delays) / NS:.1f} to "
           f"{max(sample_delays) / NS:.1f} ns, cable to rxd {min(cable_delays) / NS:.1f} to "
-          f"{max(cable_delays) / NS:.1f} ns, guard at least {min(guards) / NS:.1f} ns, probe edge to rxc "
-          f"{min(probe_delays) / NS:.1f} to {max(probe_delays) / NS:.1f} ns")
+          f"{max(cable_delays) / NS:.1f} ns, guard at least {min(guards) / NS:.1f} ns to rxd_late and "
+          f"{min(guards_rxd) / NS:.1f} ns to rxd, rxd_late falls {min(lags) / NS:.1f} to {max(lags) / NS:.1f} ns "
+          f"after rxd, probe edge to rxc {min(probe_delays) / NS:.1f} to {max(probe_delays) / NS:.1f} ns")
 
 
 def startup(folder, vdd, name):

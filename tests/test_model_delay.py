@@ -1,4 +1,5 @@
 """Bit-by-bit comparison of the model's sampling delay with known edges."""
+import re
 from pathlib import Path
 
 import numpy as np
@@ -19,16 +20,26 @@ def edges_of(sources, rxd_after, rxc_after):
 def test_pattern_of_the_timing_run():
     print("model_delay: bits and source edges of the timing run")
     bits, start_ns, rises = model_delay.read_pattern(CASES / "timing_bits.spice")
-    assert bits == "0" * 32 + "11010010101001100001111100001100"
+    assert bits == "0" * 32 + "11010010101001100001111100001100" + "1" * 32 + "0" * 32
     assert start_ns == 1000.0
-    assert rises.size == 64
+    assert rises.size == 128
     assert rises[0] == pytest.approx(1002.5 * NS)
-    assert np.diff(rises) == pytest.approx(np.full(63, 500 * NS))
+    assert np.diff(rises) == pytest.approx(np.full(127, 500 * NS))
+
+
+def test_timing_deck_covers_the_last_bit():
+    print("model_delay: the timing deck runs past the last bit")
+    _, _, rises = model_delay.read_pattern(CASES / "timing_bits.spice")
+    deck = (model_delay.ROOT / "benches/timing.sp").read_text()
+    stops = re.findall(r"^tran \S+ ([\d.]+)u$", deck, re.MULTILINE)
+    assert len(stops) == 1
+    stop = float(stops[0]) * 1e-6
+    assert rises[-1] + model_delay.BIT + model_delay.RXC_LATE <= stop < rises[-1] + 2 * model_delay.BIT
 
 
 def test_pattern_refuses_a_garbled_file(tmp_path):
     text = (CASES / "timing_bits.spice").read_text()
-    for bad in (text.replace("* 64 bits", "* 63 bits"),
+    for bad in (text.replace("* 128 bits", "* 127 bits"),
                 text.replace("+ 1005.0n 1.0000\n+ 1125.0n 1.0000\n", ""),
                 "\n".join(line for line in text.splitlines() if not line.startswith("+"))):
         path = tmp_path / "bits.spice"

@@ -21,8 +21,11 @@ def square(time, rises, widths, low, high, edge=1 * NS):
     return values
 
 
-def timing_file(path, data_delay, clock_delay, invert=False):
-    """Probe, rxd, rxc, aout and vref of the timing case with given delays."""
+def timing_file(path, data_delay, clock_delay, invert=False, late_delay=8 * NS, late=None, names=post.TIMING_WAVES):
+    """Probe, rxd, rxc, aout, vref and rxd_late of the timing case with given delays.
+
+    late replaces the rxd_late waveform, and names picks the vectors written.
+    """
     case = stimuli.CASES["timing"]
     starts = np.array(stimuli.bit_starts(case["bits"], case["start_ns"])) * NS
     widths = np.array([stimuli.HIGH_NS[bit] for bit in case["bits"]]) * NS
@@ -37,9 +40,11 @@ def timing_file(path, data_delay, clock_delay, invert=False):
     rxc = square(time, rises + clock_delay, np.full(len(starts), 200 * NS), 0, VDD)
     aout = 0.9 - 0.15 * (rxd / VDD - 0.5)
     vref = np.full_like(time, 0.9)
+    rxd_late = np.interp(time - late_delay, time, rxd) if late is None else late(time, rxd)
+    vectors = dict(probe=probe, rxd=rxd, rxc=rxc, aout=aout, vref=vref, rxd_late=rxd_late)
     columns = []
-    for vector in (probe, rxd, rxc, aout, vref):
-        columns += [time, vector]
+    for name in names:
+        columns += [time, vectors[name]]
     np.savetxt(path / "timing.dat", np.column_stack(columns), fmt="%.9e")
 
 
@@ -51,28 +56,108 @@ def test_timing_delays_known(tmp_path, capsys):
     timing_file(tmp_path, 20 * NS, 240 * NS)
     post.timing(tmp_path, VDD, VCABLE)
     text = capsys.readouterr().out
-    assert figures(text, "sample_delay_ns") == pytest.approx([240.0] * 64, abs=0.6)
-    assert figures(text, "cable_rxd_delay_ns") == pytest.approx([20.0] * 64, abs=0.6)
+    count = len(stimuli.CASES["timing"]["bits"])
+    assert figures(text, "sample_delay_ns") == pytest.approx([240.0] * count, abs=0.6)
+    assert figures(text, "cable_rxd_delay_ns") == pytest.approx([20.0] * count, abs=0.6)
     assert figures(text, "first_bits_margin_mv")[0] == pytest.approx(50.0, abs=1)
 
 
 def test_timing_guard_and_probe_delay_known(tmp_path, capsys):
-    # rxc at 260 ns into each bit: a '0' fell 115 ns before it, a '1' falls 135 ns after it
+    # rxc at 260 ns into each bit: a '0' fell 115 ns before it on rxd and 107 ns on rxd_late,
+    # a '1' falls 135 ns after it on rxd and 143 ns on rxd_late
+    print("post: guard at rxd_late and at rxd, early clock")
     timing_file(tmp_path, 20 * NS, 240 * NS)
     post.timing(tmp_path, VDD, VCABLE)
     text = capsys.readouterr().out
     bits = stimuli.CASES["timing"]["bits"]
-    expected = [135.0 if bit else 115.0 for bit in bits[post.ARMING_BITS:]]
-    assert figures(text, "guard_ns") == pytest.approx(expected, abs=0.6)
-    assert figures(text, "probe_sample_delay_ns") == pytest.approx([259.5] * 64, abs=0.6)
+    late = [143.0 if bit else 107.0 for bit in bits[post.ARMING_BITS:]]
+    early = [135.0 if bit else 115.0 for bit in bits[post.ARMING_BITS:]]
+    assert figures(text, "guard_ns") == pytest.approx(late, abs=0.6)
+    assert figures(text, "guard_rxd_ns") == pytest.approx(early, abs=0.6)
+    assert min(figures(text, "guard_ns")) == pytest.approx(107.0, abs=0.6)
+    assert figures(text, "probe_sample_delay_ns") == pytest.approx([259.5] * len(bits), abs=0.6)
 
 
 def test_timing_guard_follows_a_late_clock(tmp_path, capsys):
-    # 70 ns later, the clock comes within 65 ns of a '1' falling edge
+    # 70 ns later, the clock comes within 65 ns of a '1' falling edge on rxd and 73 ns on rxd_late,
+    # so here the guard at rxd_late is the larger of the two
+    print("post: guard at rxd_late and at rxd, late clock")
     timing_file(tmp_path, 20 * NS, 310 * NS)
     post.timing(tmp_path, VDD, VCABLE)
-    guards = figures(capsys.readouterr().out, "guard_ns")
-    assert min(guards) == pytest.approx(65.0, abs=0.6)
+    text = capsys.readouterr().out
+    assert min(figures(text, "guard_ns")) == pytest.approx(73.0, abs=0.6)
+    assert min(figures(text, "guard_rxd_ns")) == pytest.approx(65.0, abs=0.6)
+
+
+def test_timing_guard_follows_the_lag_of_rxd_late(tmp_path, capsys):
+    # 20 ns of lag takes the '0' guard from 115 to 95 ns
+    timing_file(tmp_path, 20 * NS, 240 * NS, late_delay=20 * NS)
+    post.timing(tmp_path, VDD, VCABLE)
+    text = capsys.readouterr().out
+    assert min(figures(text, "guard_ns")) == pytest.approx(95.0, abs=0.6)
+    assert min(figures(text, "guard_rxd_ns")) == pytest.approx(115.0, abs=0.6)
+
+
+def test_timing_guard_in_the_runs(tmp_path, capsys):
+    # The run of ones and the run of zeros are judged: a clock 130 ns later than the first
+    # cases lands on the falling edge of every '1', so the run of ones holds the least guard
+    print("post: guard over the run of ones")
+    timing_file(tmp_path, 20 * NS, 370 * NS)
+    post.timing(tmp_path, VDD, VCABLE)
+    text = capsys.readouterr().out
+    bits = stimuli.CASES["timing"]["bits"]
+    guards = figures(text, "guard_ns")
+    assert len(guards) == len(bits) - post.ARMING_BITS
+    assert "1" * 32 + "0" * 32 in "".join(map(str, bits))
+    ones = [guard for guard, bit in zip(guards, bits[post.ARMING_BITS:]) if bit]
+    assert len(ones) >= 32
+    assert ones == pytest.approx([13.0] * len(ones), abs=0.6)
+
+
+def test_late_lags_known():
+    rxd = np.array([100.0, 600.0]) * NS
+    assert post.late_lags(rxd, rxd + np.array([5.0, 9.0]) * NS) == pytest.approx(np.array([5.0, 9.0]) * NS)
+
+
+def test_late_lags_refuse_missing_stray_and_early_edges():
+    rxd = np.array([100.0, 600.0]) * NS
+    for late in (np.array([105.0]), np.array([105.0, 606.0, 900.0]), np.array([95.0, 606.0]),
+                 np.array([105.0, 700.0]), np.array([]), np.array([105.0, 108.0])):
+        with pytest.raises(measure.MeasureError):
+            post.late_lags(rxd, late * NS)
+    with pytest.raises(measure.MeasureError):
+        post.late_lags([], [])
+
+
+def test_timing_without_rxd_late_fails(tmp_path):
+    print("post: missing and garbled rxd_late")
+    timing_file(tmp_path, 20 * NS, 240 * NS, names=post.TIMING_WAVES[:-1])
+    with pytest.raises(measure.MeasureError):
+        post.timing(tmp_path, VDD, VCABLE)
+
+
+@pytest.mark.parametrize("late", [
+    lambda time, rxd: np.zeros_like(time),
+    lambda time, rxd: np.where((time > 20e-6) & (time < 20.6e-6), VDD, np.interp(time - 8 * NS, time, rxd)),
+    lambda time, rxd: np.interp(time - 80 * NS, time, rxd),
+    lambda time, rxd: VDD - np.interp(time - 8 * NS, time, rxd),
+])
+def test_timing_with_a_wrong_rxd_late_fails(tmp_path, late):
+    # stuck low, one pulse lost in a '1'-wide hold, 80 ns late, inverted
+    timing_file(tmp_path, 20 * NS, 240 * NS, late=late)
+    with pytest.raises(measure.MeasureError):
+        post.timing(tmp_path, VDD, VCABLE)
+
+
+def test_timing_with_a_garbled_rxd_late_fails(tmp_path):
+    timing_file(tmp_path, 20 * NS, 240 * NS)
+    path = tmp_path / "timing.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[4000].split()
+    lines[4000] = " ".join(fields[:-1] + ["x1.2"])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.timing(tmp_path, VDD, VCABLE)
 
 
 def test_nearest_distance_either_side():

@@ -22,6 +22,15 @@ def test_decode_word_has_32_ones():
     assert sum(stimuli.word_bits(stimuli.DECODE_WORD, 64)) == 32
 
 
+def test_timing_pattern_holds_long_runs():
+    bits = "".join(map(str, stimuli.CASES["timing"]["bits"]))
+    assert len(bits) == 128
+    assert bits[:32] == "0" * 32
+    assert bits[32:64] == "".join(map(str, stimuli.word_bits(stimuli.TIMING_WORD, 32)))
+    assert bits[64:] == "1" * 32 + "0" * 32
+    assert "1" * 33 not in bits and "0" * 33 not in bits[32:]
+
+
 def test_pwl_widths_and_levels(tmp_path):
     bits = [0, 1, 0]
     points = stimuli.pwl_points(bits, 0.2, 1000.0)

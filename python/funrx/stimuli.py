@@ -8,6 +8,7 @@ HIGH_NS = {0: 125.0, 1: 375.0}
 PREAMBLE_BITS = 32
 DECODE_WORD = 0xA5C30F967E18D24B
 TIMING_WORD = 0xD2A61F0C
+RUN_BITS = 32
 
 
 def word_bits(word, width):
@@ -63,8 +64,9 @@ CASES = {
                    note="Frame for the decode bench: 32 zeros, start bit, 64-bit word with 32 ones"),
     "testmode": dict(bits=[0] * PREAMBLE_BITS + prbs5(62), amplitude=0.2, start_ns=1000.0,
                      note="Tester run: 32 zeros and 62 bits of PRBS-5"),
-    "timing": dict(bits=[0] * PREAMBLE_BITS + word_bits(TIMING_WORD, 32), amplitude=0.2, start_ns=1000.0,
-                   note="Timing run: 32 zeros and 32 mixed bits"),
+    "timing": dict(bits=[0] * PREAMBLE_BITS + word_bits(TIMING_WORD, 32) + [1] * RUN_BITS + [0] * RUN_BITS,
+                   amplitude=0.2, start_ns=1000.0,
+                   note="Timing run: 32 zeros, 32 mixed bits, a run of 32 ones and a run of 32 zeros"),
     "startup": dict(bits=[0] * 80 + [1], amplitude=0.2, start_ns=10000.0,
                     note="Start-up run: zeros from 10 us and a one at 50 us"),
     "startup_en": dict(bits=[0] * 100 + [1], amplitude=0.2, start_ns=15000.0,
