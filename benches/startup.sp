@@ -41,7 +41,9 @@ xload vb 0 rxd rxc valid pass err0 err1 err2 err3
 
 * Tighten reltol to 1e-4 because at 1e-3 rxc rose, fell and rose again within 10 ns in two bits of
 * decode at tt, and each extra edge shifted the register once more (28 bit errors).
-.options klu bypass=1 reltol=1e-4
+* Leave device bypass out: at ff, 1.98 V, -40 C it lost the first five rxc edges of testmode
+* and moved the next ones by up to 36 ns.
+.options klu reltol=1e-4
 
 .control
 set num_threads=1

@@ -44,13 +44,15 @@ xload vb 0 rxd rxc valid pass err0 err1 err2 err3
 
 * Tighten reltol to 1e-4 because at 1e-3 rxc rose, fell and rose again within 10 ns in two bits of
 * decode at tt, and each extra edge shifted the register once more (28 bit errors).
-.options klu bypass=1 reltol=1e-4
+* Leave device bypass out: at ff, 1.98 V, -40 C it lost the first five rxc edges of testmode
+* and moved the next ones by up to 36 ns.
+.options klu reltol=1e-4
 
 .control
 set num_threads=1
-save half pass err0 err1 err2 err3 rxc
+save half pass err0 err1 err2 err3 rxc xdut.rxd_late
 tran 10n 48.3u
-wrdata testmode_rxc.dat rxc
+wrdata testmode.dat rxc xdut.rxd_late
 
 * read the result after the last bit
 let last = length(time) - 1
