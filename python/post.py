@@ -22,7 +22,7 @@ GAIN = 1.5
 # Vectors of the timing run's wrdata file, in its order
 TIMING_WAVES = ["probe", "rxd", "rxc", "aout", "vref", "rxd_late"]
 
-# rxd_late is rxd delayed in rx_edge by 5 to 10 ns; each rxd falling edge must show on it within this
+# rxd_late is rxd delayed in rx_edge by about 5 to 10 ns; each rxd falling edge must show on it within this
 LATE_LAG = 50 * NS
 
 
