@@ -28,6 +28,7 @@ clrxc rxc 0 80f
 cllate rxd_late 0 20f
 
 * A latch that a short pulse clears can flip inside one long step at the default trtol of 7
+* Leave device bypass out: at ff, 1.98 V, -40 C it dropped opening rxd edges and read the guard 11 ns high.
 .options trtol=1
 
 .control
