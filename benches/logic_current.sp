@@ -25,7 +25,7 @@ xload vb 0 rxd_late rxc valid pass err0 err1 err2 err3
 + cfg32 cfg33 cfg34 cfg35 cfg36 cfg37 cfg38 cfg39 cfg40 cfg41 cfg42 cfg43 cfg44 cfg45 cfg46 cfg47
 + cfg48 cfg49 cfg50 cfg51 cfg52 cfg53 cfg54 cfg55 cfg56 cfg57 cfg58 cfg59 cfg60 cfg61 cfg62 cfg63 rx_logic_loads
 
-.options klu bypass=1
+.options klu
 .csparam window_start={window_start}
 .csparam window_stop={window_stop}
 
