@@ -33,6 +33,9 @@ Slow slicer
 Hysteresis twice the target
    A cross-coupled ratio of 1.10 gave 7.3 mV of input-referred hysteresis against 4 mV. The slow triangle and the slicer's own delay add about 3.5 mV, so the ratio was cut to 1.03 (4.3 mV at tt).
 
+Static hysteresis
+   Finding R4-12 of the design review: the hysteresis row reads the width between rxd's edges on the offset bench's triangle, which rises at about 24 mV/us at aout, so it holds the slicer's delay times that slope. benches/slicer_static.sp ramps aout at 0.02 mV/us past vref and reads rxd's trip points. At tt the static width is 0.016 mV at aout, 0.010 mV input-referred, against 2.8 to 6.4 mV input-referred from the offset bench's 30 samples. It reads 0.009 mV at ss, 1.62 V, -40 °C and 0.012 mV at ff, 1.98 V, 125 °C. The cross-coupled ratio of 1.03 therefore leaves almost no static hysteresis, and the row's figure is nearly all delay. The limit is a maximum, so the row stays as it is. The slicer's behaviour on an idle line is covered by the logic's framing, not by hysteresis.
+
 Slew against phase margin
    With a 0.45 pF Miller capacitor the falling slew at ss, -40 °C was 36 V/us. A smaller capacitor took the ff phase margin to 62°, so the nulling resistor went from 5.6 to 10 kOhm, which puts the left-half-plane zero near 50 MHz and brings ff back to 70.5°.
 
@@ -100,7 +103,50 @@ Output loads on ideal drivers
    That run now lets its step grow to 50 ns between the input edges, where the logic is static. On the same run folder, with the two runs side by side, it took 3.4 minutes instead of 4.1, ended the window in the same state and read 3.5602 uA against 3.5606 uA.
 
 Device bypass in the front-end benches
-   bypass=1 skips the evaluation of a device whose terminal voltages have not moved. On the timing run at ss, 1.62 V, -40 °C, with three runs side by side, it cut the run from 113 to 88 s. Over the 63 bits it moved the sampling delay by at most 0.24 ns, the cable-to-rxd delay by 0.12 ns and the guard by 0.33 ns. At tt, -40 °C only the opening bit, which leaves the slicer's rest state, moved by more than 0.16 ns (2.5 ns, to 234.0 ns). On startup_en at tt the first bit's sampling delay stayed at 238.0 ns, and the run took 2.4 minutes against 4.2, although the two runs shared the machine with other jobs. KLU together with bypass made the timing run faster still (81 s), but it moved startup_en's first bit to 234.6 ns, so timing and startup_en take bypass alone. The offset, stress and timer benches gained 5% or less from either option and are unchanged. KLU alone moved the stress bench's largest overvoltage at ss, -40 °C, order 4 from 69.7 to 64.1 mV, so that figure depends on the step sequence by a few millivolts. In the CI run of commit 7750989, model_delay at tt read +9.41 ns against +8.60 ns before, because its timing deck now runs with bypass.
+   bypass=1 skips the evaluation of a device whose terminal voltages have not moved. It was first checked only on the timing bench at ss and tt, -40 °C, where it moved every figure by under 0.4 ns, and was kept in timing and startup_en. Finding R4-4 of the design review showed that at ff, 1.98 V, -40 °C it took five opening bits' rxd edges (one without it), read the cable-to-rxd delay up to 51 ns against 21 ns and the guard 11 ns high. timing and startup_en now run without bypass, at trtol=1.
+
+   The rx_top benches (decode, testmode, startup) ran with klu, bypass=1 and reltol=1e-4. testmode, which writes rxc and rxd_late for this purpose, was run at each corner and both temperature ends with and without bypass, both with klu and reltol=1e-4, with the core extracted. Times are wall-clock with up to three runs and other jobs sharing the machine.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - pass and errors, with and without bypass
+        - rxc edges
+        - Largest rxc edge difference
+        - Run, with and without bypass
+      * - tt, -40 °C
+        - 1/0, 1/0
+        - 94, 94
+        - 0.05 ns (bit 0 sampled differently)
+        - 164 s, 205 s
+      * - tt, 125 °C
+        - 1/0, 1/0
+        - 93, 93
+        - 0.03 ns
+        - 162 s, 203 s
+      * - ss, -40 °C
+        - 1/0, 1/0
+        - 93, 93
+        - 0.04 ns
+        - 166 s, 202 s
+      * - ss, 125 °C
+        - 1/0, 1/0
+        - 93, 93
+        - 0.08 ns
+        - 154 s, 193 s
+      * - ff, -40 °C
+        - 1/0, 1/0
+        - 91, 94
+        - 36.1 ns (bit 5), 0.39 ns from bit 40
+        - 165 s, 218 s
+      * - ff, 125 °C
+        - 1/0, 1/0
+        - 93, 93
+        - 0.03 ns
+        - 161 s, 214 s
+
+   At ff, -40 °C bypass gave two rxc edges during power-up and none in the first five bits, and the next edges came up to 36 ns late. At tt, -40 °C rxd_late fell within 0.1 ns of the first rxc edge, so the logic read bit 0 as '1' with bypass and '0' without it (that bit decides nothing, because the logic arms after eight '0' bits). pass and the error count agreed at every point, but the edges did not, so bypass is out of decode, testmode and startup. It is also out of the logic-current run, whose end state is compared with the co-simulation. Without bypass, decode at tt reads no bit error, startup passes at tt at 27 and 125 °C, and testmode passes at all six points.
 
 Unknown register after reset in Icarus
    The clock gate of rx_shift is a dlclkp latch with no reset. In decode the receiver's operating point holds rxc high, so the latch never opens before rst_n is released at 0.5 us, and the kit's Verilog models then make cfg unknown from its first bits (all 64 by 0.6 us) until the frame shifts known bits in. Silicon cannot clock the register there, because the gated clock can only rise after rxc has fallen and the latch has taken the idle enable. decode reads cfg only after the frame, so it is not affected, but a reset test in Icarus with rxc high at reset would find unknown outputs. A clock gate that reset clears, or a reset test that first lets rxc fall, avoids this.
@@ -122,6 +168,12 @@ Sizing tables and source-coupled pairs
 Guard on the opening bits
    The first timing run with the guard printed on every bit read 11.3 ns on the first bit at tt, 125 °C, against the 20 ns of the guard row. That bit follows the bench's rest state, in which the AC-coupled input sits on the threshold, so its rxd pulse is stretched up to the sampling edge. The guard then grew to 57 ns on the second bit and over 100 ns by the ninth. The logic arms only after eight '0' bits and the preamble has 32, so the opening bits decide nothing, and the guard is now taken from the ninth bit on. The sampling delay and the cable-to-rxd delay are still judged on every bit.
 
+Long runs in the timing pattern
+   Finding R4-3 of the design review: the timing pattern held at most five '1' bits in a row, while a long run of '1' bits moves the running mean that the slicer's threshold follows, so rxd rises later and falls earlier. The pattern is now 32 '0' bits, 32 mixed bits, a run of 32 '1' bits and a run of 32 '0' bits (128 bits, run to 65.2 us), and every timing row judges every bit. At ss, 1.62 V, 125 °C the cable-to-rxd delay climbs from 32.0 to 38.4 ns in the mixed bits to 49.2 ns after the ones, and the least guard to rxd falls from 55.3 ns to 36.1 ns at the last '1'. At tt and ff the ones are not the worst case, because there the sampling edge sits farther from a '1' falling edge.
+
+Guard at rxd_late
+   Finding R4-5 of the design review: the logic samples rxd_late, which rx_edge delays from rxd by 4.7 ns (ff, 1.98 V, -40 °C) to 10.4 ns (ss, 1.62 V, 125 °C), while the guard was measured to rxd. sample_guard now measures from each rxc rising edge to the nearest rxd_late falling edge, and the guard to rxd is printed as guard_rxd_ns for information. The lag shortens the guard of a '0', whose falling edge comes before rxc, and lengthens that of a '1'. At ff, -40 °C the least guard drops to 29.4 ns against 34.1 ns to rxd, on the first judged '0'. At ss, 125 °C it rises to 46.5 ns against 36.1 ns, at the end of the ones. python/post.py fails the run unless each rxd falling edge from the ninth bit on has exactly one rxd_late falling edge within 50 ns.
+
 Time step of the decision benches
    Finding R3-6 of the design review: at reltol=1e-3 and ngspice's default trtol of 7, rx_timer's clear latch flipped inside one 1 ns step in three of 36 front-end runs at the cold corners, so rxc rose 5 to 11 ns after an rxd edge and a '0' read as '1'. Every bench that judges bits or edges (timing, timer, offset, startup_en) now runs with ``.options trtol=1``, and the co-simulated rx_top benches get trtol=1 from XSPICE. The timing bench at ss, 1.62 V, -40 °C was run once at reltol=1e-3 and once at reltol=1e-4, both at trtol=1. Over all 63 bits the largest change was 0.12 ns in the sampling delay, 0.07 ns from cable to rxd, 0.12 ns in the guard and 0.18 ns from the probe-end edge, so reltol stays at 1e-3.
 
@@ -136,6 +188,27 @@ Wire estimates in the LVS netlist
 
 Gate contact of the ABBA pair at L 1
    With 0.29 um of diffusion between gates, the inner gate of the slicer's pair had no contact place at least 0.8 um from the middle drain's riser and 0.55 um from every column, and the script stopped. The script now widens the diffusion between the pair's gates until the contact fits (0.4 um in the slicer, 0.29 um kept in the amplifier).
+
+Diffusion-edge stress of the ABBA pairs
+   Finding R4-7 of the design review: the first core drew each input pair as one diffusion strip with the A fingers at its ends and the dummies on separate islands, so by the kit's LOD parameters the outer fingers needed 3.4 mV (rx_amp) and 4.4 mV (rx_slicer) more gate voltage than the inner ones, and Magic's extraction, which carries no sa or sb, could not show it. Every matched pair of both cells (the input pairs, the loads, and the slicer's cross-coupled loads, gain stage and its mirror) is now a quad of two mirrored strips, [dummy A A B B dummy] over [dummy B B A A dummy], so both sides have the same set of sa and sb, equal drain areas and one centroid. The dummies of the input pairs have their source and drain on the tail, so netgen keeps them, and they stand in both schematics (xmdum1 to xmdum4). benches/lod_pairs.sp simulates every finger with its drawn sa and sb and reads 0 mV for all seven pairs. Fed the first core's geometry, the same bench reads 3.43 mV for rx_amp's pair, and 5.24 mV for the slicer's with an assumed 0.29 um between its gates.
+
+sa and sb in metres
+   The first LOD run read an 11 mV shift for a symmetric pair. The kit's models set scale=1u, which scales sa and sb as well as w and l, so sa written as 0.29e-6 became 0.29 pm. The layout scripts now write sa and sb in um.
+
+LOD bench refused
+   signoff refused a deck that instantiates none of the configuration's cells. lod_pairs now instantiates rx_amp and rx_slicer at their balanced point (the amplifier as a follower of vdd/2, the slicer with both inputs at vref) and takes each pair's source and drain voltages from them, so the extracted cells set the operating point in a sign-off run. A pair drawn right reads 0 up to rounding (about 1e-9 mV), which the bench lists under as_printed so that it is not taken for a lost unit prefix.
+
+Ports inside the cells
+   Finding R4-8 of the design review: inp and inn of both cells were met3 pads inside the routing channel, fenced by met3 tracks and met4 risers. Every port now ends on metal at the cell's edge, and the inputs run as met3 lines at the pair's centre plus and minus 1.2 um to the lower edge. The first redraw left the labels 0.45 um inside the cell because the buses ran 0.25 um past their labelled end, and the buses now end at the cell's bounding box.
+
+Slicer output stage in the pair's ring
+   Finding R4-9 of the design review: rx_slicer's output inverter sat inside the input pair's tap ring and the latch's n-well. It now has its own p-tap ring and its own n-well with its ring. Moving it under the PMOS row first put its output line 0.585 um from a load line, under the 0.7 um met3 pitch, which the script's own net check found before DRC, and the inverter's ring moved 0.2 um.
+
+Miller strap missed by a shorter plate
+   Finding R4-6 of the design review: the planted fault that halves rx_amp's Miller capacitor was caught by an open circuit, because the shortened plate missed the nulling resistor's met3 strap. The capacitor now keeps its lower-left corner fixed and the strap meets the plate's left edge 0.5 um above that corner, with the top-plate tab drawn from the plate's actual top edge, so the branch connects at any size. The halved copy passes DRC and LVS, and its extracted phase margin reads 35.2 to 48.5 degrees over the corners and temperature ends.
+
+Small MIM plates
+   A MIM plate under about 1.1 um on a side leaves no room for a via3, so the MIM primitive refuses such a plate.
 
 Safe operating area
 -------------------
