@@ -34,16 +34,19 @@ cw_fb fb 0 3f
 
 * expected current: a replica of Rb with exactly VDD/2 across it
 vreplica replica 0 {vdd/2}
-xrreplica replica 0 0 sky130_fd_pr__res_high_po_0p69 l=190
+xrreplica1 replica replica12 0 sky130_fd_pr__res_high_po_1p41 l=96.5
+xrreplica2 replica12 replica23 0 sky130_fd_pr__res_high_po_1p41 l=96.5
+xrreplica3 replica23 replica34 0 sky130_fd_pr__res_high_po_1p41 l=96.5
+xrreplica4 replica34 0 0 sky130_fd_pr__res_high_po_1p41 l=96.5
 
 .control
 set num_threads=1
 save v(en) v(replica) v(fb) i(vreplica) i(vpref) i(vpota) i(vpbias) i(vmamp) i(vmslc) i(vmtmr)
-save @m.xbias.xmsrc.msky130_fd_pr__pfet_01v8[id]
+save @m.xbias.xmsrc.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 10n 70u
 
 * relative error of the master current against the replica
-let imaster = abs(@m.xbias.xmsrc.msky130_fd_pr__pfet_01v8[id])
+let imaster = abs(@m.xbias.xmsrc.msky130_fd_pr__pfet_01v8_lvt[id])
 let expected = abs(i(vreplica))
 let error = abs(imaster/expected - 1)
 let expected_ua = expected[0]*1e6

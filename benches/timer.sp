@@ -12,16 +12,12 @@ xbias vdd 0 en gate fb ib_ota ib_amp ib_slc ib_tmr kick rx_bias
 xdamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdslc ib_slc ib_slc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* rxd: four '0' and four '1' bits from 2 us, through the slicer's output drive
+* rxd: two '0' and two '1' bits from 0.5 us, through the slicer's output drive
 vdata data 0 pwl(0 0
-+ 2u 0 2.001u {vdd} 2.125u {vdd} 2.126u 0
-+ 2.5u 0 2.501u {vdd} 2.875u {vdd} 2.876u 0
-+ 3u 0 3.001u {vdd} 3.125u {vdd} 3.126u 0
-+ 3.5u 0 3.501u {vdd} 3.875u {vdd} 3.876u 0
-+ 4u 0 4.001u {vdd} 4.125u {vdd} 4.126u 0
-+ 4.5u 0 4.501u {vdd} 4.875u {vdd} 4.876u 0
-+ 5u 0 5.001u {vdd} 5.125u {vdd} 5.126u 0
-+ 5.5u 0 5.501u {vdd} 5.875u {vdd} 5.876u 0)
++ 0.5u 0 0.501u {vdd} 0.625u {vdd} 0.626u 0
++ 1u 0 1.001u {vdd} 1.125u {vdd} 1.126u 0
++ 1.5u 0 1.501u {vdd} 1.875u {vdd} 1.876u 0
++ 2u 0 2.001u {vdd} 2.375u {vdd} 2.376u 0)
 xdrive data 0 0 vb vb rxd sky130_fd_sc_hd__buf_2
 
 * clock recovery, loaded as in rx_top
@@ -49,17 +45,30 @@ cw_fb fb 0 3f
 .control
 set num_threads=1
 save rxd rxc half
-tran 1n 6.1u
+tran 1n 2.4u
 
 * delay of every bit; a preset shows a failed measure
 let threshold = v(half)[0]
+let total = 0
+let found = 1
 let index = 1
-while index le 8
+while index le 4
   let delay = -1
   meas tran delay trig v(rxd) val=$&threshold rise=$&index targ v(rxc) val=$&threshold rise=$&index
   let sample_delay_ns = delay * 1e9
   print sample_delay_ns
+  let total = total + delay
+  let found = found and delay gt 0
   let index = index + 1
+end
+
+* mean of the bits, the figure of this sample's mismatch
+if found
+  let mean_delay_ns = total / 4 * 1e9
+  print mean_delay_ns
+else
+  echo "an rxc edge of the timer was not found"
+  quit 1
 end
 .endc
 .end

@@ -2,25 +2,34 @@
 .subckt rx_bias vdd vss en gate fb ib_ota ib_amp ib_slc ib_tmr kick
 
 * PMOS source and Rb
-* gm/ID 15 at 10 uA; wide for a low VSG, the OTA output cannot go below about 0.45 V at ss, -40 C.
-* L 2 and 160 um2 for the timer's copy: at L 1 this pair's mismatch alone gave about 3.9 ns sigma
-* of sampling delay.
-xmsrc fb gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=161.2 ps=161.2
-* 90 kOhm at tt, 27 C; 0.69 um wide to reduce the width spread
-xrb fb vss vss sky130_fd_pr__res_high_po_0p69 l=190
+* The pfet_01v8 needs 1.2 V of VSG at ss, -40 C even near weak inversion, which leaves the OTA no room
+* to drive it harder. The lvt device runs in strong inversion (gm/ID 6.5 at ss, -40 C, 4.5 at 125 C)
+* with 0.6 V left at the gate. Mismatch of a strong-inversion pair falls with L alone, so L 18 gives
+* 0.25% sigma between the source and the timer's copy at ss, -40 C.
+* four fingers of 11.25, drains inside
+xmsrc fb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=18 nf=4 ad=6.525 as=9.788 pd=46.16 ps=69.24
+* 90 kOhm at tt, 27 C in four units; 1.41 wide for about 0.09% sigma
+xrb1 fb rb12 vss sky130_fd_pr__res_high_po_1p41 l=96.5
+xrb2 rb12 rb23 vss sky130_fd_pr__res_high_po_1p41 l=96.5
+xrb3 rb23 rb34 vss sky130_fd_pr__res_high_po_1p41 l=96.5
+xrb4 rb34 vss vss sky130_fd_pr__res_high_po_1p41 l=96.5
 
 * compensation
-* About 13 pF from gate to vdd makes gate the dominant pole. A Miller cap to fb needed only 1 pF,
-* but the start-up kick then dragged fb to -0.87 V on every rising en.
-xcc gate vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+* The mirror gates hold about 19 pF, so gate is the dominant pole. Three MIM units to vdd (5.5 pF)
+* lift the phase margin at ff, -40 C from 58 to 64 degrees. A Miller cap to fb would let the start-up
+* kick drag fb below ground.
+xcc1 gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc2 gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc3 gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * output mirrors
-* a quarter of the source, 2.5 uA for the OTA tail
-xmota ib_ota gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* a quarter of the source for the OTA tail, one finger
+xmota ib_ota gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.25 l=18 nf=1 ad=3.263 as=3.263 pd=23.08 ps=23.08
 * 1:1 copies of the source, 10 uA each
-xmamp ib_amp gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=161.2 ps=161.2
-xmslc ib_slc gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=161.2 ps=161.2
-xmtmr ib_tmr gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=161.2 ps=161.2
+xmamp ib_amp gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=18 nf=4 ad=6.525 as=9.788 pd=46.16 ps=69.24
+xmslc ib_slc gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=18 nf=4 ad=6.525 as=9.788 pd=46.16 ps=69.24
+* the timer's copy, matched to xmsrc
+xmtmr ib_tmr gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=18 nf=4 ad=6.525 as=9.788 pd=46.16 ps=69.24
 
 * output decoupling
 * Each rising en lets the slicer and amplifier diodes float at zero current while gate falls

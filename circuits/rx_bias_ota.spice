@@ -10,14 +10,15 @@ xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8
 xmen com en tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* gm/ID 25 at 1.25 uA; wide for a low VGS, which keeps the tail saturated at ss, -40 C, 1.62 V
-xmin1 mid inp com vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmin2 out inn com vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* gm/ID 25 at 1.25 uA; wide for a low VGS, which keeps the tail saturated at ss, -40 C, 1.62 V.
+* L 2 and W*L 64 for 1 mV of pair offset, 0.1% of the bias current.
+xmin1 mid inp com vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmin2 out inn com vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * load mirror
-* gm/ID 15 at 1.25 uA; same current density as the PMOS source, so no systematic offset
-xmld1 mid mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmld2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* gm/ID 15 at 1.25 uA. W*L 20 keeps their offset, referred to the input, near that of the pair.
+xmld1 mid mid vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmld2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wire estimates
 cw_mid mid vss 2f

@@ -18,23 +18,32 @@ xmp_c2 clear_n en_n clear_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 a
 xmn_c3 clear clear_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pfet of the clear inverter
 xmp_c3 clear clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* switch driver, about 80 fF of switch gate
+* switch driver, switch_n = nor(clear, out), about 80 fF of switch gate
+* The switch also holds Ct at vdd from rxc's rising edge to the next reset. A ramp left to run down to
+* vss took xmn_dis into triode, and its channel charge kicked ib by 27 mV at every reset, so the first
+* bit after an idle line came 8 ns early (tt).
 xmn_c4 switch_n clear vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* switch driver pull-up, a fast opening keeps the charge injection repeatable
-xmp_c4 switch_n clear vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nor pull-down on out
+xmn_c5 switch_n out vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* series pfets doubled against the stack; a fast opening keeps the charge injection repeatable.
+* out is on the vdd side, so switch_stack is tied to switch_n when out rises.
+xmp_c5 switch_stack out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* series pfet on clear
+xmp_c4 switch_n clear switch_stack vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bias diode
-* gm/ID 8.5 at 10 uA; L 8 so that the 1:1 ramp mirror has about 0.4% sigma
-xmn_d ib ib vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* strong inversion, gm/ID 5.7 at ss, -40 C and 3.7 at 125 C; L 20 for 0.2% sigma in the 1:1 ramp mirror
+xmn_d ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * holds the bias gates low while en is low, so every mirror is off
 xmn_off ib en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ramp
-* Ct sets Rb*Ct/k with k = 1. The area centres the sampling delay between its extremes, about 178 ns
-* at ff, -40 C with res and cap low and 330 ns at ff, 125 C with res and cap high.
-xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6
-* gm/ID 8.5 at 10 uA, a copy of xmn_d; stays saturated down to VDD/2 at ss
-xmn_dis ramp ib vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* Ct sets Rb*Ct/k with k = 1, in two units that share a common-centroid array with ramp B.
+* The unit centres the sampling delay's 3-sigma ends between the RC extremes.
+xct1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23.05 l=23.05
+xct2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23.05 l=23.05
+* copy of xmn_d; stays saturated down to VDD/2 at ss
+xmn_dis ramp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * wide enough that Ct reaches VDD before the switch opens at ss, 1.62 V, -40 C (it reads 7.6 mV
 * above VDD at the middle of the opening edge, lifted through the overlap)
 * L 0.3 because at L 0.15 the switch's leakage at ff, 1.98 V, 125 C took about 4% of the discharge
@@ -48,16 +57,16 @@ xmp_sw ramp switch_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=1 ad=11.6 as=
 xmp_hdr supply en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ties the tail low while en is low
 xmn_toff tail en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* gm/ID 10 at 5.3 uA from the 10 uA diode; tail value is not critical
-xmn_tail tail ib vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-* gm/ID 16 at 2.7 uA; W*L 6 for a few mV of offset
-xmn_inp stage1 ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 5 uA from the 10 uA diode; tail value is not critical
+xmn_tail tail ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* gm/ID 16 at 2.7 uA; W*L 24 for 1.6 mV of pair offset, 0.18% of the ramp's swing to vref
+xmn_inp stage1 ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matched to xmn_inp
-xmn_inn mirror vref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gm/ID 6.7 at 2.8 uA; low gm/ID and L 2 keep the load's share of the offset small
-xmp_ld1 mirror mirror supply vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_inn mirror vref tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gm/ID 6.7 at 2.8 uA; low gm/ID and W*L 16 keep the load's share of the offset small
+xmp_ld1 mirror mirror supply vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matched to xmp_ld1
-xmp_ld2 stage1 mirror supply vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_ld2 stage1 mirror supply vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * comparator gain stage
 * Its source sits on the tail so that the trip level follows the tail at every corner. With the source

@@ -16,6 +16,7 @@ MIN_WIDTH = {
     "sky130_fd_pr__nfet_01v8": 0.42,
     "sky130_fd_pr__nfet_01v8_lvt": 0.42,
     "sky130_fd_pr__pfet_01v8": 0.42,
+    "sky130_fd_pr__pfet_01v8_lvt": 0.42,
 }
 TARGET_COLUMNS = ["device", "model", "l_um", "target", "value", "id_ua", "w_um", "reason"]
 

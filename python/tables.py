@@ -17,8 +17,11 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 MODELS = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-DEVICES = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"]
-LENGTHS = [0.15, 0.25, 0.5, 1, 2, 4, 8]
+DEVICES = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
+           "sky130_fd_pr__pfet_01v8_lvt"]
+LENGTHS = [0.15, 0.25, 0.5, 1, 2, 4, 8, 20]
+# The kit has no pfet_01v8_lvt under L 0.35
+SHORTEST = {"sky130_fd_pr__pfet_01v8_lvt": 0.35}
 WIDTH = 5.0
 VDS = 0.9
 VGS_STEP = 0.01
@@ -51,6 +54,11 @@ def junctions(width):
     return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
 
 
+def lengths(device):
+    """Table lengths that the device's model covers."""
+    return [length for length in LENGTHS if length >= SHORTEST.get(device, 0)]
+
+
 def probe(length_index, device, quantity):
     return f"@m.xl{length_index}.m{device}[{quantity}]"
 
@@ -65,9 +73,9 @@ def device_deck(device):
         f"vd d 0 {sign * VDS}",
         "vg g 0 0",
     ]
-    for index, length in enumerate(LENGTHS):
+    for index, length in enumerate(lengths(device)):
         lines.append(f"xl{index} d g 0 0 {device} w={WIDTH} l={length} nf=1 {junctions(WIDTH)}")
-    vectors = [probe(i, device, q) for i in range(len(LENGTHS)) for q in DEVICE_QUANTITIES]
+    vectors = [probe(i, device, q) for i in range(len(lengths(device))) for q in DEVICE_QUANTITIES]
     lines += [
         ".save " + " ".join(vectors),
         ".control",
@@ -159,7 +167,7 @@ def device_rows(device, text):
     vgs = np.abs(data[:, 0])
 
     rows = []
-    for index, length in enumerate(LENGTHS):
+    for index, length in enumerate(lengths(device)):
         values = {q: np.abs(column[probe(index, device, q).lower()]) for q in DEVICE_QUANTITIES}
         current = values["id"]
         cgg = values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]
