@@ -107,9 +107,11 @@ ext: layout logic
 flow:
 	$(PYTHON) python/flow_bench.py
 
-# Run each block's shortest bench at the crossed corners, outside CI, into doc/crossed_corners_table.rst
+# Run each block's shortest bench at the crossed corners and the timer's 30 mismatch samples at the two
+# RC ends, outside CI, into doc/crossed_corners_table.rst
+CROSSED_JOBS ?= 3
 crossed: layout
-	$(PYTHON) python/crossed.py 4
+	$(PYTHON) python/crossed.py $(CROSSED_JOBS)
 
 # Run long bit-error records of the model at every corner and an amplitude sweep, into doc/model_ber.rst
 model-ber: layout

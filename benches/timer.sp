@@ -12,12 +12,13 @@ xbias vdd 0 en gate fb ib_ota ib_amp ib_slc ib_tmr kick rx_bias
 xdamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdslc ib_slc ib_slc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* rxd: two '0' and two '1' bits from 0.5 us, through the slicer's output drive
+* rxd: two '0' and two '1' bits from 1 us, through the slicer's output drive. The timer's latches take
+* either state at the operating point, so the ramp may run down once before the first bit.
 vdata data 0 pwl(0 0
-+ 0.5u 0 0.501u {vdd} 0.625u {vdd} 0.626u 0
 + 1u 0 1.001u {vdd} 1.125u {vdd} 1.126u 0
-+ 1.5u 0 1.501u {vdd} 1.875u {vdd} 1.876u 0
-+ 2u 0 2.001u {vdd} 2.375u {vdd} 2.376u 0)
++ 1.5u 0 1.501u {vdd} 1.625u {vdd} 1.626u 0
++ 2u 0 2.001u {vdd} 2.375u {vdd} 2.376u 0
++ 2.5u 0 2.501u {vdd} 2.875u {vdd} 2.876u 0)
 xdrive data 0 0 vb vb rxd sky130_fd_sc_hd__buf_2
 
 * clock recovery, loaded as in rx_top
@@ -45,16 +46,22 @@ cw_fb fb 0 3f
 .control
 set num_threads=1
 save rxd rxc half
-tran 1n 2.4u
+tran 1n 2.9u
 
-* delay of every bit; a preset shows a failed measure
+* delay of every bit to the first rxc edge after its rxd edge; a preset shows a failed measure
 let threshold = v(half)[0]
 let total = 0
 let found = 1
 let index = 1
 while index le 4
-  let delay = -1
-  meas tran delay trig v(rxd) val=$&threshold rise=$&index targ v(rxc) val=$&threshold rise=$&index
+  let t_rxd = -1
+  let t_rxc = -1
+  meas tran t_rxd when v(rxd)=$&threshold rise=$&index
+  meas tran t_rxc when v(rxc)=$&threshold rise=1 td=$&t_rxd
+  let delay = t_rxc - t_rxd
+  if t_rxd lt 0 or t_rxc lt 0
+    let delay = -1
+  end
   let sample_delay_ns = delay * 1e9
   print sample_delay_ns
   let total = total + delay

@@ -15,26 +15,35 @@ xrb3 rb23 rb34 vss sky130_fd_pr__res_high_po_1p41 l=96.5
 xrb4 rb34 vss vss sky130_fd_pr__res_high_po_1p41 l=96.5
 
 * compensation
-* The mirror gates hold about 19 pF, so gate is the dominant pole. Three MIM units to vdd (5.5 pF)
-* lift the phase margin at ff, -40 C from 58 to 64 degrees. A Miller cap to fb would let the start-up
-* kick drag fb below ground.
+* The mirror gates hold about 11 pF, and three MIM units to vdd (5.5 pF) add to it, so gate is the
+* dominant pole. A Miller cap to fb would let the start-up kick drag fb below ground.
 xcc1 gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3 gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * output mirrors
-* a quarter of the source for the OTA tail, one finger
-xmota ib_ota gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.25 l=18 nf=1 ad=3.263 as=3.263 pd=23.08 ps=23.08
-* 1:1 copies of the source, 10 uA each
-xmamp ib_amp gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=18 nf=4 ad=6.525 as=9.788 pd=46.16 ps=69.24
-xmslc ib_slc gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=18 nf=4 ad=6.525 as=9.788 pd=46.16 ps=69.24
+* The amplifier, slicer and OTA need no match to the source, so their copies take the source's W/L at
+* L 8, within 0.5% of its current at every corner, with a fifth of the gate area. At L 18 their channel
+* charge dragged ib_slc to -0.28 V each time en rose.
+* a quarter of the source for the OTA tail
+xmota ib_ota gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 10 uA copies, two fingers of 10, drain inside
+xmamp ib_amp gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmslc ib_slc gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * the timer's copy, matched to xmsrc
 xmtmr ib_tmr gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=18 nf=4 ad=6.525 as=9.788 pd=46.16 ps=69.24
 
+* timer output hold during start-up
+* While gate falls after en rises, the timer's diode is still off, and the charge that forms xmtmr's
+* channel came partly from its drain: ib_tmr fell to -57 mV (tt, 125 C), which took xmn_dis's gate
+* 0.15 V past the supply from the ramp. This switch holds ib_tmr at vss until kick ends, when xmtmr
+* already conducts. The amplifier's and slicer's outputs are left free, because rx_amp must have its
+* bias when kick releases sum. L 1 keeps the leakage under 0.05% of the timer's current at ff, 125 C.
+xmhtmr ib_tmr kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * output decoupling
-* Each rising en lets the slicer and amplifier diodes float at zero current while gate falls
-* by a threshold, and the mirrors' gate-drain overlap then pulled ib_slc to -115 mV (ff, -40 C).
-* About 200 fF on each of these light nodes keeps them above -20 mV.
+* The mirrors' gate-drain overlap pulled ib_slc to -115 mV at ff, -40 C with the first mirrors;
+* about 200 fF on each of these light nodes holds it.
 xcslc ib_slc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcamp ib_amp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -50,13 +59,19 @@ xmoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xmsup kick fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * lvt sense releases the kick at fb = 0.43 to 0.54 V, under VDD/2 at every corner
 xmsdn kick fb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L 2 limits the kick to 10 to 35 uA over the corners
-xmkick gate kick kfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The kick current is set by a resistor above the switches, so it follows the gate voltage alone.
+* An L 2 nfet alone gave 35 uA at ff, -40 C, and xmsrc's forming channel then drew fb to -137 mV,
+* while in a joint power-up at ss, -40 C it ended the kick only after the cable ramp, when sum rose to
+* 1.8 V on release. 80 kOhm leaves fb at -67 mV (ff, 125 C) and sum 53 mV over the supply.
+xrkick gate kmid vss sky130_fd_pr__res_high_po_0p35 l=80
+* kick switch
+xmkick kmid kick kfoot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * blocks the kick while en is low
 xmken kfoot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates
 cw_kick kick vss 2f
+cw_kmid kmid vss 1f
 cw_kfoot kfoot vss 1f
 cw_ib_ota ib_ota vss 3f
 cw_ib_amp ib_amp vss 10f

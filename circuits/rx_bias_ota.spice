@@ -11,12 +11,13 @@ xmen com en tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 
 * input pair
 * gm/ID 25 at 1.25 uA; wide for a low VGS, which keeps the tail saturated at ss, -40 C, 1.62 V.
-* L 2 and W*L 64 for 1 mV of pair offset, 0.1% of the bias current.
-xmin1 mid inp com vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmin2 out inn com vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* The pair's gate on fb sets the loop's second pole with Rb. A W 32, L 2 pair put it near 4 MHz and
+* cut the phase margin at ff, -40 C to 51 degrees.
+xmin1 mid inp com vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmin2 out inn com vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * load mirror
-* gm/ID 15 at 1.25 uA. W*L 20 keeps their offset, referred to the input, near that of the pair.
+* gm/ID 15 at 1.25 uA. W*L 20 keeps their share of the offset under the pair's.
 xmld1 mid mid vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmld2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

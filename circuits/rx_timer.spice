@@ -6,14 +6,45 @@
 xmn_en en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * twice the nfet width for equal edges
 xmp_en en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* clear_n = nor(rst, en_n), nfets of the nor
-xmn_c1 clear_n rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* nor pull-down on en_n
-xmn_c2 clear_n en_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* series pfets doubled against the stack
-xmp_c1 clear_stack rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* idle latch
+* idle is set while en is low and cleared by the first reset after en rises, and clear holds the
+* switch on until then. Left to float after en rose, the ramp stood above vdd with the bias still off
+* and was lifted by the comparator's tail as it rose, to 97 mV over vdd (tt, 125 C).
+* idle_n = nor(en_n, idle), minimum logic
+xmn_i1 idle_n en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nor pull-down on idle
+xmn_i2 idle_n idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series pfet on the vdd side; en_n rises only while idle_n is being pulled low, so the stack follows it
+xmp_i1 idle_n_stack en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet of the nor
-xmp_c2 clear_n en_n clear_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmp_i2 idle_n idle idle_n_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* idle = not((rst and ib) or idle_n). A reset clears idle only once ib is up: a ramp released while
+* the bias started picked up 45 mV over vdd from xmn_dis's forming channel.
+xmn_i3 idle rst idle_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series nfet on ib
+xmn_i6 idle_foot ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nor pull-down on idle_n
+xmn_i4 idle idle_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series pfet on the vdd side
+xmp_i3 idle_stack idle_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* series pfet on rst, next to the output, so each reset finds the stack tied to idle
+xmp_i4 idle rst idle_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* holds idle high through a reset that comes before ib is up. Without it idle floated and rst's edge
+* lifted it 117 mV over vdd (ff, 125 C). L 1 so that the nfets win once ib is up.
+xmp_i5 idle ib idle_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* empties idle_stack while idle_n is high; lvt and twice minimum, as xmn_q5
+xmn_i5 idle_stack idle_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* clear_n = nor(rst, idle), nfets of the nor
+xmn_c1 clear_n rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* nor pull-down on idle
+xmn_c2 clear_n idle vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* series pfets doubled against the stack. idle is on the vdd side, so the first reset after en, which
+* comes while idle is high, finds the stack tied to clear_n.
+xmp_c2 clear_stack idle vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* series pfet on rst
+xmp_c1 clear_n rst clear_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * drives the latch and the switch driver, about 15 fF
 xmn_c3 clear clear_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pfet of the clear inverter
@@ -40,8 +71,8 @@ xmn_off ib en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 * ramp
 * Ct sets Rb*Ct/k with k = 1, in two units that share a common-centroid array with ramp B.
 * The unit centres the sampling delay's 3-sigma ends between the RC extremes.
-xct1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23.05 l=23.05
-xct2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23.05 l=23.05
+xct1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23.085 l=23.085
+xct2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23.085 l=23.085
 * copy of xmn_d; stays saturated down to VDD/2 at ss
 xmn_dis ramp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * wide enough that Ct reaches VDD before the switch opens at ss, 1.62 V, -40 C (it reads 7.6 mV
@@ -57,13 +88,14 @@ xmp_sw ramp switch_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=1 ad=11.6 as=
 xmp_hdr supply en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ties the tail low while en is low
 xmn_toff tail en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* about 5 uA from the 10 uA diode; tail value is not critical
-xmn_tail tail ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* gm/ID 16 at 2.7 uA; W*L 24 for 1.6 mV of pair offset, 0.18% of the ramp's swing to vref
+* about 5 uA from the 10 uA diode; tail value is not critical. Short, because the channel charge of a
+* W 5, L 20 tail pumped the floating tail 0.17 V above vdd while the bias started during a supply ramp.
+xmn_tail tail ib vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* gm/ID 17 at 2.5 uA; W*L 24 for 1.6 mV of pair offset, under 0.2% of the ramp's swing to vref
 xmn_inp stage1 ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matched to xmn_inp
 xmn_inn mirror vref tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* gm/ID 6.7 at 2.8 uA; low gm/ID and W*L 16 keep the load's share of the offset small
+* gm/ID 7.3 at 2.5 uA; low gm/ID and W*L 16 keep the load's share of the offset small
 xmp_ld1 mirror mirror supply vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matched to xmp_ld1
 xmp_ld2 stage1 mirror supply vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
