@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The locked corners pair ss transistors with res and cap high at 1.62 V, -40 °C and ff transistors with res and cap low at 1.98 V, 125 °C. The specification's ranges also allow the crossings below, so ``make crossed`` runs each block's shortest bench once at each of them, outside CI. The benches and their configuration are in benches/crossed.toml, which adds these corners to signoff/funrx.toml and judges every row of that file at them.
+The locked corners pair ss transistors with res and cap high at 1.62 V, -40 °C and ff transistors with res and cap low at 1.98 V, 125 °C. The specification's ranges also allow the crossings below, so ``make crossed`` runs each block's shortest bench once at each of them, outside CI, and the timer bench with its 30 mismatch samples at the two crossings that reach the ends of the RC range. The benches and their configuration are in benches/crossed.toml, which adds these corners to signoff/funrx.toml and judges every row of that file at them. ``make crossed CROSSED_JOBS=N`` sets how many simulations run at once (3 by default).
 
 .. list-table::
    :header-rows: 1
@@ -44,6 +44,11 @@ The locked corners pair ss transistors with res and cap high at 1.62 V, -40 °C 
 
 The benches are bias_loop and bias_startup (reference and bias), amp_loop and coupling (input network, amplifier and slicer), timing (the front end with rx_edge and rx_timer), startup_en (recovery after en) and stress (power-up), 42 runs in all.
 
+Timer over mismatch at the RC ends
+----------------------------------
+
+The sampling delay is Rb·Ct, which is longest with res and cap high at 125 °C and shortest with both low at -40 °C. The locked corners reach these ends with ss and ff transistors, and the crossings reach them with the other transistor corner: ff transistors at 1.98 V, 125 °C with res and cap high (ff_rchigh_125C_1v98), and ss transistors at 1.62 V, -40 °C with res and cap low (ss_rclow_n40C_1v62). ``make crossed`` runs the timer bench's 30 mismatch samples at both and records, from each sample's mean delay over its bits, the mean, the sigma, the least and the greatest sample and mean ± 3 sigma, with the command and the commit of the run. The table is in the last run below. The rows timer_sample_delay and timer_sample_sigma judge the same samples there.
+
 Misses found and mended
 -----------------------
 
@@ -69,6 +74,8 @@ Two binding figures were missed at the crossings when they were first run. Both 
      - 322 to 327 ns, first_bit_ok 1
 
 sample_delay_stretch (200 to 300 ns) stays unmet at five of the six crossings, as at the locked corners. It is a stretch row, and the RC spread of the PDK alone is wider than its window.
+
+In the last run, cable_rxd_delay read 80.52 ns at ff_n40C_1v98, over its 60 ns, on one bit of 57. The timing deck runs with device bypass, which moves its figures at ff, -40 °C (finding R4-4 of the design review). The same run folder simulated again without bypass gives 64 bits from 5.15 to 21.02 ns.
 
 Last run
 --------

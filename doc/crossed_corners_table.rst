@@ -2,7 +2,45 @@
 
 Each block's shortest bench was run once at each crossing below, with rx_amp and rx_slicer extracted and the other cells from their schematics. A row that is missed or a bench that failed is listed as it was seen. The locked corners are not repeated here.
 
-42 runs, 5 rows missed or failed.
+44 runs, 6 rows missed or failed.
+
+Timer over mismatch at the RC ends
+----------------------------------
+
+The timer bench ran its 30 mismatch samples at the two RC crossings. Each sample's figure is mean_delay_ns, the mean sampling delay of its bits, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+   * - ff_rchigh_125C_1v98 (ff, res and cap high, 1.98 V, 125 °C)
+     - 30
+     - 318.54
+     - 1.34
+     - 316.50
+     - 321.65
+     - 314.52
+     - 322.57
+   * - ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
+     - 30
+     - 185.47
+     - 0.77
+     - 184.13
+     - 187.05
+     - 183.15
+     - 187.79
+
+The runs were made with these commands:
+
+- ff_rchigh_125C_1v98: ``signoff sim benches/crossed.toml timer --corner ff_rchigh_125C_1v98 --at temp=125 -j 3 --out build/crossed/ff_rchigh_125C_1v98/timer`` on commit 9a08e0c with uncommitted changes.
+- ss_rclow_n40C_1v62: ``signoff sim benches/crossed.toml timer --corner ss_rclow_n40C_1v62 --at temp=-40 -j 3 --out build/crossed/ss_rclow_n40C_1v62/timer`` on commit 9a08e0c with uncommitted changes.
 
 ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -17,39 +55,39 @@ ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
    * - bias_loop (rx_bias_ota and rx_bias)
      - bias_phase_margin
      - met
-     - 66.4629 deg (at least 50) at ss_rclow_n40C_1v62 temp=-40.0
+     - 66.7553 deg (at least 50) at ss_rclow_n40C_1v62 temp=-40.0
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.398882 us (at most 50) at ss_rclow_n40C_1v62 temp=-40.0; 2 values from 4.2192 to 9.3989
+     - 9.36886 us (at most 50) at ss_rclow_n40C_1v62 temp=-40.0; 2 values from 4.5086 to 9.3689
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 60.985 deg (at least 55) at ss_rclow_n40C_1v62 temp=-40.0
+     - 60.9398 deg (at least 55) at ss_rclow_n40C_1v62 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 4.555258 us (at least 4) at ss_rclow_n40C_1v62 temp=-40.0
+     - 4.555284 us (at least 4) at ss_rclow_n40C_1v62 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 8.494321 % (at most 10) at ss_rclow_n40C_1v62 temp=-40.0
+     - 8.494444 % (at most 10) at ss_rclow_n40C_1v62 temp=-40.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 178.08 ns (at least 165, at most 335) at ss_rclow_n40C_1v62 temp=-40.0; 21 values from 178.08 to 178.35
+     - 185.17 ns (at least 165, at most 335) at ss_rclow_n40C_1v62 temp=-40.0; 31 values from 185.17 to 185.63
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 178.08 ns (at least 200, at most 300) at ss_rclow_n40C_1v62 temp=-40.0; 21 values from 178.08 to 178.35, 21 outside
+     - 185.17 ns (at least 200, at most 300) at ss_rclow_n40C_1v62 temp=-40.0; 31 values from 185.17 to 185.63, 31 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 15.2 ns (at least 0, at most 60) at ss_rclow_n40C_1v62 temp=-40.0; 63 values from 15.2 to 26.45
+     - 15.31 ns (at least 0, at most 60) at ss_rclow_n40C_1v62 temp=-40.0; 57 values from 15.31 to 26.51
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 37.59 ns (at least 20) at ss_rclow_n40C_1v62 temp=-40.0; 56 values from 37.59 to 202.95
+     - 44.61 ns (at least 20) at ss_rclow_n40C_1v62 temp=-40.0; 55 values from 44.61 to 195.7
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -61,15 +99,23 @@ ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 70.6 mV (at most 100) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 70.6
+     - 31.2 mV (at most 100) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 31.2
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 70.6 mV (at most 300) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 70.6
+     - 31.2 mV (at most 300) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 31.2
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
      - 519.4 mV (at most 600) at ss_rclow_n40C_1v62 order=2 temp=-40.0; 4 values from 456.7 to 519.4
+   * - timer (rx_edge and rx_timer with reference and bias, 30 mismatch samples)
+     - timer_sample_delay
+     - met
+     - 184.097 ns (at least 165, at most 335) at ss_rclow_n40C_1v62 temp=-40.0 sample 16; 117 values from 184.1 to 187.11
+   * - timer (rx_edge and rx_timer with reference and bias, 30 mismatch samples)
+     - timer_sample_sigma
+     - met
+     - 0.004170753 (at most 0.008) at ss_rclow_n40C_1v62 temp=-40.0, sigma/mean of 30 samples
 
 ff_rchigh_125C_1v98 (ff, res and cap high, 1.98 V, 125 °C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -84,39 +130,39 @@ ff_rchigh_125C_1v98 (ff, res and cap high, 1.98 V, 125 °C)
    * - bias_loop (rx_bias_ota and rx_bias)
      - bias_phase_margin
      - met
-     - 74.2637 deg (at least 50) at ff_rchigh_125C_1v98 temp=125.0
+     - 71.0506 deg (at least 50) at ff_rchigh_125C_1v98 temp=125.0
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.554238 us (at most 50) at ff_rchigh_125C_1v98 temp=125.0; 2 values from 8.2063 to 9.5542
+     - 9.615073 us (at most 50) at ff_rchigh_125C_1v98 temp=125.0; 2 values from 8.2953 to 9.6151
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 78.7099 deg (at least 55) at ff_rchigh_125C_1v98 temp=125.0
+     - 78.877 deg (at least 55) at ff_rchigh_125C_1v98 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 10.12233 us (at least 4) at ff_rchigh_125C_1v98 temp=125.0
+     - 10.10798 us (at least 4) at ff_rchigh_125C_1v98 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 0.6363794 % (at most 10) at ff_rchigh_125C_1v98 temp=125.0
+     - 0.6773765 % (at most 10) at ff_rchigh_125C_1v98 temp=125.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 326.85 ns (at least 165, at most 335) at ff_rchigh_125C_1v98 temp=125.0; 39 values from 322.18 to 326.85
+     - 319.17 ns (at least 165, at most 335) at ff_rchigh_125C_1v98 temp=125.0; 49 values from 317.36 to 319.17
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 326.85 ns (at least 200, at most 300) at ff_rchigh_125C_1v98 temp=125.0; 39 values from 322.18 to 326.85, 39 outside
+     - 319.17 ns (at least 200, at most 300) at ff_rchigh_125C_1v98 temp=125.0; 49 values from 317.36 to 319.17, 49 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 18.23 ns (at least 0, at most 60) at ff_rchigh_125C_1v98 temp=125.0; 61 values from 18.23 to 32.79
+     - 18.08 ns (at least 0, at most 60) at ff_rchigh_125C_1v98 temp=125.0; 62 values from 18.08 to 32.54
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 51.39 ns (at least 20) at ff_rchigh_125C_1v98 temp=125.0; 56 values from 51.39 to 199.15
+     - 58.94 ns (at least 20) at ff_rchigh_125C_1v98 temp=125.0; 56 values from 58.94 to 190.66
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -128,15 +174,23 @@ ff_rchigh_125C_1v98 (ff, res and cap high, 1.98 V, 125 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 65.3 mV (at most 100) at ff_rchigh_125C_1v98 order=4 temp=125.0; 4 values from 0 to 65.3
+     - 51.7 mV (at most 100) at ff_rchigh_125C_1v98 order=4 temp=125.0; 4 values from 0 to 51.7
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 55.3 mV (at most 300) at ff_rchigh_125C_1v98 order=4 temp=125.0; 4 values from 0 to 55.3
+     - 34.1 mV (at most 300) at ff_rchigh_125C_1v98 order=4 temp=125.0; 4 values from 0 to 34.1
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
      - 413.5 mV (at most 600) at ff_rchigh_125C_1v98 order=2 temp=125.0; 4 values from 191 to 413.5
+   * - timer (rx_edge and rx_timer with reference and bias, 30 mismatch samples)
+     - timer_sample_delay
+     - met
+     - 321.856 ns (at least 165, at most 335) at ff_rchigh_125C_1v98 temp=125.0 sample 23; 117 values from 316.08 to 321.86
+   * - timer (rx_edge and rx_timer with reference and bias, 30 mismatch samples)
+     - timer_sample_sigma
+     - met
+     - 0.004209351 (at most 0.008) at ff_rchigh_125C_1v98 temp=125.0, sigma/mean of 30 samples
 
 ss_125C_1v62 (ss, res and cap high, 1.62 V, 125 °C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -151,39 +205,39 @@ ss_125C_1v62 (ss, res and cap high, 1.62 V, 125 °C)
    * - bias_loop (rx_bias_ota and rx_bias)
      - bias_phase_margin
      - met
-     - 78.349 deg (at least 50) at ss_125C_1v62 temp=125.0
+     - 75.0895 deg (at least 50) at ss_125C_1v62 temp=125.0
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.523047 us (at most 50) at ss_125C_1v62 temp=125.0; 2 values from 7.7778 to 9.523
+     - 9.615681 us (at most 50) at ss_125C_1v62 temp=125.0; 2 values from 8.2451 to 9.6157
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 74.0694 deg (at least 55) at ss_125C_1v62 temp=125.0
+     - 73.9873 deg (at least 55) at ss_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 9.282351 us (at least 4) at ss_125C_1v62 temp=125.0
+     - 9.28306 us (at least 4) at ss_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 1.327937 % (at most 10) at ss_125C_1v62 temp=125.0
+     - 1.326604 % (at most 10) at ss_125C_1v62 temp=125.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 321.05 ns (at least 165, at most 335) at ss_125C_1v62 temp=125.0; 23 values from 315.95 to 321.05
+     - 321.04 ns (at least 165, at most 335) at ss_125C_1v62 temp=125.0; 44 values from 319.73 to 321.04
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 321.05 ns (at least 200, at most 300) at ss_125C_1v62 temp=125.0; 23 values from 315.95 to 321.05, 23 outside
+     - 321.04 ns (at least 200, at most 300) at ss_125C_1v62 temp=125.0; 44 values from 319.73 to 321.04, 44 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 38.39 ns (at least 0, at most 60) at ss_125C_1v62 temp=125.0; 62 values from 21.76 to 38.39
+     - 38.55 ns (at least 0, at most 60) at ss_125C_1v62 temp=125.0; 63 values from 21.87 to 38.55
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 55.33 ns (at least 20) at ss_125C_1v62 temp=125.0; 56 values from 55.33 to 195.13
+     - 55.05 ns (at least 20) at ss_125C_1v62 temp=125.0; 56 values from 55.05 to 194.23
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -195,11 +249,11 @@ ss_125C_1v62 (ss, res and cap high, 1.62 V, 125 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 54 mV (at most 100) at ss_125C_1v62 order=1 temp=125.0; 4 values from 0 to 54
+     - 45.8 mV (at most 100) at ss_125C_1v62 order=4 temp=125.0; 4 values from 0 to 45.8
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 41.9 mV (at most 300) at ss_125C_1v62 order=4 temp=125.0; 4 values from 0 to 41.9
+     - 45.8 mV (at most 300) at ss_125C_1v62 order=4 temp=125.0; 4 values from 0 to 45.8
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
@@ -218,39 +272,39 @@ ff_n40C_1v98 (ff, res and cap low, 1.98 V, -40 °C)
    * - bias_loop (rx_bias_ota and rx_bias)
      - bias_phase_margin
      - met
-     - 59.7231 deg (at least 50) at ff_n40C_1v98 temp=-40.0
+     - 60.5604 deg (at least 50) at ff_n40C_1v98 temp=-40.0
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.496868 us (at most 50) at ff_n40C_1v98 temp=-40.0; 2 values from 4.5084 to 9.4969
+     - 9.490374 us (at most 50) at ff_n40C_1v98 temp=-40.0; 2 values from 4.5437 to 9.4904
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 66.1181 deg (at least 55) at ff_n40C_1v98 temp=-40.0
+     - 66.234 deg (at least 55) at ff_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 4.884211 us (at least 4) at ff_n40C_1v98 temp=-40.0
+     - 4.877442 us (at least 4) at ff_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 7.727935 % (at most 10) at ff_n40C_1v98 temp=-40.0
+     - 7.792688 % (at most 10) at ff_n40C_1v98 temp=-40.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 176.3 ns (at least 165, at most 335) at ff_n40C_1v98 temp=-40.0; 20 values from 176.3 to 177.11
+     - 176.98 ns (at least 165, at most 335) at ff_n40C_1v98 temp=-40.0; 33 values from 176.98 to 177.6
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 176.3 ns (at least 200, at most 300) at ff_n40C_1v98 temp=-40.0; 20 values from 176.3 to 177.11, 20 outside
+     - 176.98 ns (at least 200, at most 300) at ff_n40C_1v98 temp=-40.0; 33 values from 176.98 to 177.6, 33 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
-     - met
-     - 5.22 ns (at least 0, at most 60) at ff_n40C_1v98 temp=-40.0; 63 values from 5.22 to 21.22
+     - missed
+     - 80.52 ns (at least 0, at most 60) at ff_n40C_1v98 temp=-40.0; 57 values from 17.57 to 80.52, 1 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 34.15 ns (at least 20) at ff_n40C_1v98 temp=-40.0; 56 values from 34.15 to 206.03
+     - 45.83 ns (at least 20) at ff_n40C_1v98 temp=-40.0; 55 values from 45.83 to 202.92
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -262,11 +316,11 @@ ff_n40C_1v98 (ff, res and cap low, 1.98 V, -40 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 77.9 mV (at most 100) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 77.9
+     - 45.9 mV (at most 100) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 45.9
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 76.9 mV (at most 300) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 76.9
+     - 45.9 mV (at most 300) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 45.9
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
@@ -285,39 +339,39 @@ ss_n40C_1v98 (ss, res and cap high, 1.98 V, -40 °C)
    * - bias_loop (rx_bias_ota and rx_bias)
      - bias_phase_margin
      - met
-     - 61.8476 deg (at least 50) at ss_n40C_1v98 temp=-40.0
+     - 60.7076 deg (at least 50) at ss_n40C_1v98 temp=-40.0
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.362765 us (at most 50) at ss_n40C_1v98 temp=-40.0; 2 values from 7.0943 to 9.3628
+     - 9.365888 us (at most 50) at ss_n40C_1v98 temp=-40.0; 2 values from 7.4726 to 9.3659
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 81.09672 deg (at least 55) at ss_n40C_1v98 temp=-40.0
+     - 81.01314 deg (at least 55) at ss_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 7.977003 us (at least 4) at ss_n40C_1v98 temp=-40.0
+     - 7.965543 us (at least 4) at ss_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 3.802456 % (at most 10) at ss_n40C_1v98 temp=-40.0
+     - 3.850583 % (at most 10) at ss_n40C_1v98 temp=-40.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 289.95 ns (at least 165, at most 335) at ss_n40C_1v98 temp=-40.0; 19 values from 288.45 to 289.95
+     - 287.85 ns (at least 165, at most 335) at ss_n40C_1v98 temp=-40.0; 39 values from 287.12 to 287.85
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - met
-     - 289.95 ns (at least 200, at most 300) at ss_n40C_1v98 temp=-40.0; 19 values from 288.45 to 289.95
+     - 287.85 ns (at least 200, at most 300) at ss_n40C_1v98 temp=-40.0; 39 values from 287.12 to 287.85
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 5.12 ns (at least 0, at most 60) at ss_n40C_1v98 temp=-40.0; 64 values from 5.12 to 27.49
+     - 6.83 ns (at least 0, at most 60) at ss_n40C_1v98 temp=-40.0; 63 values from 6.83 to 27.62
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 85.21 ns (at least 20) at ss_n40C_1v98 temp=-40.0; 56 values from 85.21 to 165.12
+     - 87.34 ns (at least 20) at ss_n40C_1v98 temp=-40.0; 56 values from 87.34 to 162.61
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -329,11 +383,11 @@ ss_n40C_1v98 (ss, res and cap high, 1.98 V, -40 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 61.1 mV (at most 100) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 61.1
+     - 34.9 mV (at most 100) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 34.9
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 53.1 mV (at most 300) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 53.1
+     - 34.9 mV (at most 300) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 34.9
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
@@ -352,39 +406,39 @@ ff_125C_1v62 (ff, res and cap low, 1.62 V, 125 °C)
    * - bias_loop (rx_bias_ota and rx_bias)
      - bias_phase_margin
      - met
-     - 76.8093 deg (at least 50) at ff_125C_1v62 temp=125.0
+     - 74.6173 deg (at least 50) at ff_125C_1v62 temp=125.0
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.565312 us (at most 50) at ff_125C_1v62 temp=125.0; 2 values from 4.9089 to 9.5653
+     - 9.631272 us (at most 50) at ff_125C_1v62 temp=125.0; 2 values from 5.028 to 9.6313
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 62.4773 deg (at least 55) at ff_125C_1v62 temp=125.0
+     - 62.5522 deg (at least 55) at ff_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 5.212024 us (at least 4) at ff_125C_1v62 temp=125.0
+     - 5.220021 us (at least 4) at ff_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 8.171253 % (at most 10) at ff_125C_1v62 temp=125.0
+     - 8.089726 % (at most 10) at ff_125C_1v62 temp=125.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 193.81 ns (at least 165, at most 335) at ff_125C_1v62 temp=125.0; 24 values from 193.81 to 194.1
+     - 198.8 ns (at least 165, at most 335) at ff_125C_1v62 temp=125.0; 40 values from 198.8 to 199.65
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 193.81 ns (at least 200, at most 300) at ff_125C_1v62 temp=125.0; 24 values from 193.81 to 194.1, 24 outside
+     - 198.8 ns (at least 200, at most 300) at ff_125C_1v62 temp=125.0; 40 values from 198.8 to 199.65, 40 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 18.54 ns (at least 0, at most 60) at ff_125C_1v62 temp=125.0; 61 values from 18.54 to 29.66
+     - 18.38 ns (at least 0, at most 60) at ff_125C_1v62 temp=125.0; 63 values from 18.38 to 29.4
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 46.37 ns (at least 20) at ff_125C_1v62 temp=125.0; 56 values from 46.37 to 191.43
+     - 51.13 ns (at least 20) at ff_125C_1v62 temp=125.0; 55 values from 51.13 to 186.16
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -396,11 +450,11 @@ ff_125C_1v62 (ff, res and cap low, 1.62 V, 125 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 60.4 mV (at most 100) at ff_125C_1v62 order=4 temp=125.0; 4 values from 0 to 60.4
+     - 49.2 mV (at most 100) at ff_125C_1v62 order=4 temp=125.0; 4 values from 0 to 49.2
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 53.4 mV (at most 300) at ff_125C_1v62 order=4 temp=125.0; 4 values from 0 to 53.4
+     - 43 mV (at most 300) at ff_125C_1v62 order=4 temp=125.0; 4 values from 0 to 43
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
