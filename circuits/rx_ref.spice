@@ -2,16 +2,12 @@
 .subckt rx_ref vdd vss en vref
 
 * divider
-* 200 kOhm each, 4.5 uA at 1.8 V, in four equal units a leg. The timer's delay moves by twice the
-* ratio's error, so the legs are 1.41 wide for 0.06% sigma each.
-xrtop1 vdd top12 vss sky130_fd_pr__res_high_po_1p41 l=215.9
-xrtop2 top12 top23 vss sky130_fd_pr__res_high_po_1p41 l=215.9
-xrtop3 top23 top34 vss sky130_fd_pr__res_high_po_1p41 l=215.9
-xrtop4 top34 vref vss sky130_fd_pr__res_high_po_1p41 l=215.9
-xrbot1 vref bot12 vss sky130_fd_pr__res_high_po_1p41 l=215.9
-xrbot2 bot12 bot23 vss sky130_fd_pr__res_high_po_1p41 l=215.9
-xrbot3 bot23 bot34 vss sky130_fd_pr__res_high_po_1p41 l=215.9
-xrbot4 bot34 foot vss sky130_fd_pr__res_high_po_1p41 l=215.9
+* 200 kOhm each, 4.5 uA at 1.8 V, in two equal units a leg. The timer's delay moves by twice the
+* ratio's error, so the legs are 1.41 wide for about 0.07% sigma each.
+xrtop1 vdd top12 vss sky130_fd_pr__res_high_po_1p41 l=432.3
+xrtop2 top12 vref vss sky130_fd_pr__res_high_po_1p41 l=432.3
+xrbot1 vref bot12 vss sky130_fd_pr__res_high_po_1p41 l=432.3
+xrbot2 bot12 foot vss sky130_fd_pr__res_high_po_1p41 l=432.3
 
 * power-down
 * W 4 L 0.15 at VGS 1.62 V: on-resistance about 0.3 kOhm, 0.15% of the lower leg
