@@ -47,7 +47,7 @@ The benches are bias_loop and bias_startup (reference and bias), amp_loop and co
 Timer over mismatch at the RC ends
 ----------------------------------
 
-The sampling delay is Rb·Ct, which is longest with res and cap high at 125 °C and shortest with both low at -40 °C. The locked corners reach these ends with ss and ff transistors, and the crossings reach them with the other transistor corner: ff transistors at 1.98 V, 125 °C with res and cap high (ff_rchigh_125C_1v98), and ss transistors at 1.62 V, -40 °C with res and cap low (ss_rclow_n40C_1v62). ``make crossed`` runs the timer bench's 30 mismatch samples at both and records, from each sample's mean delay over its bits, the mean, the sigma, the least and the greatest sample and mean ± 3 sigma, with the command and the commit of the run. The table is in the last run below. The rows timer_sample_delay and timer_sample_sigma judge the same samples there.
+The sampling delay is Rb·Ct, which is longest with res and cap high at 125 °C and shortest with both low at -40 °C. The locked corners reach these ends with ss and ff transistors, and the crossings reach them with the other transistor corner: ff transistors at 1.98 V, 125 °C with res and cap high (ff_rchigh_125C_1v98), and ss transistors at 1.62 V, -40 °C with res and cap low (ss_rclow_n40C_1v62). ``make crossed`` runs the timer bench's 30 mismatch samples at both and records, from each sample's mean delay over its bits, the mean, the sigma, the least and the greatest sample and mean ± 3 sigma, with the command and the commit of the run. The table is in the last run below. The rows timer_sample_delay and timer_sample_sigma judge the same samples there. In the last run the block benches were simulated on commit 9a08e0c, which had rx_ref's divider in four units a leg, and the timer on the commit that its table names, with two units a leg.
 
 Misses found and mended
 -----------------------

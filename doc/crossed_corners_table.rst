@@ -22,25 +22,25 @@ The timer bench ran its 30 mismatch samples at the two RC crossings. Each sample
      - Mean + 3 sigma
    * - ff_rchigh_125C_1v98 (ff, res and cap high, 1.98 V, 125 °C)
      - 30
-     - 318.54
-     - 1.34
-     - 316.50
-     - 321.65
-     - 314.52
-     - 322.57
+     - 318.72
+     - 1.53
+     - 315.54
+     - 321.92
+     - 314.13
+     - 323.31
    * - ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
      - 30
-     - 185.47
-     - 0.77
-     - 184.13
-     - 187.05
-     - 183.15
-     - 187.79
+     - 185.53
+     - 0.94
+     - 183.86
+     - 187.40
+     - 182.71
+     - 188.35
 
 The runs were made with these commands:
 
-- ff_rchigh_125C_1v98: ``signoff sim benches/crossed.toml timer --corner ff_rchigh_125C_1v98 --at temp=125 -j 3 --out build/crossed/ff_rchigh_125C_1v98/timer`` on commit 36a5ad1.
-- ss_rclow_n40C_1v62: ``signoff sim benches/crossed.toml timer --corner ss_rclow_n40C_1v62 --at temp=-40 -j 3 --out build/crossed/ss_rclow_n40C_1v62/timer`` on commit 36a5ad1.
+- ff_rchigh_125C_1v98: ``signoff sim benches/crossed.toml timer --corner ff_rchigh_125C_1v98 --at temp=125 -j 3 --out build/crossed/ff_rchigh_125C_1v98/timer`` on commit 48ee6ab.
+- ss_rclow_n40C_1v62: ``signoff sim benches/crossed.toml timer --corner ss_rclow_n40C_1v62 --at temp=-40 -j 3 --out build/crossed/ss_rclow_n40C_1v62/timer`` on commit 48ee6ab.
 
 ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -111,11 +111,11 @@ ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
    * - timer (rx_edge and rx_timer with reference and bias, 30 mismatch samples)
      - timer_sample_delay
      - met
-     - 184.097 ns (at least 165, at most 335) at ss_rclow_n40C_1v62 temp=-40.0 sample 16; 117 values from 184.1 to 187.11
+     - 183.838 ns (at least 165, at most 335) at ss_rclow_n40C_1v62 temp=-40.0 sample 10; 119 values from 183.84 to 187.43
    * - timer (rx_edge and rx_timer with reference and bias, 30 mismatch samples)
      - timer_sample_sigma
      - met
-     - 0.004170753 (at most 0.008) at ss_rclow_n40C_1v62 temp=-40.0, sigma/mean of 30 samples
+     - 0.005068279 (at most 0.008) at ss_rclow_n40C_1v62 temp=-40.0, sigma/mean of 30 samples
 
 ff_rchigh_125C_1v98 (ff, res and cap high, 1.98 V, 125 °C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -186,11 +186,11 @@ ff_rchigh_125C_1v98 (ff, res and cap high, 1.98 V, 125 °C)
    * - timer (rx_edge and rx_timer with reference and bias, 30 mismatch samples)
      - timer_sample_delay
      - met
-     - 321.856 ns (at least 165, at most 335) at ff_rchigh_125C_1v98 temp=125.0 sample 23; 117 values from 316.08 to 321.86
+     - 322.166 ns (at least 165, at most 335) at ff_rchigh_125C_1v98 temp=125.0 sample 7; 117 values from 315.14 to 322.17
    * - timer (rx_edge and rx_timer with reference and bias, 30 mismatch samples)
      - timer_sample_sigma
      - met
-     - 0.004209351 (at most 0.008) at ff_rchigh_125C_1v98 temp=125.0, sigma/mean of 30 samples
+     - 0.004800802 (at most 0.008) at ff_rchigh_125C_1v98 temp=125.0, sigma/mean of 30 samples
 
 ss_125C_1v62 (ss, res and cap high, 1.62 V, 125 °C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
