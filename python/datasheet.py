@@ -310,7 +310,7 @@ Delay from the source edge at the system end to the sampling edge, of the real-n
 
 ![Model against transistors](datasheet_model_delay.png)
 
-Layout of the drawn core, rx_amp and rx_slicer, from layout/draw_core.py:
+Layout of the drawn core, rx_amp and rx_slicer, from layout/rx_amp.py and layout/rx_slicer.py on the device primitives of layout/devices.py:
 
 ![rx_amp](rx_amp.png)
 

@@ -38,16 +38,22 @@ def limit_text(row):
 
 
 def place(where):
-    """Corner and the rest of a where field: 'ss_n40C_1v62 temp=125 order=2' or 'tt sample 3'."""
+    """Corner and group of a where field: 'ss_n40C_1v62 temp=125 order=2', 'tt temp=-40 sample 3' or
+    'tt temp=125, sigma/mean of 30 samples'. The group is (temperature label or None, statistic or None)."""
     corner = where.split()[0].rstrip(",")
     if corner not in CORNERS:
         raise ValueError(f"unknown corner in '{where}'")
-    if "3sigma" in where:
-        return corner, "3 sigma"
-    if "sample" in where:
-        return corner, "samples"
     temp = re.search(r"temp=(-?[0-9.]+)", where)
-    return corner, f"{float(temp.group(1)):g} °C" if temp else "corner"
+    label = f"{float(temp.group(1)):g} °C" if temp else None
+    if "3sigma" in where:
+        kind = "3 sigma"
+    elif "sigma/mean" in where:
+        kind = "sigma/mean"
+    elif re.search(r"\bsample [0-9]+", where):
+        kind = "samples"
+    else:
+        kind = None
+    return corner, (label, kind)
 
 
 def span(values):
@@ -65,12 +71,12 @@ def read_values(path):
             corner, group = place(record["where"])
             figures[record["row"]][(corner, group)].append(float(record["value"]))
             netlists[record["row"]].add(NETLISTS.get(record["netlist"], record["netlist"]))
-            if group == "samples":
-                samples[record["row"]].add(record["where"])
+            if group[1] == "samples":
+                samples[(record["row"], corner, group)].add(record["where"])
     if not figures:
         raise ValueError(f"{path}: no figures")
-    for row, names in samples.items():
-        figures[row]["sample count"] = len(names)
+    for (row, corner, group), names in samples.items():
+        figures[row][("sample count", corner, group)] = len(names)
     return figures, netlists
 
 
@@ -85,18 +91,23 @@ def core_extracted(spec_folder, bench):
 
 
 def cell(groups, corner):
-    count = groups.get("sample count")
-    parts = [(group, values) for (where, group), values in sorted(item for item in groups.items()
-                                                                  if item[0] != "sample count")
-             if where == corner]
-    if not parts:
-        return ""
-    if len(parts) == 1:
-        group, values = parts[0]
-        if group == "3 sigma":
-            return f"{span(values)} (mean ± 3 sigma)"
-        return span(values) + (f" ({count} samples)" if group == "samples" else "")
-    return " / ".join(f"{span(values)} at {group}" for group, values in parts)
+    parts = sorted(((key[1], values) for key, values in groups.items() if key[0] == corner),
+                   key=lambda item: temperature(item[0][0]))
+    texts = []
+    for (label, kind), values in parts:
+        text = span(values)
+        if kind == "samples":
+            text += f" ({groups[('sample count', corner, (label, kind))]} samples)"
+        elif kind == "3 sigma":
+            text += " (mean ± 3 sigma)"
+        elif kind == "sigma/mean":
+            text += " (sigma/mean)"
+        texts.append(f"{text} at {label}" if label is not None and len(parts) > 1 else text)
+    return " / ".join(texts)
+
+
+def temperature(label):
+    return float(label.split()[0]) if label else 0.0
 
 
 def table(config, spec_folder):

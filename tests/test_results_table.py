@@ -38,6 +38,25 @@ def test_samples_and_three_sigma(tmp_path):
     assert results_table.cell(figures["hysteresis"], "tt") == "2.5 to 5.2 (2 samples)"
 
 
+def test_samples_at_both_temperature_ends(tmp_path):
+    print("test_results_table: mismatch samples and their sigma kept apart by temperature")
+    values = write(tmp_path / "values.csv", [
+        "timer_sample_delay,tt temp=125 sample 2,254.6,ns,schematic",
+        "timer_sample_delay,tt temp=-40 sample 1,231.3,ns,schematic",
+        "timer_sample_delay,tt temp=-40 sample 1,232.1,ns,schematic",
+        "timer_sample_delay,tt temp=-40 sample 2,229.9,ns,schematic",
+        "timer_sample_delay,tt temp=125 sample 1,253.5,ns,schematic",
+        'timer_sample_sigma,"tt temp=125, sigma/mean of 2 samples",0.0018,,schematic',
+        'timer_sample_sigma,"tt temp=-40, sigma/mean of 2 samples",0.0025,,schematic',
+    ])
+    figures, _ = results_table.read_values(values)
+    assert results_table.cell(figures["timer_sample_delay"], "tt") == \
+        "229.9 to 232.1 (2 samples) at -40 °C / 253.5 to 254.6 (2 samples) at 125 °C"
+    assert results_table.cell(figures["timer_sample_sigma"], "tt") == \
+        "0.0025 (sigma/mean) at -40 °C / 0.0018 (sigma/mean) at 125 °C"
+    assert results_table.cell(figures["timer_sample_delay"], "ss_n40C_1v62") == ""
+
+
 def test_unknown_corner_and_empty_file_fail(tmp_path):
     with pytest.raises(ValueError):
         results_table.read_values(write(tmp_path / "a.csv", ["offset,nokit_corner temp=27,1.0,mV,layout"]))
