@@ -18,6 +18,18 @@ Bias starts late in the ramp
 Start-up that fires only once
    With the kick transistor removed, the first settle_us of bias_startup still passed, because the supply ramp alone started the bias, but the second one (after an en cycle) printed that the bias never settled. The start-up detector is static, so it fires whenever en rises with fb low.
 
+Timer copy near weak inversion
+   Finding R4-1 of the design review: the W 80, L 2 pfet_01v8 pair from the bias source to the timer ran at gm/ID 12 to 19 and gave 1.1% sigma of current at tt, most of the timer's 1.2%. A pfet_01v8 needs about 1.2 V of VSG at 10 uA at ss, -40 °C even at W 80, L 2, so an OTA that cannot pull its gate below about 0.45 V leaves it no room for strong inversion. The source and the timer's copy are now pfet_01v8_lvt at W 45, L 18 in four fingers (gm/ID 6.5 at ss, -40 °C, gate at 0.6 V), 0.25% sigma of delay from this pair alone. A Monte Carlo of the kit's devices read sigma(Vt)·sqrt(WL) of 6.2 mV·um for pfet_01v8, 7.9 for pfet_01v8_lvt, 3.6 for nfet_01v8 and 5.4 for nfet_01v8_lvt. Their junction areas are those of four fingers (finding R4-11), where the old W 80 devices carried those of one.
+
+Mirror outputs below vss when en rises
+   With every copy at W 45, L 18, the charge that forms the mirrors' channels as gate falls came partly from their drains while the diodes they feed were still off. ib_slc reached -0.28 V, and ib_tmr -57 mV, which put 1.95 V from the ramp to xmn_dis's gate (tt, 125 °C, order 4). The amplifier's, slicer's and OTA's copies need no match to the source, so they take its W/L at L 8, within 0.5% of its current at every corner, and a switch on kick holds ib_tmr at vss until the start-up ends. Holding ib_amp the same way failed, because rx_amp then had no bias when kick released sum, and a node in it went 169 mV below vss.
+
+Start-up kick between fb and sum
+   The larger source drew its forming channel's charge from fb, which reached -137 mV at ff, -40 °C with the L 2 kick nfet (about 35 uA). A weaker kick (L 3, L 4 or more MIM on gate) ended later in a joint power-up at ss, while mid still held the cable ramp's charge, and sum rose to vdd plus the clamp's drop (up to 1.82 V). The kick current is now set by an 80 kOhm res_high_po below the switches, so it follows the gate voltage rather than its square. fb stays above -67 mV and sum within 53 mV of the supply. Note that sum's level at the release still depends on how long after the cable ramp the kick ends, so a cable ramp much slower than the stress bench's 10 us is not covered.
+
+Second pole of the bias loop at fb
+   An OTA pair of W 32, L 2, taken for offset, put its gate capacitance on fb, where with Rb it made a pole near 4 MHz, and the phase margin fell to 50.8° at ff, -40 °C. The pair is back at W 16, L 1, and the compensation is three MIM units of 30 um (5.5 pF) from gate to vdd. The margin is 60.6 to 75.1° over the corners and both temperature ends.
+
 Data path
 ---------
 
@@ -71,6 +83,27 @@ Comparator mismatch
 
 Fixed delays over target
    The comparator takes about 11 ns at tt against 5 ns planned, so the fixed delays are about 20 ns against under 18 ns. Ct was re-centred so the sampling window margins are about equal at both ends.
+
+MIM plates past the kit's limit
+   Finding R4-2 of the design review: Ct was one plate of 34.6 um a side, the bias compensation 80 um and rx_ref's decoupling 35 um, past the 30 um of the kit's generator (KLayout's capm.6 flags plates over 40 um in both directions). Drawn as legal units, the perimeter term adds about 1.4% to Ct at cap high. Every MIM is now an array of units of at most 30 um in the schematic: Ct is two separate units of 23.085 um, which leaves room for the ramp of the period-locked mode in a 2 x 2 common-centroid array, the compensation three units of 30 um and each decoupling rail six units of 28.5 um.
+
+Discharge mirror kicked by the ramp
+   The strong-inversion ramp mirror (W 10, L 20) has a large channel charge and a slow diode (about 60 ns). A ramp left to run down to vss after the trip took xmn_dis into triode, and its channel kicked ib by 27 mV at each reset, so the first bit after an idle line came 8 ns early at tt and every bit about 10% early. The reset switch now also holds Ct at vdd from the rxc edge to the next reset. ib then moves by 0.2 mV, and the first bit matches the rest within 0.15 ns.
+
+Comparator tail above vdd
+   With a W 5, L 20 tail, the tail's channel charge pumped the floating tail to 1.97 V while the bias started during a supply ramp (tt, -40 °C, order 1, 610 mV of forward bias). The tail is now W 1.3, L 4.
+
+Ramp lifted after en
+   After en rose, the ramp floated with the bias still off, and the comparator's tail, rising by about 1 V, lifted it 97 mV over vdd through the larger pair. An idle latch, set while en is low, now keeps clear high until the first reset that comes once ib is up. Without the ib condition a reset during the bias start-up let xmn_dis's forming channel lift the ramp 45 mV, and without xmp_i5 the idle node floated during such a reset and rst's edge lifted it 117 mV. With en tied high at power-up the latch is not initialised, so one rxc edge can come before the first rxd edge, as in the first design; the framing ignores it.
+
+Divider error counted twice
+   A 1% change in one leg of rx_ref's divider moved the sampling delay by 0.94%, because vref sets both the discharge current (vref/Rb) and the ramp's swing (vdd - vref). Each leg is now two units of res_high_po_1p41, and Rb four.
+
+Timer mismatch budget
+   From 30 samples at tt, -40 °C with each part's mismatch on alone, the sampling delay's sigma is 0.25% from the PMOS copy, 0.20% from the ramp mirror, 0.18% from the comparator, 0.22% from the bias OTA, 0.12% from the resistors and 0.15% from the rest, 0.56% with all together. The current copy (PMOS and ramp mirror) is 0.32% against 0.4%, and the comparator 0.18% against 0.3%. The same seeds gave 0.33 to 0.57% over the netlist's revisions, because every new instance reshuffles the draws. Ct was then centred so that mean + 3 sigma at ss, 125 °C and mean - 3 sigma at ff, -40 °C lie 9.0 and 9.9 ns inside the 165 to 335 ns window.
+
+Timer bench and latch states
+   The timer's latches can take either state at the operating point. In one sample at ff, 125 °C rxc rose at 0.43 us, before the first rxd edge, and the bench paired the wrong edges. Each bit is now measured to the first rxc edge after its own rxd edge, and the first bit comes at 1 us. Four bits take about 2.1 s a sample against 7.6 s for eight bits before.
 
 Benches
 -------
@@ -147,6 +180,9 @@ Device bypass in the front-end benches
         - 161 s, 214 s
 
    At ff, -40 °C bypass gave two rxc edges during power-up and none in the first five bits, and the next edges came up to 36 ns late. At tt, -40 °C rxd_late fell within 0.1 ns of the first rxc edge, so the logic read bit 0 as '1' with bypass and '0' without it (that bit decides nothing, because the logic arms after eight '0' bits). pass and the error count agreed at every point, but the edges did not, so bypass is out of decode, testmode and startup. It is also out of the logic-current run, whose end state is compared with the co-simulation. Without bypass, decode at tt reads no bit error, startup passes at tt at 27 and 125 °C, and testmode passes at all six points.
+
+Co-simulated decode and KLU
+   With an intermediate rx_ref of four units a leg, decode at tt stopped with "Timestep too small" at 13.125 us, a breakpoint of the data source, under klu and bypass=1. The sparse solver passed, and so did the same netlist with one wire estimate changed from 2 to 3 fF, so the stop came from the solver and not from the circuit. The final netlist passes decode, testmode, startup and startup_en, and the rx_top benches no longer use bypass.
 
 Unknown register after reset in Icarus
    The clock gate of rx_shift is a dlclkp latch with no reset. In decode the receiver's operating point holds rxc high, so the latch never opens before rst_n is released at 0.5 us, and the kit's Verilog models then make cfg unknown from its first bits (all 64 by 0.6 us) until the frame shifts known bits in. Silicon cannot clock the register there, because the gated clock can only rise after rxc has fallen and the latch has taken the idle enable. decode reads cfg only after the frame, so it is not affected, but a reset test in Icarus with rxc high at reset would find unknown outputs. A clock gate that reset clears, or a reset test that first lets rxc fall, avoids this.
