@@ -117,3 +117,88 @@ The plan was reviewed before any circuit was drawn, and again later from the spe
      - low
      - The guard row's 20 ns is the input window of the constraints.
      - sample_guard, and the flow bench, whose constraints hold rxd stable 20 ns either side of each rxc edge (flow_setup_slack and flow_hold_slack at the slow and fast corners).
+   * - R4-1
+     - Timer mismatch at the slow RC ends. 30 samples at ff transistors with res and cap high, 1.98 V, 125 °C gave a mean of 325.7 ns and a sigma of 4.25 ns, so mean + 3 sigma reached 338.4 ns. The timer's copy of the bias current ran near weak inversion.
+     - high
+     - The source and the timer's copy are pfet_01v8_lvt at W 45, L 18 and the ramp mirror nfet_01v8 at W 10, L 20, both in strong inversion. Ct was then centred between the two 3-sigma ends.
+     - project rows timer_sample_delay and timer_sample_sigma (at most 0.8% of the delay), 30 samples at every corner and both temperature ends; ``make crossed`` with 30 samples at the two crossed RC ends (doc/crossed_corners.rst).
+   * - R4-2
+     - MIM plates past the kit's limits (Ct 34.6 um, the bias compensation 80 um, rx_ref's decoupling 35 um). As legal units, the perimeter term adds about 1.4% to Ct at cap high.
+     - medium
+     - Every MIM is an array of units of at most 30 um a side in the schematic, and Ct was centred with the units simulated.
+     - sample_delay, timer_sample_delay and timer_sample_sigma at every corner and both temperature ends.
+   * - R4-3
+     - A run of 65 '1' bits at ss, 1.62 V, 125 °C lifts the cable-to-rxd delay from 25 to 43 ns and cuts the guard to 34.9 ns, while the timing pattern had at most five '1' bits in a row.
+     - medium
+     - The timing pattern gains a run of 32 '1' bits and a run of 32 '0' bits after the mixed word.
+     - sample_delay, cable_rxd_delay, sample_guard and model_delay on the 128-bit pattern at every corner and both temperature ends.
+   * - R4-4
+     - bypass=1 in the timing deck moved its figures at ff, -40 °C (five opening bits without an rxd edge, the guard 11 ns high), and it had been checked only at ss and tt, -40 °C.
+     - high
+     - No device bypass in timing, startup_en or the logic-current run. testmode was run with and without it at every corner and both temperature ends, and its rxc edges moved by up to 36 ns at ff, -40 °C, so the rx_top benches lost it too.
+     - the design note "Device bypass in the front-end benches", with the comparison; every bench of the sign-off run.
+   * - R4-5
+     - The guard was measured to rxd, but the logic samples rxd_late, up to 10 ns later.
+     - medium
+     - guard_ns is measured from each rxc edge to the nearest rxd_late falling edge. The figure to rxd is printed as guard_rxd_ns.
+     - sample_guard at every corner and both temperature ends; tests/test_post.py.
+   * - R4-6
+     - The planted Miller-capacitor fault was caught by an open circuit, because the shortened plate missed the nulling resistor's strap.
+     - high
+     - The strap meets the plate next to its fixed corner, so it connects at any size.
+     - the [[fault]] miller_cap_halved of signoff/core.toml, which passes LVS and reads a phase margin below 55 degrees.
+   * - R4-7
+     - The outer fingers of both ABBA input pairs needed 3.4 and 4.4 mV more gate voltage from the diffusion-edge stress, which extraction cannot see, and the two sides' drain areas differed.
+     - high
+     - Every matched pair of the core is two mirrored strips with dummies at both ends, so both sides have the same sa, sb and drain area. benches/lod_pairs.sp simulates each finger with its drawn sa and sb, and a pending row starting with 'tool:' says why it stands in.
+     - rows lod_amp_in to lod_slicer_mirror of signoff/core.toml (at most 0.3 mV at tt), the [[fault]] pair_dummy_missing, and offset at tt with 30 samples.
+   * - R4-8
+     - inp and inn of both drawn cells were met3 pads inside the routing channel, unreachable from above.
+     - medium
+     - Every port ends on metal at the cell's edge, the inputs symmetric about the pair.
+     - pending: the assembly of the front end, which connects every port, is not drawn yet. tests/test_layout.py checks that every label lies on the cell's edge.
+   * - R4-9
+     - rx_slicer's output inverter sat inside the input pair's ring and the latch's n-well, and neither cell's loads were common-centroid.
+     - low
+     - The output stage has its own ring and well, and every load pair is a common-centroid quad.
+     - tests/test_layout.py (equal centroids and sa and sb sets of every quad); offset at tt; DRC and LVS of signoff/core.toml.
+   * - R4-10
+     - The README and the datasheet gave figures from an older commit, and the datasheet's offset histogram plotted the two 3-sigma bounds of values.csv as samples.
+     - medium
+     - Both are written from one named sign-off run. The histogram reads the figure of every sample from the run folders.
+     - tests/test_datasheet.py on a values.csv and sample logs written by signoff; make datasheet.
+   * - R4-11
+     - rx_bias's W 80 mirrors used nf=4 with the junction areas of one finger.
+     - low
+     - Every fingered device carries the junction areas of its fingers.
+     - pending: LVS compares no areas, so only the review of the drawn rx_bias can check them.
+   * - R4-12
+     - The hysteresis row measures mostly slicer delay times the triangle's slope, and the static hysteresis is far below the 4 mV that was meant.
+     - low
+     - The row stays. The static width is recorded beside it.
+     - project row hysteresis_static (benches/slicer_static.sp at tt) and the design note "Static hysteresis".
+   * - R5-1
+     - A single replica ramp of 2·Ct, reset only once it has tripped, settles at 2·τ = 1.5·T at the slow RC end, so rxc lands on the '1' falling edge.
+     - high
+     - Ramp B in rx_timer, reset by a one-shot on each rxc edge, and a tri-state phase-frequency detector.
+     - pending: the period-locked mode is not built yet (rx_lock in signoff/pending).
+   * - R5-2
+     - With the replica locked to T, the sampling delay is T/2 plus half the reset pulse and comparator delays, up to 265 ns against 260 ns.
+     - medium
+     - A two-stage replica counts both fixed delays twice, so they cancel down to stage mismatch.
+     - pending: the period-locked mode is not built yet.
+   * - R5-3
+     - After en the coupling recovers for 25 to 44 bits before '0' bits give rxd edges, and with en tied high nothing presets the loop capacitor.
+     - medium
+     - The loop capacitor is held at the ratiometric point while en, track or kick says so and after an idle timeout, and lock is counted from the first rxd edge.
+     - pending: the period-locked mode is not built yet.
+   * - R5-4
+     - rx_lock carrying the timer's current in both modes would make the specification's rows run on a path that the chip does not have, and a replica of Ct in another cell cannot share Ct's centroid.
+     - medium
+     - Ramp B and its units live in rx_timer beside Ct, and rx_lock's transconductor is switched off in the ratiometric mode. Ct is now two units of 23.085 um, which leaves room for ramp B in one common-centroid array.
+     - pending: rx_lock and ramp B are not built yet; the assembly of nine leaves is not drawn yet.
+   * - R5-5
+     - Mismatch runs of the whole front end with the cable at three periods would add about 300 CPU-minutes to CI.
+     - medium
+     - Mismatch runs go on block benches. The timer bench now takes about 2 s a sample.
+     - the CI wall and CPU time of each run, in the README.
