@@ -1,10 +1,7 @@
-"""Device primitives of the drawn cells: a MOS strip with its contacts and straps, a tap ring,
-a res_high_po_0p35 unit, a cap_mim_m3_1 unit and via stacks, all drawn with gdstk.
-
-The cell scripts (rx_amp.py, rx_slicer.py) place these and draw their own wires. Every wire
-carries its net, so that check() finds two nets on one layer closer than the kit allows before
-DRC or LVS does. No routing is done here.
-"""
+"""Device primitives of the drawn cells"""
+# Every wire carries its net, so that check() finds two nets on one layer closer than the kit
+# allows before DRC or LVS does. The cell scripts place the devices and draw their own wires.
+import argparse
 import json
 import math
 from pathlib import Path
@@ -464,3 +461,25 @@ def write_lod(folder, cell, pairs, fingers, devices):
     (folder / f"{cell}_lod.spice").write_text("\n".join(lines) + "\n")
     (folder / f"{cell}_lod.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
+
+
+def run(cell, build, pairs, devices):
+    """Command line of a cell script: draw the cell, write its GDS, LOD files and PNG."""
+    parser = argparse.ArgumentParser(description=f"{cell} layout")
+    parser.add_argument("--out", default="build/layout", help="folder for the GDS and the LOD files")
+    parser.add_argument("--png", help="folder for the PNG")
+    args = parser.parse_args()
+    lay = build()
+    path = lay.write(args.out)
+    width, height = lay.size()
+    print(f"{cell}: wrote {path}, {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+    record = write_lod(args.out, cell, pairs, lay.fingers, devices)
+    for pair, sides in record.items():
+        print(f"{cell}: {pair}: " + "; ".join(
+            f"{side['device']} sa+sb {sorted((f['sa'], f['sb']) for f in side['fingers'])}, "
+            f"drain {side['drain_area_um2']} um2, centroid {side['centroid']}" for side in sides.values()))
+    if args.png:
+        image = Path(args.png) / f"{cell}.png"
+        lay.plot(image)
+        print(f"{cell}: wrote {image}")
+    return 0

@@ -1,19 +1,11 @@
 #!/usr/bin/env python3
-"""rx_amp layout: the data amplifier, drawn from the primitives of devices.py.
-
-NMOS below, PMOS above, a channel of met2 buses between them, the nulling resistor and the Miller
-capacitor at the lower right. The input pair (xm1, xm2) and the mirror load (xm3, xm4) are each a
-cross-coupled quad of two mirrored strips, [dummy A A B B dummy] over [dummy B B A A dummy], so the
-fingers of both sides sit at the same distances from their diffusion's ends, with equal drain
-areas and one centroid. The quads share one centre line, so d1 and d2 run straight up on met3.
-"""
-import argparse
+"""rx_amp layout"""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import (Device, Layout, MimCap, Resistor, Strip, fill, quad, rail, ring, snap,  # noqa: E402
-                     write_lod)
+                     run)
 
 CELL = "rx_amp"
 
@@ -211,26 +203,6 @@ def build(miller_w=MILLER_W, miller_l=MILLER_L):
     return lay
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default="build/layout", help="folder for the GDS and the LOD files")
-    parser.add_argument("--png", help="folder for the PNG")
-    args = parser.parse_args()
-    lay = build()
-    path = lay.write(args.out)
-    width, height = lay.size()
-    print(f"{CELL}: wrote {path}, {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
-    record = write_lod(args.out, CELL, PAIRS, lay.fingers, DEVICES)
-    for pair, sides in record.items():
-        print(f"{CELL}: {pair}: " + "; ".join(
-            f"{side['device']} sa+sb {sorted((f['sa'], f['sb']) for f in side['fingers'])}, "
-            f"drain {side['drain_area_um2']} um2, centroid {side['centroid']}" for side in sides.values()))
-    if args.png:
-        image = Path(args.png) / f"{CELL}.png"
-        lay.plot(image)
-        print(f"{CELL}: wrote {image}")
-    return 0
-
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run(CELL, build, PAIRS, DEVICES))

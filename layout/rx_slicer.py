@@ -1,18 +1,10 @@
 #!/usr/bin/env python3
-"""rx_slicer layout: the slicer, drawn from the primitives of devices.py.
-
-NMOS below, PMOS above, a channel of met2 buses between them. Every matched pair is a
-cross-coupled quad of two mirrored strips, [dummy A A B B dummy] over [dummy B B A A dummy]: the
-input pair (xm1, xm2), the diode loads (xm3, xm4), the cross-coupled loads (xm6, xm7), the gain
-stage (xm8, xm9) and its mirror (xm10, xm11). The output inverter stands right of the NMOS, under the
-end of the PMOS row, its NMOS in a tap ring of its own and its PMOS in an n-well of its own.
-"""
-import argparse
+"""rx_slicer layout"""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import Device, Layout, Strip, fill, quad, rail, ring, snap, write_lod  # noqa: E402
+from devices import Device, Layout, Strip, fill, quad, rail, ring, run, snap  # noqa: E402
 
 CELL = "rx_slicer"
 
@@ -228,26 +220,6 @@ def build():
     return lay
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default="build/layout", help="folder for the GDS and the LOD files")
-    parser.add_argument("--png", help="folder for the PNG")
-    args = parser.parse_args()
-    lay = build()
-    path = lay.write(args.out)
-    width, height = lay.size()
-    print(f"{CELL}: wrote {path}, {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
-    record = write_lod(args.out, CELL, PAIRS, lay.fingers, DEVICES)
-    for pair, sides in record.items():
-        print(f"{CELL}: {pair}: " + "; ".join(
-            f"{side['device']} sa+sb {sorted((f['sa'], f['sb']) for f in side['fingers'])}, "
-            f"drain {side['drain_area_um2']} um2, centroid {side['centroid']}" for side in sides.values()))
-    if args.png:
-        image = Path(args.png) / f"{CELL}.png"
-        lay.plot(image)
-        print(f"{CELL}: wrote {image}")
-    return 0
-
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run(CELL, build, PAIRS, DEVICES))
