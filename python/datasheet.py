@@ -99,16 +99,18 @@ def plot_loop(spec, out):
     save(figure, out)
 
 
-def sample_figures(spec, bench, name):
-    """One figure of every mismatch sample of a bench, from the run.log of each sample folder.
+def sample_figures(spec, bench, name, place="tt"):
+    """One figure of every mismatch sample of a bench at one place, from the run.log of each sample
+    folder (BENCH/PLACE_sample_N, where PLACE is a corner or CORNER_temp_T).
 
     values.csv keeps only the two 3-sigma bounds of a row with a statistic, so the samples
-    themselves come from the run folders (BENCH/CORNER_sample_N/run.log).
+    themselves come from the run folders.
     """
+    folder = re.compile(rf"^{re.escape(place)}(?:\.0)?_sample_([0-9]+)$")
     pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$")
     samples = []
-    for log in Path(spec, bench).glob("*_sample_*/run.log"):
-        match = re.search(r"_sample_([0-9]+)$", log.parent.name)
+    for log in Path(spec, bench).glob("*/run.log"):
+        match = folder.match(log.parent.name)
         if not match:
             continue
         found = [pattern.match(line) for line in log.read_text().splitlines()]
@@ -120,8 +122,24 @@ def sample_figures(spec, bench, name):
         except ValueError:
             raise DatasheetError(f"{log}: '{found[0]}' is not a number") from None
     if not samples:
-        raise DatasheetError(f"no sample folder of {bench} in {spec}")
+        raise DatasheetError(f"no sample folder of {bench} at {place} in {spec}")
     return [value for _, value in sorted(samples)]
+
+
+def timer_spread(spec):
+    """Table of the timer's sampling delay over its mismatch samples at each corner and temperature end."""
+    lines = ["| Corner | Temperature | Mean | Sigma | Sigma/mean | Least and greatest sample | Mean ± 3 sigma |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for corner, label in CORNER_LABELS.items():
+        for temp in (-40, 125):
+            values = np.array(sample_figures(spec, "timer", "mean_delay_ns", f"{corner}_temp_{temp}"))
+            if values.size < 2:
+                raise DatasheetError(f"only {values.size} timer sample at {corner}, {temp} °C")
+            mean, sigma = values.mean(), values.std(ddof=1)
+            lines.append(f"| {label} | {temp} °C | {mean:.1f} ns | {sigma:.2f} ns | {100 * sigma / mean:.2f}% | "
+                         f"{values.min():.1f} to {values.max():.1f} ns | {mean - 3 * sigma:.1f} to "
+                         f"{mean + 3 * sigma:.1f} ns |")
+    return "\n".join(lines), values.size
 
 
 def plot_offset(spec, out):
@@ -265,6 +283,7 @@ def main(argv=None):
         plot_sample_delay(spec, out.parent / "datasheet_sample_delay.png")
         plot_loop(spec, out.parent / "datasheet_amp_loop.png")
         samples = plot_offset(spec, out.parent / "datasheet_offset.png")
+        spread, timer_samples = timer_spread(spec)
         plot_waveforms(spec, out.parent / "datasheet_waveforms.png")
         plot_model_delay(spec, out.parent / "datasheet_model_delay.png")
     except (DatasheetError, OSError, ValueError, KeyError) as error:
@@ -287,6 +306,12 @@ The sampling clock comes from a ratiometric timer. Each rising edge of the recov
 Every figure in this table comes from {run}. In it, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, and every other analog cell from its schematic with estimated wire loads. Where a cell holds two figures, they are at -40 °C and at 125 °C, and a range gives the least and the greatest figure over the bits, samples or ramp orders. The model rows come from the real-number model with parameters from block runs at the same corner, the logic rows from Icarus, and the flow rows from the routed layout of the stock OpenROAD flow.
 
 {table}
+
+## Sampling delay over mismatch
+
+The sampling delay of rx_edge and rx_timer with the reference and bias, over the {timer_samples} mismatch samples of the timer bench at each corner and temperature end, each sample taken as the mean of its bits (schematic, {run}):
+
+{spread}
 
 ## Curves
 

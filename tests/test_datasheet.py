@@ -91,3 +91,33 @@ def test_offset_without_samples_fails(tmp_path):
     (tmp_path / "offset").mkdir()
     with pytest.raises(datasheet.DatasheetError):
         datasheet.sample_figures(tmp_path, "offset", "offset_mv")
+
+
+def write_timer_samples(spec, place, values):
+    for index, value in enumerate(values, start=1):
+        folder = spec / "timer" / f"{place}_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"sample_delay_ns = {value + 0.5}\nmean_delay_ns = {value}\n")
+
+
+def test_timer_spread_at_each_corner_and_temperature(tmp_path):
+    print("test_datasheet: timer spread from the sample folders of every corner and temperature end")
+    offsets = {"tt": 0.0, "ss_n40C_1v62": 60.0, "ff_125C_1v98": -50.0}
+    for corner, shift in offsets.items():
+        write_timer_samples(tmp_path, f"{corner}_temp_-40", [230.0 + shift, 234.0 + shift])
+        write_timer_samples(tmp_path, f"{corner}_temp_125.0", [250.0 + shift, 251.0 + shift, 252.0 + shift])
+    text, count = datasheet.timer_spread(tmp_path)
+    lines = text.splitlines()
+    assert len(lines) == 2 + 6
+    assert lines[2] == "| tt, 1.8 V | -40 °C | 232.0 ns | 2.83 ns | 1.22% | 230.0 to 234.0 ns | 223.5 to 240.5 ns |"
+    assert lines[3].startswith("| tt, 1.8 V | 125 °C | 251.0 ns | 1.00 ns | 0.40% | 250.0 to 252.0 ns |")
+    assert lines[5].startswith("| ss, 1.62 V | 125 °C | 311.0 ns |")
+    assert count == 3
+
+
+def test_timer_spread_missing_place_fails(tmp_path):
+    write_timer_samples(tmp_path, "tt_temp_-40", [230.0, 231.0])
+    write_timer_samples(tmp_path, "tt_temp_-400", [100.0, 101.0])
+    assert datasheet.sample_figures(tmp_path, "timer", "mean_delay_ns", "tt_temp_-40") == [230.0, 231.0]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.timer_spread(tmp_path)
