@@ -2,7 +2,7 @@
 
 Each block's shortest bench was run once at each crossing below, with rx_amp and rx_slicer extracted and the other cells from their schematics. A row that is missed or a bench that failed is listed as it was seen. The locked corners are not repeated here.
 
-44 runs, 6 rows missed or failed.
+44 runs, 5 rows missed or failed.
 
 Timer over mismatch at the RC ends
 ----------------------------------
@@ -39,8 +39,8 @@ The timer bench ran its 30 mismatch samples at the two RC crossings. Each sample
 
 The runs were made with these commands:
 
-- ff_rchigh_125C_1v98: ``signoff sim benches/crossed.toml timer --corner ff_rchigh_125C_1v98 --at temp=125 -j 3 --out build/crossed/ff_rchigh_125C_1v98/timer`` on commit 48ee6ab.
-- ss_rclow_n40C_1v62: ``signoff sim benches/crossed.toml timer --corner ss_rclow_n40C_1v62 --at temp=-40 -j 3 --out build/crossed/ss_rclow_n40C_1v62/timer`` on commit 48ee6ab.
+- ff_rchigh_125C_1v98: ``signoff sim benches/crossed.toml timer --corner ff_rchigh_125C_1v98 --at temp=125 -j 3 --out build/crossed/ff_rchigh_125C_1v98/timer`` on commit c37d46f.
+- ss_rclow_n40C_1v62: ``signoff sim benches/crossed.toml timer --corner ss_rclow_n40C_1v62 --at temp=-40 -j 3 --out build/crossed/ss_rclow_n40C_1v62/timer`` on commit c37d46f.
 
 ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -59,35 +59,35 @@ ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.36886 us (at most 50) at ss_rclow_n40C_1v62 temp=-40.0; 2 values from 4.5086 to 9.3689
+     - 9.369382 us (at most 50) at ss_rclow_n40C_1v62 temp=-40.0; 2 values from 4.5019 to 9.3694
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 60.9398 deg (at least 55) at ss_rclow_n40C_1v62 temp=-40.0
+     - 58.7853 deg (at least 55) at ss_rclow_n40C_1v62 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 4.555284 us (at least 4) at ss_rclow_n40C_1v62 temp=-40.0
+     - 4.562512 us (at least 4) at ss_rclow_n40C_1v62 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 8.494444 % (at most 10) at ss_rclow_n40C_1v62 temp=-40.0
+     - 8.374823 % (at most 10) at ss_rclow_n40C_1v62 temp=-40.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 185.17 ns (at least 165, at most 335) at ss_rclow_n40C_1v62 temp=-40.0; 31 values from 185.17 to 185.63
+     - 185.54 ns (at least 165, at most 335) at ss_rclow_n40C_1v62 temp=-40.0; 26 values from 185.54 to 185.84
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 185.17 ns (at least 200, at most 300) at ss_rclow_n40C_1v62 temp=-40.0; 31 values from 185.17 to 185.63, 31 outside
+     - 185.54 ns (at least 200, at most 300) at ss_rclow_n40C_1v62 temp=-40.0; 26 values from 185.54 to 185.84, 26 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 15.31 ns (at least 0, at most 60) at ss_rclow_n40C_1v62 temp=-40.0; 57 values from 15.31 to 26.51
+     - 18.24 ns (at least 0, at most 60) at ss_rclow_n40C_1v62 temp=-40.0; 118 values from 18.24 to 36.36
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 44.61 ns (at least 20) at ss_rclow_n40C_1v62 temp=-40.0; 55 values from 44.61 to 195.7
+     - 37.33 ns (at least 20) at ss_rclow_n40C_1v62 temp=-40.0; 119 values from 37.33 to 201.73
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -99,15 +99,15 @@ ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 31.2 mV (at most 100) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 31.2
+     - 89.2 mV (at most 100) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 89.2
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 31.2 mV (at most 300) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 31.2
+     - 89.2 mV (at most 300) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 89.2
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
-     - 519.4 mV (at most 600) at ss_rclow_n40C_1v62 order=2 temp=-40.0; 4 values from 456.7 to 519.4
+     - 519.4 mV (at most 600) at ss_rclow_n40C_1v62 order=2 temp=-40.0; 4 values from 456.6 to 519.4
    * - timer (rx_edge and rx_timer with reference and bias, 30 mismatch samples)
      - timer_sample_delay
      - met
@@ -134,35 +134,35 @@ ff_rchigh_125C_1v98 (ff, res and cap high, 1.98 V, 125 °C)
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.615073 us (at most 50) at ff_rchigh_125C_1v98 temp=125.0; 2 values from 8.2953 to 9.6151
+     - 9.614987 us (at most 50) at ff_rchigh_125C_1v98 temp=125.0; 2 values from 8.2858 to 9.615
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 78.877 deg (at least 55) at ff_rchigh_125C_1v98 temp=125.0
+     - 76.2178 deg (at least 55) at ff_rchigh_125C_1v98 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 10.10798 us (at least 4) at ff_rchigh_125C_1v98 temp=125.0
+     - 9.933411 us (at least 4) at ff_rchigh_125C_1v98 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 0.6773765 % (at most 10) at ff_rchigh_125C_1v98 temp=125.0
+     - 1.178401 % (at most 10) at ff_rchigh_125C_1v98 temp=125.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 319.17 ns (at least 165, at most 335) at ff_rchigh_125C_1v98 temp=125.0; 49 values from 317.36 to 319.17
+     - 319.11 ns (at least 165, at most 335) at ff_rchigh_125C_1v98 temp=125.0; 79 values from 317.91 to 319.11
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 319.17 ns (at least 200, at most 300) at ff_rchigh_125C_1v98 temp=125.0; 49 values from 317.36 to 319.17, 49 outside
+     - 319.11 ns (at least 200, at most 300) at ff_rchigh_125C_1v98 temp=125.0; 79 values from 317.91 to 319.11, 79 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 18.08 ns (at least 0, at most 60) at ff_rchigh_125C_1v98 temp=125.0; 62 values from 18.08 to 32.54
+     - 46.47 ns (at least 0, at most 60) at ff_rchigh_125C_1v98 temp=125.0; 125 values from 19.55 to 46.47
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 58.94 ns (at least 20) at ff_rchigh_125C_1v98 temp=125.0; 56 values from 58.94 to 190.66
+     - 48.37 ns (at least 20) at ff_rchigh_125C_1v98 temp=125.0; 120 values from 48.37 to 200.87
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -178,11 +178,11 @@ ff_rchigh_125C_1v98 (ff, res and cap high, 1.98 V, 125 °C)
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 34.1 mV (at most 300) at ff_rchigh_125C_1v98 order=4 temp=125.0; 4 values from 0 to 34.1
+     - 49.4 mV (at most 300) at ff_rchigh_125C_1v98 order=4 temp=125.0; 4 values from 0 to 49.4
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
-     - 413.5 mV (at most 600) at ff_rchigh_125C_1v98 order=2 temp=125.0; 4 values from 191 to 413.5
+     - 413.5 mV (at most 600) at ff_rchigh_125C_1v98 order=2 temp=125.0; 4 values from 190.8 to 413.5
    * - timer (rx_edge and rx_timer with reference and bias, 30 mismatch samples)
      - timer_sample_delay
      - met
@@ -209,35 +209,35 @@ ss_125C_1v62 (ss, res and cap high, 1.62 V, 125 °C)
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.615681 us (at most 50) at ss_125C_1v62 temp=125.0; 2 values from 8.2451 to 9.6157
+     - 9.615615 us (at most 50) at ss_125C_1v62 temp=125.0; 2 values from 8.2357 to 9.6156
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 73.9873 deg (at least 55) at ss_125C_1v62 temp=125.0
+     - 71.6237 deg (at least 55) at ss_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 9.28306 us (at least 4) at ss_125C_1v62 temp=125.0
+     - 8.979902 us (at least 4) at ss_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 1.326604 % (at most 10) at ss_125C_1v62 temp=125.0
+     - 2.380483 % (at most 10) at ss_125C_1v62 temp=125.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 321.04 ns (at least 165, at most 335) at ss_125C_1v62 temp=125.0; 44 values from 319.73 to 321.04
+     - 320.91 ns (at least 165, at most 335) at ss_125C_1v62 temp=125.0; 42 values from 320.37 to 320.91
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 321.04 ns (at least 200, at most 300) at ss_125C_1v62 temp=125.0; 44 values from 319.73 to 321.04, 44 outside
+     - 320.91 ns (at least 200, at most 300) at ss_125C_1v62 temp=125.0; 42 values from 320.37 to 320.91, 42 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 38.55 ns (at least 0, at most 60) at ss_125C_1v62 temp=125.0; 63 values from 21.87 to 38.55
+     - 53.66 ns (at least 0, at most 60) at ss_125C_1v62 temp=125.0; 127 values from 23.32 to 53.66
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 55.05 ns (at least 20) at ss_125C_1v62 temp=125.0; 56 values from 55.05 to 194.23
+     - 45.96 ns (at least 20) at ss_125C_1v62 temp=125.0; 120 values from 45.96 to 203.59
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -249,15 +249,15 @@ ss_125C_1v62 (ss, res and cap high, 1.62 V, 125 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 45.8 mV (at most 100) at ss_125C_1v62 order=4 temp=125.0; 4 values from 0 to 45.8
+     - 49.7 mV (at most 100) at ss_125C_1v62 order=4 temp=125.0; 4 values from 0 to 49.7
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 45.8 mV (at most 300) at ss_125C_1v62 order=4 temp=125.0; 4 values from 0 to 45.8
+     - 49.7 mV (at most 300) at ss_125C_1v62 order=4 temp=125.0; 4 values from 0 to 49.7
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
-     - 450 mV (at most 600) at ss_125C_1v62 order=2 temp=125.0; 4 values from 308.2 to 450
+     - 450 mV (at most 600) at ss_125C_1v62 order=2 temp=125.0; 4 values from 308.1 to 450
 
 ff_n40C_1v98 (ff, res and cap low, 1.98 V, -40 °C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -276,35 +276,35 @@ ff_n40C_1v98 (ff, res and cap low, 1.98 V, -40 °C)
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.490374 us (at most 50) at ff_n40C_1v98 temp=-40.0; 2 values from 4.5437 to 9.4904
+     - 9.490437 us (at most 50) at ff_n40C_1v98 temp=-40.0; 2 values from 4.537 to 9.4904
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 66.234 deg (at least 55) at ff_n40C_1v98 temp=-40.0
+     - 63.634 deg (at least 55) at ff_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 4.877442 us (at least 4) at ff_n40C_1v98 temp=-40.0
+     - 4.866109 us (at least 4) at ff_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 7.792688 % (at most 10) at ff_n40C_1v98 temp=-40.0
+     - 7.905162 % (at most 10) at ff_n40C_1v98 temp=-40.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 176.98 ns (at least 165, at most 335) at ff_n40C_1v98 temp=-40.0; 33 values from 176.98 to 177.6
+     - 177.03 ns (at least 165, at most 335) at ff_n40C_1v98 temp=-40.0; 29 values from 177.03 to 177.61
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 176.98 ns (at least 200, at most 300) at ff_n40C_1v98 temp=-40.0; 33 values from 176.98 to 177.6, 33 outside
+     - 177.03 ns (at least 200, at most 300) at ff_n40C_1v98 temp=-40.0; 29 values from 177.03 to 177.61, 29 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
-     - missed
-     - 80.52 ns (at least 0, at most 60) at ff_n40C_1v98 temp=-40.0; 57 values from 17.57 to 80.52, 1 outside
+     - met
+     - 6.14 ns (at least 0, at most 60) at ff_n40C_1v98 temp=-40.0; 125 values from 6.14 to 30.38
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 45.83 ns (at least 20) at ff_n40C_1v98 temp=-40.0; 55 values from 45.83 to 202.92
+     - 28.73 ns (at least 20) at ff_n40C_1v98 temp=-40.0; 118 values from 28.73 to 210.55
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -316,15 +316,15 @@ ff_n40C_1v98 (ff, res and cap low, 1.98 V, -40 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 45.9 mV (at most 100) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 45.9
+     - 83.1 mV (at most 100) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 83.1
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 45.9 mV (at most 300) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 45.9
+     - 83.1 mV (at most 300) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 83.1
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
-     - 481.8 mV (at most 600) at ff_n40C_1v98 order=2 temp=-40.0; 4 values from 325.6 to 481.8
+     - 481.8 mV (at most 600) at ff_n40C_1v98 order=2 temp=-40.0; 4 values from 325.2 to 481.8
 
 ss_n40C_1v98 (ss, res and cap high, 1.98 V, -40 °C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -343,35 +343,35 @@ ss_n40C_1v98 (ss, res and cap high, 1.98 V, -40 °C)
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.365888 us (at most 50) at ss_n40C_1v98 temp=-40.0; 2 values from 7.4726 to 9.3659
+     - 9.366058 us (at most 50) at ss_n40C_1v98 temp=-40.0; 2 values from 7.4626 to 9.3661
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 81.01314 deg (at least 55) at ss_n40C_1v98 temp=-40.0
+     - 78.5348 deg (at least 55) at ss_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 7.965543 us (at least 4) at ss_n40C_1v98 temp=-40.0
+     - 7.927573 us (at least 4) at ss_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 3.850583 % (at most 10) at ss_n40C_1v98 temp=-40.0
+     - 4.010227 % (at most 10) at ss_n40C_1v98 temp=-40.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 287.85 ns (at least 165, at most 335) at ss_n40C_1v98 temp=-40.0; 39 values from 287.12 to 287.85
+     - 287.92 ns (at least 165, at most 335) at ss_n40C_1v98 temp=-40.0; 33 values from 287.56 to 287.92
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - met
-     - 287.85 ns (at least 200, at most 300) at ss_n40C_1v98 temp=-40.0; 39 values from 287.12 to 287.85
+     - 287.92 ns (at least 200, at most 300) at ss_n40C_1v98 temp=-40.0; 33 values from 287.56 to 287.92
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 6.83 ns (at least 0, at most 60) at ss_n40C_1v98 temp=-40.0; 63 values from 6.83 to 27.62
+     - 5.51 ns (at least 0, at most 60) at ss_n40C_1v98 temp=-40.0; 124 values from 5.51 to 40.64
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 87.34 ns (at least 20) at ss_n40C_1v98 temp=-40.0; 56 values from 87.34 to 162.61
+     - 79.31 ns (at least 20) at ss_n40C_1v98 temp=-40.0; 120 values from 79.31 to 170.45
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -383,15 +383,15 @@ ss_n40C_1v98 (ss, res and cap high, 1.98 V, -40 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 34.9 mV (at most 100) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 34.9
+     - 66.8 mV (at most 100) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 66.8
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 34.9 mV (at most 300) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 34.9
+     - 66.8 mV (at most 300) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 66.8
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
-     - 519.3 mV (at most 600) at ss_n40C_1v98 order=2 temp=-40.0; 4 values from 389.9 to 519.3
+     - 519.3 mV (at most 600) at ss_n40C_1v98 order=2 temp=-40.0; 4 values from 389.8 to 519.3
 
 ff_125C_1v62 (ff, res and cap low, 1.62 V, 125 °C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -410,35 +410,35 @@ ff_125C_1v62 (ff, res and cap low, 1.62 V, 125 °C)
    * - bias_startup (rx_ref and rx_bias)
      - bias_startup
      - met
-     - 9.631272 us (at most 50) at ff_125C_1v62 temp=125.0; 2 values from 5.028 to 9.6313
+     - 9.631261 us (at most 50) at ff_125C_1v62 temp=125.0; 2 values from 5.0216 to 9.6313
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 62.5522 deg (at least 55) at ff_125C_1v62 temp=125.0
+     - 60.0504 deg (at least 55) at ff_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 5.220021 us (at least 4) at ff_125C_1v62 temp=125.0
+     - 5.17231 us (at least 4) at ff_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 8.089726 % (at most 10) at ff_125C_1v62 temp=125.0
+     - 8.551092 % (at most 10) at ff_125C_1v62 temp=125.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 198.8 ns (at least 165, at most 335) at ff_125C_1v62 temp=125.0; 40 values from 198.8 to 199.65
+     - 198.57 ns (at least 165, at most 335) at ff_125C_1v62 temp=125.0; 34 values from 198.57 to 199.54
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 198.8 ns (at least 200, at most 300) at ff_125C_1v62 temp=125.0; 40 values from 198.8 to 199.65, 40 outside
+     - 198.57 ns (at least 200, at most 300) at ff_125C_1v62 temp=125.0; 34 values from 198.57 to 199.54, 34 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 18.38 ns (at least 0, at most 60) at ff_125C_1v62 temp=125.0; 63 values from 18.38 to 29.4
+     - 39.52 ns (at least 0, at most 60) at ff_125C_1v62 temp=125.0; 121 values from 20.49 to 39.52
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 51.13 ns (at least 20) at ff_125C_1v62 temp=125.0; 55 values from 51.13 to 186.16
+     - 43.54 ns (at least 20) at ff_125C_1v62 temp=125.0; 120 values from 43.54 to 192.46
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -454,8 +454,8 @@ ff_125C_1v62 (ff, res and cap low, 1.62 V, 125 °C)
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 43 mV (at most 300) at ff_125C_1v62 order=4 temp=125.0; 4 values from 0 to 43
+     - 46.4 mV (at most 300) at ff_125C_1v62 order=4 temp=125.0; 4 values from 0 to 46.4
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
-     - 414.9 mV (at most 600) at ff_125C_1v62 order=2 temp=125.0; 4 values from 282.1 to 414.9
+     - 414.9 mV (at most 600) at ff_125C_1v62 order=2 temp=125.0; 4 values from 282 to 414.9
