@@ -4,9 +4,10 @@
 * enable inverter
 * logic-like, minimum size
 xmenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The kit buffer's en edge reaches enb through about 1 fF of overlap and wiring, and enb's only load is
-* the xmoff gate. Three times the minimum width pulls enb down before that charge lifts it over vdd.
-xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* The kit buffer's en edge reaches enb through about 2 fF of overlap and wiring in the drawn cell, and
+* enb's only load is the xmoff gate. Six times the minimum width pulls enb down before that charge
+* lifts it over vdd.
+xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * bias diode and power-down
 * gm/ID 9.5 at 10 uA; L 1 for mirror accuracy

@@ -243,6 +243,9 @@ Slicer output stage in the pair's ring
 Miller strap missed by a shorter plate
    Finding R4-6 of the design review: the planted fault that halves rx_amp's Miller capacitor was caught by an open circuit, because the shortened plate missed the nulling resistor's met3 strap. The capacitor now keeps its lower-left corner fixed and the strap meets the plate's left edge 0.5 um above that corner, with the top-plate tab drawn from the plate's actual top edge, so the branch connects at any size. The halved copy passes DRC and LVS, and its extracted phase margin reads 35.2 to 48.5 degrees over the corners and temperature ends.
 
+Enable feedthrough in the redrawn core
+   The first sign-off run with the redrawn core missed soa_overvoltage at ss, 1.62 V, -40 °C, order 4: 129.6 mV between gate and source of rx_slicer's xmoff when en rose. The redraw had put the en and enb buses side by side in the channel and their met3 risers 1 um apart over 10 um, and the extraction held 1.97 fF from en to enb in the slicer (1.82 fF in the amplifier), against 0.85 fF in the first core. Moving the en bus to the far side of the channel lowered it to 1.84 fF and the overshoot to 115 mV. Putting a supply strap between en and enb over the inverter was refused by the script's own spacing check, because the first strap level of every strip carries the supply rail. The slicer's xmenn is now W 2.52, six times the minimum, which pulls enb down before the edge's charge can lift it. The largest overvoltage of the stress bench is then 67.3 mV (ff, 1.98 V, 125 °C, order 4), and the slicer's enb no longer leads.
+
 Small MIM plates
    A MIM plate under about 1.1 um on a side leaves no room for a via3, so the MIM primitive refuses such a plate.
 

@@ -88,7 +88,7 @@ def build(miller_w=MILLER_W, miller_l=MILLER_L):
         rail(lay, "vss", y, [n_left, n_right])
 
     # Channel of buses above the NMOS ring
-    buses = ["ib", "tail", "en", "enb", "d2", "out"]
+    buses = ["en", "ib", "tail", "enb", "d2", "out"]
     bus_y = {net: snap(n_top + 0.75 + BUS_PITCH * index) for index, net in enumerate(buses)}
 
     # PMOS row: the lower strips' bottom edges at y_p, straps below; quads' second strips above

@@ -48,7 +48,7 @@ def build():
 
     # NMOS row: every strip's top edge at y_n, straps above; the quads' second strips below
     n_small = [
-        ("xmenn", Strip("n", 1.26, 0.15, ["vss", "enb"], [(d["xmenn"], "en")]), ["vss", "en", "enb"]),
+        ("xmenn", Strip("n", 2.52, 0.15, ["vss", "enb"], [(d["xmenn"], "en")]), ["vss", "en", "enb"]),
         ("xmoff", Strip("n", 0.42, 0.15, ["vss", "ib"], [(d["xmoff"], "enb")]), ["vss", "enb", "ib"]),
         ("xm0", Strip("n", 2.0, 1.0, ["vss", "ib"], [(d["xm0"], "ib")]), ["vss", "ib"]),
         ("xm5", Strip("n", 2.0, 1.0, ["vss", "tail", "vss"], [(d["xm5"], "ib")] * 2), ["vss", "ib", "tail"]),
@@ -88,7 +88,7 @@ def build():
     ring(lay, n_left, n_bottom, n_right, n_top, "p", "vss")
 
     # Channel
-    buses = ["ib", "tail", "en", "enb", "da", "db", "dout", "out"]
+    buses = ["en", "ib", "tail", "enb", "da", "db", "dout", "out"]
     bus_y = {net: snap(n_top + 0.75 + BUS_PITCH * index) for index, net in enumerate(buses)}
 
     # PMOS row: the lower strips' bottom edges at y_p, straps below; the quads' second strips above
