@@ -114,13 +114,13 @@ Other targets:
 | Command | What it does |
 | --- | --- |
 | `make testmode AMP=0.2` | The tester's run: tm high, 32 '0' bits and 62 bits of PRBS-5 at AMP volts peak to peak, then pass and the error count. |
-| `make tables` | ngspice sweeps of nfet_01v8, nfet_01v8_lvt and pfet_01v8 (gm/ID, gm/gds and ft against VGS and L) and an inverter delay table, into build/tables. |
+| `make tables` | ngspice sweeps of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt (gm/ID, gm/gds and ft against VGS and L) and an inverter delay table, into build/tables. |
 | `make sizes` | Sizes every device of the leaves from the tables and the targets in sizing/, and prints each W and L with its target. |
 | `make logic` | Yosys synthesis of rtl/ onto sky130_fd_sc_hd. It writes the gate-level netlist, compiles it with the PDK's cell models into build/logic/rx_logic_cosim.vvp for the co-simulated benches, and writes it as SPICE (build/logic/rx_logic.spice) for the logic-current run. |
 | `make cases` | Writes the PWL sources of the benches into tests/cases. |
-| `make layout` | Draws rx_amp and rx_slicer with gdstk into build/layout and writes doc/rx_amp.png and doc/rx_slicer.png. |
+| `make layout` | Draws rx_amp and rx_slicer with gdstk into build/layout, with the fingers of every matched pair and their sa and sb for the diffusion-edge bench, and writes doc/rx_amp.png and doc/rx_slicer.png. |
 | `make ext` | Extracts the drawn core with Magic into build/extracted and reruns test mode at tt with it. |
-| `make crossed` | Runs each block's shortest bench at six crossed corners, outside CI, and writes its table into doc/crossed_corners_table.rst. |
+| `make crossed` | Runs each block's shortest bench at six crossed corners and the timer bench with 30 mismatch samples at the two crossed RC ends, outside CI, and writes its table into doc/crossed_corners_table.rst. |
 | `make flow` | Runs the PDK's stock OpenROAD flow on rx_logic (sky130hd) into build/flow and prints its violations, slacks at the slow and fast Liberty corners and area. |
 | `make model-ber` | Long bit-error records of the real-number model: 1e6 bits at 100 mVpp at every corner and temperature end, and an amplitude sweep at tt. The results go into doc/model_ber.rst, failed runs too. |
 | `make datasheet` | Writes doc/datasheet.md and its plots from the last `signoff run signoff/funrx.toml`. |
@@ -151,13 +151,13 @@ The cable may reach its 3 V before vdd is up, and en may be low while it does. W
 | --- | --- |
 | circuits/ | one hand-written SPICE subcircuit a cell; rx_afe and rx_top are the parents |
 | rtl/ | rx_shift, rx_prbs_check and rx_logic in SystemVerilog |
-| layout/ | the gdstk script that draws rx_amp and rx_slicer |
+| layout/ | the device primitives of the drawn cells (devices.py) and one script for each drawn cell |
 | benches/ | ngspice decks of the sign-off benches, the cable model, the output loads and the logic's co-simulation wrapper |
 | python/ | all the project's Python: stimuli, device tables and sizing, edge, delay and device-voltage measurements, the command benches, the logic's SPICE writer, the crossed-corner runner and the results table |
 | model/ | the real-number model of the chain, the cable source and the model's bit-error bench |
 | flow/ | the Yosys script of the co-simulated netlist, and the constraints and configuration of the stock OpenROAD flow |
 | sizing/ | the design target of every MOSFET |
-| signoff/ | the sign-off configurations of the receiver (funrx.toml) and of the drawn core (core.toml), their locked limits and the pending list |
+| signoff/ | the sign-off configurations of the receiver (funrx.toml), of the drawn core (core.toml) and of the front-end cells still to be drawn (frontend.toml), their locked limits and the pending list |
 | tests/ | pytest tests, the logic testbench, the generated PWL sources (tests/cases) and the planted faults (tests/faults) |
 | doc/ | design review, design notes, crossed corners and the layout plots |
 
