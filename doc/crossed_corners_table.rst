@@ -39,8 +39,8 @@ The timer bench ran its 30 mismatch samples at the two RC crossings. Each sample
 
 The runs were made with these commands:
 
-- ff_rchigh_125C_1v98: ``signoff sim benches/crossed.toml timer --corner ff_rchigh_125C_1v98 --at temp=125 -j 3 --out build/crossed/ff_rchigh_125C_1v98/timer`` on commit c37d46f.
-- ss_rclow_n40C_1v62: ``signoff sim benches/crossed.toml timer --corner ss_rclow_n40C_1v62 --at temp=-40 -j 3 --out build/crossed/ss_rclow_n40C_1v62/timer`` on commit c37d46f.
+- ff_rchigh_125C_1v98: ``signoff sim benches/crossed.toml timer --corner ff_rchigh_125C_1v98 --at temp=125 -j 7 --out build/crossed/ff_rchigh_125C_1v98/timer`` on commit 3417806.
+- ss_rclow_n40C_1v62: ``signoff sim benches/crossed.toml timer --corner ss_rclow_n40C_1v62 --at temp=-40 -j 7 --out build/crossed/ss_rclow_n40C_1v62/timer`` on commit 3417806.
 
 ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -63,31 +63,31 @@ ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 58.7853 deg (at least 55) at ss_rclow_n40C_1v62 temp=-40.0
+     - 58.7852 deg (at least 55) at ss_rclow_n40C_1v62 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 4.562512 us (at least 4) at ss_rclow_n40C_1v62 temp=-40.0
+     - 4.562507 us (at least 4) at ss_rclow_n40C_1v62 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 8.374823 % (at most 10) at ss_rclow_n40C_1v62 temp=-40.0
+     - 8.374884 % (at most 10) at ss_rclow_n40C_1v62 temp=-40.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 185.54 ns (at least 165, at most 335) at ss_rclow_n40C_1v62 temp=-40.0; 26 values from 185.54 to 185.84
+     - 185.57 ns (at least 165, at most 335) at ss_rclow_n40C_1v62 temp=-40.0; 23 values from 185.57 to 185.83
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 185.54 ns (at least 200, at most 300) at ss_rclow_n40C_1v62 temp=-40.0; 26 values from 185.54 to 185.84, 26 outside
+     - 185.57 ns (at least 200, at most 300) at ss_rclow_n40C_1v62 temp=-40.0; 23 values from 185.57 to 185.83, 23 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 18.24 ns (at least 0, at most 60) at ss_rclow_n40C_1v62 temp=-40.0; 118 values from 18.24 to 36.36
+     - 18.25 ns (at least 0, at most 60) at ss_rclow_n40C_1v62 temp=-40.0; 123 values from 18.25 to 36.36
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 37.33 ns (at least 20) at ss_rclow_n40C_1v62 temp=-40.0; 119 values from 37.33 to 201.73
+     - 37.29 ns (at least 20) at ss_rclow_n40C_1v62 temp=-40.0; 120 values from 37.29 to 201.74
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -99,11 +99,11 @@ ss_rclow_n40C_1v62 (ss, res and cap low, 1.62 V, -40 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 89.2 mV (at most 100) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 89.2
+     - 82.1 mV (at most 100) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 82.1
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 89.2 mV (at most 300) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 89.2
+     - 82.1 mV (at most 300) at ss_rclow_n40C_1v62 order=4 temp=-40.0; 4 values from 0 to 82.1
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
@@ -138,31 +138,31 @@ ff_rchigh_125C_1v98 (ff, res and cap high, 1.98 V, 125 °C)
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 76.2178 deg (at least 55) at ff_rchigh_125C_1v98 temp=125.0
+     - 76.2182 deg (at least 55) at ff_rchigh_125C_1v98 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 9.933411 us (at least 4) at ff_rchigh_125C_1v98 temp=125.0
+     - 9.93349 us (at least 4) at ff_rchigh_125C_1v98 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 1.178401 % (at most 10) at ff_rchigh_125C_1v98 temp=125.0
+     - 1.178162 % (at most 10) at ff_rchigh_125C_1v98 temp=125.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 319.11 ns (at least 165, at most 335) at ff_rchigh_125C_1v98 temp=125.0; 79 values from 317.91 to 319.11
+     - 319.14 ns (at least 165, at most 335) at ff_rchigh_125C_1v98 temp=125.0; 78 values from 317.98 to 319.14
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 319.11 ns (at least 200, at most 300) at ff_rchigh_125C_1v98 temp=125.0; 79 values from 317.91 to 319.11, 79 outside
+     - 319.14 ns (at least 200, at most 300) at ff_rchigh_125C_1v98 temp=125.0; 78 values from 317.98 to 319.14, 78 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 46.47 ns (at least 0, at most 60) at ff_rchigh_125C_1v98 temp=125.0; 125 values from 19.55 to 46.47
+     - 46.47 ns (at least 0, at most 60) at ff_rchigh_125C_1v98 temp=125.0; 122 values from 19.55 to 46.47
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 48.37 ns (at least 20) at ff_rchigh_125C_1v98 temp=125.0; 120 values from 48.37 to 200.87
+     - 48.4 ns (at least 20) at ff_rchigh_125C_1v98 temp=125.0; 120 values from 48.4 to 200.85
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -178,7 +178,7 @@ ff_rchigh_125C_1v98 (ff, res and cap high, 1.98 V, 125 °C)
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 49.4 mV (at most 300) at ff_rchigh_125C_1v98 order=4 temp=125.0; 4 values from 0 to 49.4
+     - 48.4 mV (at most 300) at ff_rchigh_125C_1v98 order=4 temp=125.0; 4 values from 0 to 48.4
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
@@ -213,31 +213,31 @@ ss_125C_1v62 (ss, res and cap high, 1.62 V, 125 °C)
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 71.6237 deg (at least 55) at ss_125C_1v62 temp=125.0
+     - 71.6243 deg (at least 55) at ss_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 8.979902 us (at least 4) at ss_125C_1v62 temp=125.0
+     - 8.979929 us (at least 4) at ss_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 2.380483 % (at most 10) at ss_125C_1v62 temp=125.0
+     - 2.380383 % (at most 10) at ss_125C_1v62 temp=125.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 320.91 ns (at least 165, at most 335) at ss_125C_1v62 temp=125.0; 42 values from 320.37 to 320.91
+     - 320.89 ns (at least 165, at most 335) at ss_125C_1v62 temp=125.0; 41 values from 320.35 to 320.89
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 320.91 ns (at least 200, at most 300) at ss_125C_1v62 temp=125.0; 42 values from 320.37 to 320.91, 42 outside
+     - 320.89 ns (at least 200, at most 300) at ss_125C_1v62 temp=125.0; 41 values from 320.35 to 320.89, 41 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 53.66 ns (at least 0, at most 60) at ss_125C_1v62 temp=125.0; 127 values from 23.32 to 53.66
+     - 53.66 ns (at least 0, at most 60) at ss_125C_1v62 temp=125.0; 126 values from 23.32 to 53.66
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 45.96 ns (at least 20) at ss_125C_1v62 temp=125.0; 120 values from 45.96 to 203.59
+     - 45.95 ns (at least 20) at ss_125C_1v62 temp=125.0; 120 values from 45.95 to 203.54
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -249,11 +249,11 @@ ss_125C_1v62 (ss, res and cap high, 1.62 V, 125 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 49.7 mV (at most 100) at ss_125C_1v62 order=4 temp=125.0; 4 values from 0 to 49.7
+     - 45.8 mV (at most 100) at ss_125C_1v62 order=4 temp=125.0; 4 values from 0 to 45.8
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 49.7 mV (at most 300) at ss_125C_1v62 order=4 temp=125.0; 4 values from 0 to 49.7
+     - 45.8 mV (at most 300) at ss_125C_1v62 order=4 temp=125.0; 4 values from 0 to 45.8
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
@@ -280,31 +280,31 @@ ff_n40C_1v98 (ff, res and cap low, 1.98 V, -40 °C)
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 63.634 deg (at least 55) at ff_n40C_1v98 temp=-40.0
+     - 63.6344 deg (at least 55) at ff_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 4.866109 us (at least 4) at ff_n40C_1v98 temp=-40.0
+     - 4.865236 us (at least 4) at ff_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 7.905162 % (at most 10) at ff_n40C_1v98 temp=-40.0
+     - 7.915586 % (at most 10) at ff_n40C_1v98 temp=-40.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 177.03 ns (at least 165, at most 335) at ff_n40C_1v98 temp=-40.0; 29 values from 177.03 to 177.61
+     - 177.07 ns (at least 165, at most 335) at ff_n40C_1v98 temp=-40.0; 28 values from 177.07 to 177.59
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 177.03 ns (at least 200, at most 300) at ff_n40C_1v98 temp=-40.0; 29 values from 177.03 to 177.61, 29 outside
+     - 177.07 ns (at least 200, at most 300) at ff_n40C_1v98 temp=-40.0; 28 values from 177.07 to 177.59, 28 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 6.14 ns (at least 0, at most 60) at ff_n40C_1v98 temp=-40.0; 125 values from 6.14 to 30.38
+     - 6.14 ns (at least 0, at most 60) at ff_n40C_1v98 temp=-40.0; 124 values from 6.14 to 30.39
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 28.73 ns (at least 20) at ff_n40C_1v98 temp=-40.0; 118 values from 28.73 to 210.55
+     - 28.7 ns (at least 20) at ff_n40C_1v98 temp=-40.0; 120 values from 28.7 to 210.96
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -316,15 +316,15 @@ ff_n40C_1v98 (ff, res and cap low, 1.98 V, -40 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 83.1 mV (at most 100) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 83.1
+     - 65.6 mV (at most 100) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 65.6
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 83.1 mV (at most 300) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 83.1
+     - 65.6 mV (at most 300) at ff_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 65.6
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
-     - 481.8 mV (at most 600) at ff_n40C_1v98 order=2 temp=-40.0; 4 values from 325.2 to 481.8
+     - 481.8 mV (at most 600) at ff_n40C_1v98 order=2 temp=-40.0; 4 values from 325 to 481.8
 
 ss_n40C_1v98 (ss, res and cap high, 1.98 V, -40 °C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -347,31 +347,31 @@ ss_n40C_1v98 (ss, res and cap high, 1.98 V, -40 °C)
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 78.5348 deg (at least 55) at ss_n40C_1v98 temp=-40.0
+     - 78.5352 deg (at least 55) at ss_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 7.927573 us (at least 4) at ss_n40C_1v98 temp=-40.0
+     - 7.927594 us (at least 4) at ss_n40C_1v98 temp=-40.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 4.010227 % (at most 10) at ss_n40C_1v98 temp=-40.0
+     - 4.01013 % (at most 10) at ss_n40C_1v98 temp=-40.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 287.92 ns (at least 165, at most 335) at ss_n40C_1v98 temp=-40.0; 33 values from 287.56 to 287.92
+     - 287.92 ns (at least 165, at most 335) at ss_n40C_1v98 temp=-40.0; 32 values from 287.55 to 287.92
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - met
-     - 287.92 ns (at least 200, at most 300) at ss_n40C_1v98 temp=-40.0; 33 values from 287.56 to 287.92
+     - 287.92 ns (at least 200, at most 300) at ss_n40C_1v98 temp=-40.0; 32 values from 287.55 to 287.92
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 5.51 ns (at least 0, at most 60) at ss_n40C_1v98 temp=-40.0; 124 values from 5.51 to 40.64
+     - 5.51 ns (at least 0, at most 60) at ss_n40C_1v98 temp=-40.0; 126 values from 5.51 to 40.65
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 79.31 ns (at least 20) at ss_n40C_1v98 temp=-40.0; 120 values from 79.31 to 170.45
+     - 79.28 ns (at least 20) at ss_n40C_1v98 temp=-40.0; 120 values from 79.28 to 170.36
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -383,11 +383,11 @@ ss_n40C_1v98 (ss, res and cap high, 1.98 V, -40 °C)
    * - stress (rx_afe at power-up)
      - soa_overvoltage
      - met
-     - 66.8 mV (at most 100) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 66.8
+     - 61.9 mV (at most 100) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 61.9
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 66.8 mV (at most 300) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 66.8
+     - 61.9 mV (at most 300) at ss_n40C_1v98 order=4 temp=-40.0; 4 values from 0 to 61.9
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
@@ -414,31 +414,31 @@ ff_125C_1v62 (ff, res and cap low, 1.62 V, 125 °C)
    * - amp_loop (rx_input, rx_amp and rx_slicer)
      - amp_phase_margin
      - met
-     - 60.0504 deg (at least 55) at ff_125C_1v62 temp=125.0
+     - 60.0503 deg (at least 55) at ff_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_tau
      - met
-     - 5.17231 us (at least 4) at ff_125C_1v62 temp=125.0
+     - 5.172349 us (at least 4) at ff_125C_1v62 temp=125.0
    * - coupling (rx_input and rx_amp)
      - coupling_droop
      - met
-     - 8.551092 % (at most 10) at ff_125C_1v62 temp=125.0
+     - 8.550668 % (at most 10) at ff_125C_1v62 temp=125.0
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay
      - met
-     - 198.57 ns (at least 165, at most 335) at ff_125C_1v62 temp=125.0; 34 values from 198.57 to 199.54
+     - 198.75 ns (at least 165, at most 335) at ff_125C_1v62 temp=125.0; 40 values from 198.75 to 199.56
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_delay_stretch
      - missed
-     - 198.57 ns (at least 200, at most 300) at ff_125C_1v62 temp=125.0; 34 values from 198.57 to 199.54, 34 outside
+     - 198.75 ns (at least 200, at most 300) at ff_125C_1v62 temp=125.0; 40 values from 198.75 to 199.56, 40 outside
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - cable_rxd_delay
      - met
-     - 39.52 ns (at least 0, at most 60) at ff_125C_1v62 temp=125.0; 121 values from 20.49 to 39.52
+     - 20.48 ns (at least 0, at most 60) at ff_125C_1v62 temp=125.0; 122 values from 20.48 to 39.51
    * - timing (rx_afe: slicer, rx_edge and rx_timer)
      - sample_guard
      - met
-     - 43.54 ns (at least 20) at ff_125C_1v62 temp=125.0; 120 values from 43.54 to 192.46
+     - 43.6 ns (at least 20) at ff_125C_1v62 temp=125.0; 118 values from 43.6 to 192.45
    * - startup_en (rx_afe after en)
      - startup_en_first_bit
      - met
@@ -454,7 +454,7 @@ ff_125C_1v62 (ff, res and cap low, 1.62 V, 125 °C)
    * - stress (rx_afe at power-up)
      - soa_forward
      - met
-     - 46.4 mV (at most 300) at ff_125C_1v62 order=4 temp=125.0; 4 values from 0 to 46.4
+     - 45.4 mV (at most 300) at ff_125C_1v62 order=4 temp=125.0; 4 values from 0 to 45.4
    * - stress (rx_afe at power-up)
      - soa_forward_ramp
      - met
