@@ -75,7 +75,7 @@ Two binding figures were missed at the crossings when they were first run. Both 
 
 sample_delay_stretch (200 to 300 ns) stays unmet at five of the six crossings, as at the locked corners. It is a stretch row, and the RC spread of the PDK alone is wider than its window.
 
-An earlier run read cable_rxd_delay at 80.52 ns at ff_n40C_1v98, over its 60 ns, on one bit. The timing deck then ran with device bypass, which moves its figures at ff, -40 °C (finding R4-4 of the design review). The timing deck now runs without bypass, and the last run below reads 6.14 to 30.38 ns there. In that run every binding row is met at all six crossings. The closest are the largest overvoltage of the stress bench, 82.1 mV against 100 mV (ss_rclow_n40C_1v62, -40 °C, order 4), and cable_rxd_delay, 53.66 ns against 60 ns (ss_125C_1v62, 125 °C, after the run of '1' bits).
+An earlier run read cable_rxd_delay at 80.52 ns at ff_n40C_1v98, over its 60 ns, on one bit. The timing deck then ran with device bypass, which moves its figures at ff, -40 °C (finding R4-4 of the design review). The timing deck now runs without bypass, and the last run below reads 6.14 to 30.39 ns there. In that run every binding row is met at all six crossings. The closest are the largest overvoltage of the stress bench, 82.1 mV against 100 mV (ss_rclow_n40C_1v62, -40 °C, order 4), and cable_rxd_delay, 53.66 ns against 60 ns (ss_125C_1v62, 125 °C, after the run of '1' bits).
 
 Last run
 --------
