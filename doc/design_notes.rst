@@ -181,6 +181,9 @@ Device bypass in the front-end benches
 
    At ff, -40 °C bypass gave two rxc edges during power-up and none in the first five bits, and the next edges came up to 36 ns late. At tt, -40 °C rxd_late fell within 0.1 ns of the first rxc edge, so the logic read bit 0 as '1' with bypass and '0' without it (that bit decides nothing, because the logic arms after eight '0' bits). pass and the error count agreed at every point, but the edges did not, so bypass is out of decode, testmode and startup. It is also out of the logic-current run, whose end state is compared with the co-simulation. Without bypass, decode at tt reads no bit error, startup passes at tt at 27 and 125 °C, and testmode passes at all six points.
 
+Mismatch rows at the typical corner only
+   The first sign-off run with timer_sample_delay and timer_sample_sigma at both temperature ends ran their 30 samples at tt alone, although each bench run with --corner had given figures at ss and ff. signoff runs a row's samples at the typical corner unless the row names its corners, so both rows now list all three. A run of the timer bench then took 180 samples in 12 CPU-minutes.
+
 Co-simulated decode and KLU
    With an intermediate rx_ref of four units a leg, decode at tt stopped with "Timestep too small" at 13.125 us, a breakpoint of the data source, under klu and bypass=1. The sparse solver passed, and so did the same netlist with one wire estimate changed from 2 to 3 fF, so the stop came from the solver and not from the circuit. The final netlist passes decode, testmode, startup and startup_en, and the rx_top benches no longer use bypass.
 
