@@ -316,3 +316,6 @@ Amplifier faster in the model than on transistors
 
 Opening bits of the timing bench
    At ss and ff the transistors' slicer starts with rxd high, because aout rests inside the hysteresis and the operating point settles the latch high. The first bit then has no rising edge of rxd on transistors. model_delay leaves such opening bits out of both sides, at most eight of them, as the guard row does. At tt the first bit's slicer trips about 6 ns late from its operating-point state, which gives the +8.6 ns of the worst bit there.
+
+Model after the run of '1' bits
+   On the 128-bit timing pattern, model_delay reads its largest difference at the end of the run of 32 '1' bits at every corner, with the model's sampling edge 10.0 ns (ss, ff) to 10.2 ns (tt) earlier from the source edge than the transistors', against about 5.4 ns in the mixed bits. The rxd-to-rxc delays there agree within 0.65 ns, so the difference lies in the path from the cable to rxd, where the long run moves the running mean that sets the slicer's threshold. At tt the opening bit still gives the largest figure, +10.8 ns, as described above. Both are inside the 15 ns of the row, with about 5 ns to spare, and the model was not changed. The figures are from the CI run of commit bf4c4b8.

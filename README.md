@@ -17,23 +17,23 @@ The clock is recovered by a ratiometric timer. Each rising edge of the recovered
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/funrx.toml` and one `signoff run signoff/core.toml` of commit 82163e1, made on a machine with 8 cores. Both ended in SIGNOFF PASS. python/results_table.py wrote the first table from the run's spec folder. In the funrx run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. signoff itself labels every funrx figure "schematic", because some cells of each bench are. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The model rows come from the real-number model in model/, whose parameters come from block runs at the same corner, and the flow rows from the routed layout of the stock OpenROAD flow.
+Every figure below comes from the CI run of commit bf4c4b8: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. funrx and core ended in SIGNOFF PASS, and frontend in SIGNOFF OPEN with only its undrawn cells pending. python/results_table.py wrote the first table from the funrx run's spec folder. In that run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. signoff itself labels every funrx figure "schematic", because some cells of each bench are. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The model rows come from the real-number model in model/, whose parameters come from block runs at the same corner, and the flow rows from the routed layout of the stock OpenROAD flow.
 
 | Row | Limit | tt | ss, 1.62 V | ff, 1.98 V | Netlist |
 | --- | --- | --- | --- | --- | --- |
 | decode_errors | at most 0 | 0 |  |  | core extracted, the rest schematic |
 | testmode_errors | at most 0 | 0 | 0 | 0 | core extracted, the rest schematic |
 | testmode_pass | at least 1 | 1 | 1 | 1 | core extracted, the rest schematic |
-| sample_delay | 165 to 335 ns | 231.4 to 231.7 at -40 °C / 250.8 to 252.6 at 125 °C | 294.8 to 296.6 at -40 °C / 315.9 to 321.1 at 125 °C | 176.3 to 177.1 at -40 °C / 191.6 to 192.4 at 125 °C | core extracted, the rest schematic |
-| sample_delay_stretch (stretch) | 200 to 300 ns | 231.4 to 231.7 at -40 °C / 250.8 to 252.6 at 125 °C | 294.8 to 296.6 at -40 °C / 315.9 to 321.1 at 125 °C | 176.3 to 177.1 at -40 °C / 191.6 to 192.4 at 125 °C | core extracted, the rest schematic |
-| amp_phase_margin | at least 55 deg | 72.55 at -40 °C / 69.96 at 125 °C | 76.74 at -40 °C / 74.07 at 125 °C | 66.12 at -40 °C / 64.61 at 125 °C | core extracted, the rest schematic |
-| bias_phase_margin | at least 50 deg | 64.28 at -40 °C / 75.4 at 125 °C | 68.71 at -40 °C / 78.35 at 125 °C | 59.72 at -40 °C / 72.23 at 125 °C | schematic |
+| sample_delay | 165 to 335 ns | 231.4 to 231.8 at -40 °C / 253.9 to 254.5 at 125 °C | 296.8 to 297.2 at -40 °C / 320.4 to 320.9 at 125 °C | 177.1 to 177.6 at -40 °C / 194.5 to 195.7 at 125 °C | core extracted, the rest schematic |
+| sample_delay_stretch (stretch) | 200 to 300 ns | 231.4 to 231.8 at -40 °C / 253.9 to 254.5 at 125 °C | 296.8 to 297.2 at -40 °C / 320.4 to 320.9 at 125 °C | 177.1 to 177.6 at -40 °C / 194.5 to 195.7 at 125 °C | core extracted, the rest schematic |
+| amp_phase_margin | at least 55 deg | 70.09 at -40 °C / 67.42 at 125 °C | 74.32 at -40 °C / 71.62 at 125 °C | 63.63 at -40 °C / 62.01 at 125 °C | core extracted, the rest schematic |
+| bias_phase_margin | at least 50 deg | 63.72 at -40 °C / 72.82 at 125 °C | 66.96 at -40 °C / 75.09 at 125 °C | 60.56 at -40 °C / 70.59 at 125 °C | schematic |
 | startup_first_bit | at least 1 | 1 | 1 | 1 | core extracted, the rest schematic |
-| bias_startup | at most 50 us | 5.766 to 9.415 at -40 °C / 6.308 to 9.542 at 125 °C | 7.092 to 9.195 at -40 °C / 7.778 to 9.523 at 125 °C | 4.508 to 9.497 at -40 °C / 4.912 to 9.549 at 125 °C | schematic |
-| offset | -20 to 20 mV | -5.11 to 4.147 (mean ± 3 sigma) |  |  | core extracted, the rest schematic |
-| hysteresis | at most 8 mV | 2.76 to 6.395 (30 samples) |  |  | core extracted, the rest schematic |
-| supply_current | at most 600 uA | 154.9 |  |  | core extracted, the rest schematic |
-| model_delay | -15 to 15 ns | 8.604 | -5.035 | -5.392 | model against transistors, core extracted, the rest schematic |
+| bias_startup | at most 50 us | 5.982 to 9.41 at -40 °C / 6.511 to 9.613 at 125 °C | 7.59 to 9.103 at -40 °C / 8.236 to 9.616 at 125 °C | 4.537 to 9.49 at -40 °C / 4.933 to 9.598 at 125 °C | schematic |
+| offset | -20 to 20 mV | -5.899 to 6.301 (mean ± 3 sigma) |  |  | core extracted, the rest schematic |
+| hysteresis | at most 8 mV | 3.831 to 6.059 (30 samples) |  |  | core extracted, the rest schematic |
+| supply_current | at most 600 uA | 157 |  |  | core extracted, the rest schematic |
+| model_delay | -15 to 15 ns | 10.78 | -9.999 | -10.02 | model against transistors, core extracted, the rest schematic |
 | model_ber (stretch) | at most 0.0001 | 0 | 0 | 0 | model |
 | model_ber_bits (stretch) | at least 100000 | 1e+05 | 1e+05 | 1e+05 | model |
 | logic_bench | at most 0 | 0 |  |  | model with the RTL, and the synthesised netlist, in Icarus |
@@ -42,15 +42,17 @@ Every figure below comes from one `signoff run signoff/funrx.toml` and one `sign
 | flow_setup_slack | at least 0 ns | 17.63 |  |  | routed layout of the stock flow |
 | flow_hold_slack | at least 0 ns | 0.206 |  |  | routed layout of the stock flow |
 | flow_derate | at least 5 % | 5 |  |  | routed layout of the stock flow |
-| coupling_tau | at least 4 us | 6.262 at -40 °C / 6.818 at 125 °C | 7.907 at -40 °C / 9.282 at 125 °C | 4.884 at -40 °C / 5.274 at 125 °C | core extracted, the rest schematic |
-| coupling_droop | at most 10 % | 6.054 at -40 °C / 5.552 at 125 °C | 4.147 at -40 °C / 1.328 at 125 °C | 7.728 at -40 °C / 7.521 at 125 °C | core extracted, the rest schematic |
-| cable_rxd_delay | 0 to 60 ns | 5.07 to 26.24 at -40 °C / 18.73 to 31.41 at 125 °C | 17.35 to 33.11 at -40 °C / 21.76 to 38.39 at 125 °C | 5.22 to 21.22 at -40 °C / 15.8 to 25.74 at 125 °C | core extracted, the rest schematic |
-| sample_guard | at least 20 ns | 81.93 to 154.3 at -40 °C / 95.3 to 137.1 at 125 °C | 77.6 to 172.7 at -40 °C / 55.33 to 195.1 at 125 °C | 34.15 to 206 at -40 °C / 44.44 to 193.6 at 125 °C | core extracted, the rest schematic |
-| timer_sample_delay | 165 to 335 ns | 230.7 to 244 (30 samples) |  |  | schematic |
+| coupling_tau | at least 4 us | 6.224 at -40 °C / 6.732 at 125 °C | 7.849 at -40 °C / 8.98 at 125 °C | 4.865 at -40 °C / 5.273 at 125 °C | core extracted, the rest schematic |
+| coupling_droop | at most 10 % | 6.308 at -40 °C / 6.059 at 125 °C | 4.399 at -40 °C / 2.38 at 125 °C | 7.916 at -40 °C / 7.514 at 125 °C | core extracted, the rest schematic |
+| cable_rxd_delay | 0 to 60 ns | 5.57 to 37.56 at -40 °C / 20.63 to 43.72 at 125 °C | 20.14 to 47.04 at -40 °C / 23.32 to 53.66 at 125 °C | 6.14 to 30.39 at -40 °C / 17.67 to 35.56 at 125 °C | core extracted, the rest schematic |
+| sample_guard | at least 20 ns | 73.26 to 161.1 at -40 °C / 86.29 to 143.7 at 125 °C | 70.52 to 179.2 at -40 °C / 45.95 to 203.5 at 125 °C | 28.7 to 211 at -40 °C / 40.5 to 196.7 at 125 °C | core extracted, the rest schematic |
+| timer_sample_delay | 165 to 335 ns | 229.3 to 234.2 (30 samples) at -40 °C / 251.7 to 256.9 (30 samples) at 125 °C | 293.9 to 300.2 (30 samples) at -40 °C / 317.1 to 324.3 (30 samples) at 125 °C | 175.8 to 179.4 (30 samples) at -40 °C / 193.4 to 197.5 (30 samples) at 125 °C | schematic |
+| timer_sample_sigma | at most 0.008 | 0.005622 (sigma/mean) at -40 °C / 0.005036 (sigma/mean) at 125 °C | 0.005674 (sigma/mean) at -40 °C / 0.005505 (sigma/mean) at 125 °C | 0.005104 (sigma/mean) at -40 °C / 0.004459 (sigma/mean) at 125 °C | schematic |
+| hysteresis_static | 0 to 8 mV | 0.01559 |  |  | schematic |
 | startup_en_first_bit | at least 1 | 1 | 1 | 1 | core extracted, the rest schematic |
-| soa_overvoltage | at most 100 mV | 0 to 59.9 at -40 °C / 0 to 61.1 at 125 °C | 0 to 69.7 at -40 °C / 0 to 54 at 125 °C | 0 to 77.9 at -40 °C / 0 to 76.7 at 125 °C | core extracted, the rest schematic |
-| soa_forward | at most 300 mV | 0 to 56.9 at -40 °C / 0 to 53.5 at 125 °C | 0 to 69.7 at -40 °C / 0 to 41.9 at 125 °C | 0 to 76.9 at -40 °C / 0 to 67.6 at 125 °C | core extracted, the rest schematic |
-| soa_forward_ramp | at most 600 mV | 404.6 to 500.8 at -40 °C / 256.5 to 433.2 at 125 °C | 450.7 to 519.3 at -40 °C / 308.2 to 450 at 125 °C | 325.6 to 481.8 at -40 °C / 199.7 to 414.9 at 125 °C | core extracted, the rest schematic |
+| soa_overvoltage | at most 100 mV | 0 to 49.8 at -40 °C / 0 to 46.3 at 125 °C | 0 to 59.8 at -40 °C / 0 to 45.8 at 125 °C | 0 to 65.6 at -40 °C / 0 to 67.3 at 125 °C | core extracted, the rest schematic |
+| soa_forward | at most 300 mV | 0 to 49.7 at -40 °C / 0 to 43.8 at 125 °C | 0 to 59.8 at -40 °C / 0 to 45.8 at 125 °C | 0 to 65.6 at -40 °C / 0 to 48.5 at 125 °C | core extracted, the rest schematic |
+| soa_forward_ramp | at most 600 mV | 404.4 to 500.8 at -40 °C / 256.4 to 433.2 at 125 °C | 450.7 to 519.3 at -40 °C / 308.1 to 450 at 125 °C | 325 to 481.8 at -40 °C / 199.5 to 414.9 at 125 °C | core extracted, the rest schematic |
 | rtl_logic_failures | at most 0 | 0 |  |  | RTL in Icarus |
 | rtl_logic_checks | at least 16 | 16 |  |  | RTL in Icarus |
 | testmode_errors_ss_125C | at most 0 |  | 0 |  | core extracted, the rest schematic |
@@ -60,39 +62,58 @@ Every figure below comes from one `signoff run signoff/funrx.toml` and one `sign
 | startup_first_bit_ss_125C | at least 1 |  | 1 |  | core extracted, the rest schematic |
 | startup_en_first_bit_ss_125C | at least 1 |  | 1 |  | core extracted, the rest schematic |
 
-Where a cell holds two figures, they are at -40 °C and at 125 °C. A range gives the least and the greatest figure of the run, over the bits, the samples or the four ramp orders of the stress bench. The locked testmode and startup rows run at each corner's own temperature, and the rows ending in _ss_125C and _ff_n40C run the whole receiver at the other end. bias_startup gives the settling time from en rising and from the start of the 10 us supply ramp. sample_delay_stretch is a stretch row and gates nothing: the RC spread of the PDK alone is wider than its window, so it stays unmet at ss and ff. model_ber and model_ber_bits are stretch rows too, and are met.
+Where a cell holds two figures, they are at -40 °C and at 125 °C. A range gives the least and the greatest figure of the run, over the bits, the samples or the four ramp orders of the stress bench. The locked testmode and startup rows run at each corner's own temperature, and the rows ending in _ss_125C and _ff_n40C run the whole receiver at the other end. bias_startup gives the settling time from en rising and from the start of the 10 us supply ramp. sample_delay_stretch is a stretch row and gates nothing: the RC spread of the PDK alone is wider than its window, so it stays unmet at ss and ff. model_ber and model_ber_bits are stretch rows too, and are met. hysteresis_static is rx_slicer's width on a 0.02 mV/us ramp, recorded beside the offset bench's hysteresis, which also holds the slicer's delay on its triangle.
 
-The supply current at tt is 154.9 uA. Of this, 151.3 uA is the analog front end, from ngspice's supply current over the frame in the co-simulated run, and 3.6 uA is the logic, from a run of the synthesised netlist on the PDK's transistor-level cells driven by the same run's own rxc, rxd_late and control waveforms over its busiest 10 us.
+The supply current at tt is 157.0 uA. Of this, 153.6 uA is the analog front end, from ngspice's supply current over the frame in the co-simulated run, and 3.4 uA is the logic, from a run of the synthesised netlist on the PDK's transistor-level cells driven by the same run's own rxc, rxd_late and control waveforms over its busiest 10 us.
 
-The 30 samples of the timer bench at tt give a sampling delay of 237.7 ns mean and 3.3 ns sigma, so mean ± 3 sigma is 227.8 to 247.6 ns. Over the locked corners and both temperature ends the timing bench reads 176.3 ns (ff, -40 °C) to 321.1 ns (ss, 125 °C), and 176.3 to 326.9 ns at the crossed corners (doc/crossed_corners.rst). With the 3-sigma spread added, the locked extremes become 166.4 and 330.9 ns, inside 165 to 335 ns. From the probe-end edge of the cable, the sampling edge lies 182.3 to 359.2 ns into the bit over the locked corners. The guard from the sampling edge to the nearest falling edge of rxd is at least 34.2 ns (ff, -40 °C).
+### Sampling clock
+
+The timer bench (rx_edge and rx_timer with the reference and bias, rxd from a kit buffer) runs 30 mismatch samples at every corner and both temperature ends. Each sample's figure below is the mean delay of its four bits, and timer_sample_delay holds every bit of every sample.
+
+| Corner | Temperature | Mean | Sigma | Sigma/mean | Least and greatest sample | Mean ± 3 sigma |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 1.8 V | -40 °C | 231.7 ns | 1.30 ns | 0.56% | 229.4 to 234.1 ns | 227.8 to 235.6 ns |
+| tt, 1.8 V | 125 °C | 254.4 ns | 1.28 ns | 0.50% | 251.8 to 256.8 ns | 250.5 to 258.2 ns |
+| ss, 1.62 V | -40 °C | 296.9 ns | 1.68 ns | 0.57% | 293.9 to 300.2 ns | 291.8 to 302.0 ns |
+| ss, 1.62 V | 125 °C | 320.7 ns | 1.77 ns | 0.55% | 317.2 to 324.2 ns | 315.4 to 326.0 ns |
+| ff, 1.98 V | -40 °C | 177.6 ns | 0.91 ns | 0.51% | 175.9 to 179.3 ns | 174.9 to 180.3 ns |
+| ff, 1.98 V | 125 °C | 195.3 ns | 0.87 ns | 0.45% | 193.6 to 197.0 ns | 192.7 to 197.9 ns |
+
+The timer's sigma is 0.45 to 0.57% of the delay, against the 0.8% of the timing budget. Its 3-sigma ends lie 9.0 ns inside 335 ns (ss, 125 °C) and 9.9 ns inside 165 ns (ff, -40 °C). At the crossed RC ends, `make crossed` reads 318.7 ns mean and 1.53 ns sigma (ff transistors with res and cap high, 1.98 V, 125 °C) and 185.5 ns mean and 0.94 ns sigma (ss transistors with res and cap low, 1.62 V, -40 °C), from 30 samples each (doc/crossed_corners.rst).
+
+The timing bench sends 32 '0' bits, 32 mixed bits, 32 '1' bits and 32 '0' bits through the cable at 200 mVpp. Over the locked corners and both temperature ends it reads a sampling delay of 177.1 ns (ff, -40 °C) to 320.9 ns (ss, 125 °C), and from the probe-end edge of the cable the sampling edge lies 183.7 to 374.3 ns into the bit. The guard from each sampling edge to the nearest falling edge of rxd_late, the logic's own input, is at least 28.7 ns (ff, -40 °C, on a '0'). To rxd it is at least 33.5 ns there and 35.6 ns at ss, 125 °C, at the end of the run of '1' bits.
 
 ### Model, logic and flow
 
-The real-number model (model/rx_model.sv) runs the chain on a 1 ns step: the cable as a dead time and one pole, the coupling as the probe voltage less its running mean over Rin·Cc, the amplifier as one pole with a slew limit and the rails, the slicer with its two trip points and delays, the one-shot, and the timer as Rb·Ct/k plus its fixed delays. python/model_params.py takes every parameter from block runs of the cells at the corner (benches/model_*.sp), never from the timing bench. model_delay then runs the model in Icarus on the timing bench's pattern, with its rxd and rxc driving the RTL, and the timing deck on transistors, and compares the delay from the source edge and from the rxd edge to the rxc edge on every bit. The largest difference is +8.6 ns at tt, -5.0 ns at ss and -5.4 ns at ff. The rxd-to-rxc delays alone agree within 1.4 ns, and the rest comes from the amplifier, whose single pole has about 4.5 ns less group delay than the transistors (doc/design_notes.rst).
+The real-number model (model/rx_model.sv) runs the chain on a 1 ns step: the cable as a dead time and one pole, the coupling as the probe voltage less its running mean over Rin·Cc, the amplifier as one pole with a slew limit and the rails, the slicer with its two trip points and delays, the one-shot, and the timer as Rb·Ct/k plus its fixed delays. python/model_params.py takes every parameter from block runs of the cells at the corner (benches/model_*.sp), never from the timing bench. model_delay then runs the model in Icarus on the timing bench's pattern, with its rxd and rxc driving the RTL, and the timing deck on transistors, and compares the delay from the source edge and from the rxd edge to the rxc edge on every bit. The largest difference is +10.8 ns at tt, on the opening bit, and -10.0 ns at ss and ff, at the end of the run of '1' bits. The rxd-to-rxc delays alone agree within 0.65 ns, so the rest lies in the path from the cable to rxd (doc/design_notes.rst).
 
-model_ber sends 1e5 bits of PRBS-15 at 100 mVpp through the model at each corner, once with the input-referred offset at +20 mV and once at -20 mV, the largest 3-sigma offset that the offset row lets through. The input-referred noise, 597 uV rms at tt, is estimated from .noise of the front end at the corner, integrated from 20 kHz to 500 MHz, and applied as a seeded Gaussian at every step. No record has an error. `make model-ber` runs 1e6 bits at every corner and temperature end, all without error, and an amplitude sweep at tt, in which errors start at 80 mVpp (doc/model_ber.rst).
+model_ber sends 1e5 bits of PRBS-15 at 100 mVpp through the model at each corner, once with the input-referred offset at +20 mV and once at -20 mV, the largest 3-sigma offset that the offset row lets through. The input-referred noise, 582 uV rms at tt, 498 uV at ss and 683 uV at ff, is estimated from .noise of the front end at the corner, integrated from 20 kHz to 500 MHz, and applied as a seeded Gaussian at every step. No record has an error. `make model-ber` runs 1e6 bits at every corner and temperature end and an amplitude sweep at tt. Its last record (doc/model_ber.rst) was made on commit 1df8b2d, before the timer and bias changes of this commit.
 
 The logic bench (tests/logic/tb_model_logic.sv) drives the RTL from the model with the tt parameters. Its 31 checks cover frames at 500 and 200 mVpp, test runs, and every logic case of the design review: stray edges after a frame at +20, -20 and -5 mV of offset with an en cycle, false '1' bits in the preamble and the idle line, a corrupted opening run, a test run followed by a frame, and valid kept through en low. The reset test (tests/logic/tb_reset.sv) runs 32 copies of the synthesised netlist in Icarus with the PDK's cell models, with rxc low, high, rising or falling through reset and every state of en, tm and rxd, and finds no unknown output.
 
-The stock OpenROAD flow (python/flow_bench.py, flow/rx_logic.sdc) places and routes rx_logic on sky130hd with rxc at 500 ns and rxd stable 20 ns either side of each rxc edge. It ends with no routing, DRC, antenna, slew, capacitance or fanout violation, 347 cells on 5031 um² of cell area in a core of 8678 um², and a worst setup slack of 17.63 ns (slow corner) and a worst hold slack of 0.206 ns (fast corner), with a 5% derate. The fanout count holds no information, because neither the Liberty nor the constraints set a fanout limit.
+The stock OpenROAD flow (python/flow_bench.py, flow/rx_logic.sdc) places and routes rx_logic on sky130hd with rxc at 500 ns and rxd stable 20 ns either side of each rxc edge. It ends with no routing, DRC, antenna, slew, capacitance or fanout violation, and a worst setup slack of 17.63 ns (slow corner) and a worst hold slack of 0.206 ns (fast corner), with a 5% derate. The fanout count holds no information, because neither the Liberty nor the constraints set a fanout limit.
 
-The funrx run caught both of its planted faults: a wrong tap of the test-mode checker's generator (tests/faults/prbs_tap_wrong.patch) fails logic_bench, and rx_timer's discharge mirror drawn at a ratio of 2 (tests/faults/timer_mirror_ratio.patch) fails timer_sample_delay, while it moves the model's timer_discharge_s from about 225 to 106 ns at tt. doc/datasheet.md gives the same results as a user guide, with the main curves.
+The funrx run caught both of its planted faults. A wrong tap of the test-mode checker's generator (tests/faults/prbs_tap_wrong.patch) fails logic_bench. rx_timer's discharge mirror drawn at a ratio of 2 (tests/faults/timer_mirror_ratio.patch) fails timer_sample_delay, with bits from 93.5 to 172.5 ns over the corners. It also moves a figure of the model: `signoff sim signoff/funrx.toml model_delay --corner tt` on a copy with the patch reads the model's timer_discharge_s at 107.8 ns, against 216.0 ns in the CI run. doc/datasheet.md gives the same results as a user guide, with the main curves.
 
 ### Drawn core
 
-rx_amp and rx_slicer are drawn by layout/draw_core.py with common-centroid input pairs and dummies, matched loads side by side and guard rings, and the amplifier holds its Miller capacitor and nulling resistor. signoff/core.toml judges each cell alone: zero DRC errors in KLayout and Magic, an LVS match in netgen, and the two rows below with the cell extracted. Both planted faults of that configuration (a via left out of the layout script, and the Miller capacitor at half its length in schematic and layout) are caught. The schematic figures come from `signoff sim signoff/core.toml amp_loop offset --schematic` on the same commit.
+rx_amp and rx_slicer are drawn by layout/rx_amp.py and layout/rx_slicer.py on the device primitives of layout/devices.py. Every matched pair (the input pairs, the loads, and the slicer's cross-coupled loads, gain stage and its mirror) is two mirrored strips with dummies at both ends, [dummy A A B B dummy] over [dummy B B A A dummy], so both sides have the same sa, sb and drain area and one centroid. Every port ends on metal at the cell's edge, with the inputs symmetric about the pair, and the slicer's output stage has its own ring and well. The amplifier holds its Miller capacitor and nulling resistor, whose strap meets the plate at any size. signoff/core.toml judges each cell alone: zero DRC errors in KLayout and Magic, an LVS match in netgen, and the rows below with the cell extracted. The schematic figures come from `signoff sim signoff/core.toml amp_loop offset --schematic` on the same commit.
 
 | Row | Limit | Corner | Extracted | Schematic |
 | --- | --- | --- | --- | --- |
-| amp_phase_margin | at least 55° | tt, -40 / 125 °C | 72.6 / 70.0 | 74.1 / 71.3 |
-| | | ss, -40 / 125 °C | 76.7 / 74.1 | 78.4 / 75.7 |
-| | | ff, -40 / 125 °C | 66.1 / 64.6 | 67.3 / 65.5 |
-| hysteresis | at most 8 mV | tt, 30 samples | 2.76 to 6.40 | 2.79 to 6.04 |
+| amp_phase_margin | at least 55° | tt, -40 / 125 °C | 70.1 / 67.4 | 74.0 / 71.2 |
+| | | ss, -40 / 125 °C | 74.3 / 71.6 | 78.2 / 75.5 |
+| | | ff, -40 / 125 °C | 63.6 / 62.0 | 67.2 / 65.5 |
+| hysteresis | at most 8 mV | tt, 30 samples | 3.82 to 6.06 | 2.33 to 5.88 |
+
+Magic's extraction carries no sa or sb, so benches/lod_pairs.sp stands in for the diffusion-edge stress: it simulates every finger of each matched pair with its drawn sa, sb and junctions at the pair's operating point and prints the pair's systematic offset, input-referred. All seven pairs read 0 mV to within 2e-9 mV at tt (rows lod_amp_in to lod_slicer_mirror, at most 0.3 mV). Fed the first core's geometry, in which the A fingers of each ABBA strip sat at its ends, the same bench read 3.43 mV for rx_amp's input pair.
+
+The core run caught its three planted faults. A via left out of the device module (tests/faults/strap_via_missing.patch) fails LVS. rx_amp's Miller capacitor at half its length in schematic and layout (tests/faults/miller_cap_halved.patch) passes DRC and LVS and fails amp_phase_margin, at 42.2 / 42.2° (tt), 48.4 / 47.8° (ss) and 35.2 / 36.0° (ff) at -40 / 125 °C, extracted. One dummy of rx_amp's input pair left out (tests/faults/pair_dummy_missing.patch) passes LVS and moves lod_amp_in to -0.96 mV.
 
 | Cell | Area | Size |
 | --- | --- | --- |
-| rx_amp | 1922 um² | 55.4 x 34.7 um |
-| rx_slicer | 1128.4 um² | 37.1 x 30.4 um |
+| rx_amp | 1978 um² | 50.8 x 39.0 um |
+| rx_slicer | 1464 um² | 43.3 x 33.8 um |
 
 ![rx_amp](doc/rx_amp.png)
 
@@ -107,7 +128,7 @@ On a fresh machine two commands do all the set-up. Each installs the Python pack
 | `make sim` | Synthesises the logic and runs the whole receiver on transistors in ngspice: a 64-bit frame through the cable model. `CORNER` (tt, ss or ff, default tt), `VDD` and `T` select the corner. |
 | `make test` | Runs the tests (pytest) and `signoff run` on each configuration in signoff/, the tests and the short configurations beside signoff/funrx.toml, then prints their logs and signoff/pending. |
 
-On 8 cores `make test` takes 20 to 30 minutes, depending on how fast the machine runs that day. In two CI runs of the same work, on commits 7750989 and 97cd827, .ci/run took 19 min 43 s and 27 min 8 s, with 127 and 168 CPU-minutes in all.
+On 8 cores `make test` takes 20 to 30 minutes, depending on how fast the machine runs that day. The CI run of commit bf4c4b8 took 22 min 0 s, with 144 CPU-minutes in all (142.5 user and 1.6 system).
 
 Other targets:
 
