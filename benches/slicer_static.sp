@@ -20,7 +20,8 @@ vramp ramp 0 pwl(0 0.005 20u 0.005 520u -0.005 1020u 0.005)
 eaout aout_src 0 vol='v(vref) + v(ramp)'
 raout aout_src aout 3k
 
-* slicer, loaded by rx_edge's input and an output inverter
+* slicer, loaded by a kit inverter and 10 fF of wire, about the size of rx_edge's input; the static
+* trip points do not depend on the load
 xslc vdd 0 en vref aout rxd ib_slc rx_slicer
 xlrxd rxd 0 0 vb vb rxd_b sky130_fd_sc_hd__inv_1
 cw_rxd rxd 0 10f

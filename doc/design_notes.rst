@@ -25,7 +25,7 @@ Mirror outputs below vss when en rises
    With every copy at W 45, L 18, the charge that forms the mirrors' channels as gate falls came partly from their drains while the diodes they feed were still off. ib_slc reached -0.28 V, and ib_tmr -57 mV, which put 1.95 V from the ramp to xmn_dis's gate (tt, 125 °C, order 4). The amplifier's, slicer's and OTA's copies need no match to the source, so they take its W/L at L 8, within 0.5% of its current at every corner, and a switch on kick holds ib_tmr at vss until the start-up ends. Holding ib_amp the same way failed, because rx_amp then had no bias when kick released sum, and a node in it went 169 mV below vss.
 
 Start-up kick between fb and sum
-   The larger source drew its forming channel's charge from fb, which reached -137 mV at ff, -40 °C with the L 2 kick nfet (about 35 uA). A weaker kick (L 3, L 4 or more MIM on gate) ended later in a joint power-up at ss, while mid still held the cable ramp's charge, and sum rose to vdd plus the clamp's drop (up to 1.82 V). The kick current is now set by an 80 kOhm res_high_po below the switches, so it follows the gate voltage rather than its square. fb stays above -67 mV and sum within 53 mV of the supply. Note that sum's level at the release still depends on how long after the cable ramp the kick ends, so a cable ramp much slower than the stress bench's 10 us is not covered.
+   The larger source drew its forming channel's charge from fb, which reached -137 mV at ff, -40 °C with the L 2 kick nfet (about 35 uA). A weaker kick (L 3, L 4 or more MIM on gate) ended later in a joint power-up at ss, while mid still held the cable ramp's charge, and sum rose to vdd plus the clamp's drop (up to 1.82 V). The kick current is now set by an 80 kOhm res_high_po above the switches, so it follows the gate voltage rather than its square. fb stays above -67 mV and sum within 53 mV of the supply. Note that sum's level at the release still depends on how long after the cable ramp the kick ends, so a cable ramp much slower than the stress bench's 10 us is not covered.
 
 Second pole of the bias loop at fb
    An OTA pair of W 32, L 2, taken for offset, put its gate capacitance on fb, where with Rb it made a pole near 4 MHz, and the phase margin fell to 50.8° at ff, -40 °C. The pair is back at W 16, L 1, and the compensation is three MIM units of 30 um (5.5 pF) from gate to vdd. The margin is 60.6 to 75.1° over the corners and both temperature ends.

@@ -17,7 +17,7 @@ The clock is recovered by a ratiometric timer. Each rising edge of the recovered
 
 ## Results
 
-Every figure below comes from the CI run of commit bf4c4b8: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. funrx and core ended in SIGNOFF PASS, and frontend in SIGNOFF OPEN with only its undrawn cells pending. python/results_table.py wrote the first table from the funrx run's spec folder. In that run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. signoff itself labels every funrx figure "schematic", because some cells of each bench are. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The model rows come from the real-number model in model/, whose parameters come from block runs at the same corner, and the flow rows from the routed layout of the stock OpenROAD flow.
+Every figure below comes from the CI run of commit bf4c4b8, the last commit that changed a circuit, bench or script beyond a comment (a later one corrects only the load comment of benches/slicer_static.sp): one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. funrx and core ended in SIGNOFF PASS, and frontend in SIGNOFF OPEN with only its undrawn cells pending. python/results_table.py wrote the first table from the funrx run's spec folder. In that run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. signoff itself labels every funrx figure "schematic", because some cells of each bench are. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The model rows come from the real-number model in model/, whose parameters come from block runs at the same corner, and the flow rows from the routed layout of the stock OpenROAD flow.
 
 | Row | Limit | tt | ss, 1.62 V | ff, 1.98 V | Netlist |
 | --- | --- | --- | --- | --- | --- |
