@@ -17,7 +17,7 @@ The clock is recovered by a ratiometric timer. Each rising edge of the recovered
 
 ## Results
 
-Every figure below comes from the CI run of commit bf4c4b8, the last commit that changed a circuit, bench or script beyond a comment (a later one corrects only the load comment of benches/slicer_static.sp): one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. funrx and core ended in SIGNOFF PASS, and frontend in SIGNOFF OPEN with only its undrawn cells pending. python/results_table.py wrote the first table from the funrx run's spec folder. In that run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. signoff itself labels every funrx figure "schematic", because some cells of each bench are. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The model rows come from the real-number model in model/, whose parameters come from block runs at the same corner, and the flow rows from the routed layout of the stock OpenROAD flow.
+Every figure below comes from the CI run of commit ab9ac1b: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. funrx and core ended in SIGNOFF PASS, and frontend in SIGNOFF OPEN with only its undrawn cells pending. python/results_table.py wrote the first table from the funrx run's spec folder. In that run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. signoff itself labels every funrx figure "schematic", because some cells of each bench are. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The model rows come from the real-number model in model/, whose parameters come from block runs at the same corner, and the flow rows from the routed layout of the stock OpenROAD flow.
 
 | Row | Limit | tt | ss, 1.62 V | ff, 1.98 V | Netlist |
 | --- | --- | --- | --- | --- | --- |
@@ -93,11 +93,11 @@ The logic bench (tests/logic/tb_model_logic.sv) drives the RTL from the model wi
 
 The stock OpenROAD flow (python/flow_bench.py, flow/rx_logic.sdc) places and routes rx_logic on sky130hd with rxc at 500 ns and rxd stable 20 ns either side of each rxc edge. It ends with no routing, DRC, antenna, slew, capacitance or fanout violation, and a worst setup slack of 17.63 ns (slow corner) and a worst hold slack of 0.206 ns (fast corner), with a 5% derate. The fanout count holds no information, because neither the Liberty nor the constraints set a fanout limit.
 
-The funrx run caught both of its planted faults. A wrong tap of the test-mode checker's generator (tests/faults/prbs_tap_wrong.patch) fails logic_bench. rx_timer's discharge mirror drawn at a ratio of 2 (tests/faults/timer_mirror_ratio.patch) fails timer_sample_delay, with bits from 93.5 to 172.5 ns over the corners. It also moves a figure of the model: `signoff sim signoff/funrx.toml model_delay --corner tt` on a copy with the patch reads the model's timer_discharge_s at 107.8 ns, against 216.0 ns in the CI run. doc/datasheet.md gives the same results as a user guide, with the main curves.
+The funrx run caught both of its planted faults. A wrong tap of the test-mode checker's generator (tests/faults/prbs_tap_wrong.patch) fails logic_bench. rx_timer's discharge mirror drawn at a ratio of 2 (tests/faults/timer_mirror_ratio.patch) fails timer_sample_delay, with bits from 93.5 to 172.5 ns over the corners. It also moves a figure of the model: `signoff sim signoff/funrx.toml model_delay --corner tt` on a copy with the patch reads the model's timer_discharge_s at 107.8 ns, against 216.0 ns in the CI run (the copy was made of commit bf4c4b8, whose circuits are those of ab9ac1b). doc/datasheet.md gives the same results as a user guide, with the main curves.
 
 ### Drawn core
 
-rx_amp and rx_slicer are drawn by layout/rx_amp.py and layout/rx_slicer.py on the device primitives of layout/devices.py. Every matched pair (the input pairs, the loads, and the slicer's cross-coupled loads, gain stage and its mirror) is two mirrored strips with dummies at both ends, [dummy A A B B dummy] over [dummy B B A A dummy], so both sides have the same sa, sb and drain area and one centroid. Every port ends on metal at the cell's edge, with the inputs symmetric about the pair, and the slicer's output stage has its own ring and well. The amplifier holds its Miller capacitor and nulling resistor, whose strap meets the plate at any size. signoff/core.toml judges each cell alone: zero DRC errors in KLayout and Magic, an LVS match in netgen, and the rows below with the cell extracted. The schematic figures come from `signoff sim signoff/core.toml amp_loop offset --schematic` on the same commit.
+rx_amp and rx_slicer are drawn by layout/rx_amp.py and layout/rx_slicer.py on the device primitives of layout/devices.py. Every matched pair (the input pairs, the loads, and the slicer's cross-coupled loads, gain stage and its mirror) is two mirrored strips with dummies at both ends, [dummy A A B B dummy] over [dummy B B A A dummy], so both sides have the same sa, sb and drain area and one centroid. Every port ends on metal at the cell's edge, with the inputs symmetric about the pair, and the slicer's output stage has its own ring and well. The amplifier holds its Miller capacitor and nulling resistor, whose strap meets the plate at any size. signoff/core.toml judges each cell alone: zero DRC errors in KLayout and Magic, an LVS match in netgen, and the rows below with the cell extracted. The schematic figures come from `signoff sim signoff/core.toml amp_loop offset --schematic` on commit bf4c4b8, whose circuits and layout are those of ab9ac1b.
 
 | Row | Limit | Corner | Extracted | Schematic |
 | --- | --- | --- | --- | --- |
@@ -128,7 +128,7 @@ On a fresh machine two commands do all the set-up. Each installs the Python pack
 | `make sim` | Synthesises the logic and runs the whole receiver on transistors in ngspice: a 64-bit frame through the cable model. `CORNER` (tt, ss or ff, default tt), `VDD` and `T` select the corner. |
 | `make test` | Runs the tests (pytest) and `signoff run` on each configuration in signoff/, the tests and the short configurations beside signoff/funrx.toml, then prints their logs and signoff/pending. |
 
-On 8 cores `make test` takes 20 to 30 minutes, depending on how fast the machine runs that day. The CI run of commit bf4c4b8 took 22 min 0 s, with 144 CPU-minutes in all (142.5 user and 1.6 system).
+On 8 cores `make test` takes 20 to 30 minutes, depending on how fast the machine runs that day. The CI run of commit ab9ac1b took 20 min 4 s, with 130 CPU-minutes in all (128.8 user and 1.4 system). That of commit bf4c4b8, whose figures were the same, took 22 min 0 s and 144 CPU-minutes.
 
 Other targets:
 

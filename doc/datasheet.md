@@ -1,4 +1,4 @@
-<!-- Written by python/datasheet.py (make datasheet) from the sign-off run of signoff/funrx.toml on commit bf4c4b8; do not edit. -->
+<!-- Written by python/datasheet.py (make datasheet) from the sign-off run of signoff/funrx.toml on commit ab9ac1b; do not edit. -->
 
 # funrx
 
@@ -52,7 +52,7 @@ To test a die, raise tm, send 32 '0' bits and then 62 bits of PRBS-5 (x^5 + x^3 
 
 ## Results
 
-Every figure in this table comes from the sign-off run of signoff/funrx.toml on commit bf4c4b8. In it, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, and every other analog cell from its schematic with estimated wire loads. Where a cell holds two figures, they are at -40 °C and at 125 °C, and a range gives the least and the greatest figure over the bits, samples or ramp orders. The model rows come from the real-number model with parameters from block runs at the same corner, the logic rows from Icarus, and the flow rows from the routed layout of the stock OpenROAD flow.
+Every figure in this table comes from the sign-off run of signoff/funrx.toml on commit ab9ac1b. In it, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, and every other analog cell from its schematic with estimated wire loads. Where a cell holds two figures, they are at -40 °C and at 125 °C, and a range gives the least and the greatest figure over the bits, samples or ramp orders. The model rows come from the real-number model with parameters from block runs at the same corner, the logic rows from Icarus, and the flow rows from the routed layout of the stock OpenROAD flow.
 
 | Row | Limit | tt | ss, 1.62 V | ff, 1.98 V | Netlist |
 | --- | --- | --- | --- | --- | --- |
@@ -99,7 +99,7 @@ Every figure in this table comes from the sign-off run of signoff/funrx.toml on 
 
 ## Sampling delay over mismatch
 
-The sampling delay of rx_edge and rx_timer with the reference and bias, over the 30 mismatch samples of the timer bench at each corner and temperature end, each sample taken as the mean of its bits (schematic, the sign-off run of signoff/funrx.toml on commit bf4c4b8):
+The sampling delay of rx_edge and rx_timer with the reference and bias, over the 30 mismatch samples of the timer bench at each corner and temperature end, each sample taken as the mean of its bits (schematic, the sign-off run of signoff/funrx.toml on commit ab9ac1b):
 
 | Corner | Temperature | Mean | Sigma | Sigma/mean | Least and greatest sample | Mean ± 3 sigma |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -112,23 +112,23 @@ The sampling delay of rx_edge and rx_timer with the reference and bias, over the
 
 ## Curves
 
-Sampling delay against temperature at each corner, the band covering every bit of the timing bench at 200 mVpp (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit bf4c4b8):
+Sampling delay against temperature at each corner, the band covering every bit of the timing bench at 200 mVpp (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit ab9ac1b):
 
 ![Sampling delay](datasheet_sample_delay.png)
 
-Loop gain and phase of the data amplifier at tt, opened at aout with its real loads (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit bf4c4b8):
+Loop gain and phase of the data amplifier at tt, opened at aout with its real loads (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit ab9ac1b):
 
 ![Amplifier loop](datasheet_amp_loop.png)
 
-Input-referred offset over the 30 mismatch samples of the offset bench at tt (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit bf4c4b8):
+Input-referred offset over the 30 mismatch samples of the offset bench at tt (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit ab9ac1b):
 
 ![Offset](datasheet_offset.png)
 
-Probe voltage, aout, rxd and rxc over four bits at 200 mVpp, tt and 125 °C, from the timing bench (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit bf4c4b8):
+Probe voltage, aout, rxd and rxc over four bits at 200 mVpp, tt and 125 °C, from the timing bench (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit ab9ac1b):
 
 ![Waveforms](datasheet_waveforms.png)
 
-Delay from the source edge at the system end to the sampling edge, of the real-number model and of the transistors, bit by bit, on the timing bench's pattern (model with parameters from block runs against the schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit bf4c4b8):
+Delay from the source edge at the system end to the sampling edge, of the real-number model and of the transistors, bit by bit, on the timing bench's pattern (model with parameters from block runs against the schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit ab9ac1b):
 
 ![Model against transistors](datasheet_model_delay.png)
 
