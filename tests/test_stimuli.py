@@ -50,3 +50,11 @@ def test_written_cases_match_generator(tmp_path):
     committed = Path(__file__).resolve().parent / "cases"
     for name in stimuli.CASES:
         assert (tmp_path / f"{name}_bits.spice").read_text() == (committed / f"{name}_bits.spice").read_text()
+
+
+def test_idle_bits_leave_the_line_low():
+    from funrx import stimuli
+    points = stimuli.pwl_points([0, None, None, 1], 1.0, 1000.0)
+    rises = [t for (t, v), (t2, v2) in zip(points, points[1:]) if v == 0.0 and v2 == 1.0]
+    assert rises == [1000.0, 2500.0]
+    assert stimuli.bit_text([0, None, 1]) == "0-1"

@@ -30,13 +30,22 @@ def frame_bits(payload):
 
 
 def pwl_points(bits, amplitude, start_ns):
-    """Corner points of the modulation: every bit rises at its start and stays high 125 or 375 ns."""
+    """Corner points of the modulation: every bit rises at its start and stays high 125 or 375 ns.
+
+    A bit of None is an idle bit period with the line low.
+    """
     points = [(0.0, 0.0)]
     for index, bit in enumerate(bits):
+        if bit is None:
+            continue
         t = start_ns + index * BIT_NS
         fall = t + HIGH_NS[bit]
         points += [(t, 0.0), (t + EDGE_NS, amplitude), (fall, amplitude), (fall + EDGE_NS, 0.0)]
     return points
+
+
+def bit_text(bits):
+    return "".join("-" if b is None else str(b) for b in bits)
 
 
 def bit_starts(bits, start_ns):
@@ -49,7 +58,7 @@ def write_source(path, name, bits, amplitude, start_ns, note):
     lines = [f"* {note}",
              "* Written by python/write_stimuli.py; do not edit",
              f"* {len(bits)} bits at 1 V from {start_ns:.0f} ns (the bench scales them to "
-             f"{amplitude * 1000:.0f} mVpp): " + "".join(str(b) for b in bits),
+             f"{amplitude * 1000:.0f} mVpp): " + bit_text(bits),
              f".subckt {name} out base",
              "v1 out base pwl("]
     for t, v in points:
@@ -58,6 +67,9 @@ def write_source(path, name, bits, amplitude, start_ns, note):
     Path(path).write_text("\n".join(lines))
     return points
 
+
+LOCK_WORD = 0x3A6C9E51B2D4870F
+LOCK_GAP_BITS = 40
 
 CASES = {
     "decode": dict(bits=frame_bits(word_bits(DECODE_WORD, 64)), amplitude=0.5, start_ns=1000.0,
@@ -71,4 +83,9 @@ CASES = {
                     note="Start-up run: zeros from 10 us and a one at 50 us"),
     "startup_en": dict(bits=[0] * 100 + [1], amplitude=0.2, start_ns=15000.0,
                        note="Enable after the ramps: zeros from 15 us and a one at 65 us"),
+    "lock": dict(bits=frame_bits(word_bits(LOCK_WORD, 64)) + [None] * LOCK_GAP_BITS
+                 + frame_bits(word_bits(LOCK_WORD, 64)), amplitude=0.2, start_ns=1500.0,
+                 note="Period-locked mode: a frame from 0.5 us after en, an idle gap of 20 us, a second frame"),
+    "lock_frame": dict(bits=frame_bits(word_bits(LOCK_WORD >> 32, 32)), amplitude=0.2, start_ns=2000.0,
+                       note="Period-locked mode from a settled front end: 32 zeros, start bit, 32 mixed bits"),
 }
