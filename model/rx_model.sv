@@ -4,6 +4,7 @@
 module rx_model (
     input  real  source,
     input  logic en,
+    input  logic track,
     output logic rxd,
     output logic rxc
 );
@@ -36,6 +37,11 @@ module rx_model (
   real timer_compare_s = Unset;
   real noise_rms_v = Unset;
 
+  // Loop parameters, needed only while track is high
+  real lock_gain = Unset;
+  real lock_offset_s = Unset;
+  real timeout_ratio = Unset;
+
   // Run settings
   real offset_v = 0.0;
   bit noise_on = 1'b0;
@@ -63,6 +69,13 @@ module rx_model (
   real rxc_fall_at;
   real rxc_rise_at;
   real discharge_from;
+  real discharge;
+
+  // Delay-locked loop state, ns
+  real tau;
+  real last_edge;
+  real timeout_at;
+  int edges_since_preset;
 
   // Step coefficients, exact for a first-order section
   real cable_a;
@@ -113,6 +126,9 @@ module rx_model (
     else if (name == "timer_discharge_s") timer_discharge_s = value;
     else if (name == "timer_compare_s") timer_compare_s = value;
     else if (name == "noise_rms_v") noise_rms_v = value;
+    else if (name == "lock_gain") lock_gain = value;
+    else if (name == "lock_offset_s") lock_offset_s = value;
+    else if (name == "timeout_ratio") timeout_ratio = value;
     else $fatal(1, "rx_model: unknown parameter %s", name);
   endtask
 
@@ -162,6 +178,12 @@ module rx_model (
     if (cable_delay_s * 1.0e9 > History - 2) $fatal(1, "rx_model: cable_delay_s is longer than the history");
   endtask
 
+  task automatic require_lock();
+    require("lock_gain", lock_gain);
+    require("lock_offset_s", lock_offset_s);
+    require("timeout_ratio", timeout_ratio);
+  endtask
+
   // Cable: dead time, then a first-order section
   function automatic real delayed_source(input real delay_ns);
     real position;
@@ -200,6 +222,42 @@ module rx_model (
     rxc_fall_at = Never;
     rxc_rise_at = Never;
     discharge_from = Never;
+    preset();
+  endtask
+
+  // Preset: Cl held at the ratiometric point, so the timer runs at Rb*Ct/k and the detector is disarmed
+  task automatic preset();
+    discharge = timer_discharge_s * 1.0e9;
+    tau = fixed_delay() + discharge;
+    edges_since_preset = 0;
+    timeout_at = Never;
+  endtask
+
+  // Parts of the delay from rxd rising to rxc rising that the loop leaves alone
+  function automatic real fixed_delay();
+    return (edge_delay_s + edge_width_s + timer_start_s + timer_compare_s) * 1.0e9;
+  endfunction
+
+  // Loop, on each rxd rising edge in track mode. Ramp B trips at 2*tau after the edge of bit k, the
+  // detector compares that with the next edge at T_k, and the pump corrects
+  //   tau_(k+1) = tau_k - K * (2*tau_k - T_k - 2*offset) / 2,
+  // so 2*tau - T falls by (1 - K) a bit and tau settles at T/2 + offset. Only the discharge scales.
+  // Edges count from the preset: edge 1 releases Cl, edge 2 arms the detector, and edge 3 closes the
+  // first compared period (bit 2), so the first corrected delay is that of bit 3.
+  task automatic lock_edge(input real now);
+    real period;
+    require_lock();
+    edges_since_preset++;
+    if (edges_since_preset >= 3) begin
+      period = now - last_edge;
+      tau = tau - lock_gain * (2.0 * tau - period - 2.0 * lock_offset_s * 1.0e9) / 2.0;
+      discharge = tau - fixed_delay();
+      if (discharge <= 0.0) $fatal(1, "rx_model: the loop drove the discharge time to %.3f ns", discharge);
+    end
+    last_edge = now;
+
+    // Timeout ramp, discharged by a share of the timer's current, so it scales with tau
+    timeout_at = on_grid(now + timeout_ratio * tau);
   endtask
 
   // Analog chain, one step
@@ -251,7 +309,7 @@ module rx_model (
     end
 
     // Timer ramp, for plots: Ct falls from vdd at k*Ib = k*vdd/(2*Rb)
-    if (reached(now, discharge_from)) ramp = vdd_v - 0.5 * vdd_v * (now - discharge_from) / (timer_discharge_s * 1.0e9);
+    if (reached(now, discharge_from)) ramp = vdd_v - 0.5 * vdd_v * (now - discharge_from) / discharge;
     else ramp = vdd_v;
   endtask
 
@@ -270,13 +328,15 @@ module rx_model (
     rxd = rxd_to;
     rxd_at = Never;
     if (rxd) begin
+      if (track) lock_edge(now);
       pulse_rise_at = on_grid(now + edge_delay_s * 1.0e9);
       pulse_fall_at = on_grid(pulse_rise_at + edge_width_s * 1.0e9);
     end
   endtask
 
   // The reset pulse recharges Ct and clears rxc. Once it ends, Ct discharges and crosses
-  // vref = vdd/2 after Rb*Ct/k, and the comparator raises rxc.
+  // vref = vdd/2 after Rb*Ct/k, or after the loop's discharge time in track mode, and the comparator
+  // raises rxc.
   task automatic pulse_starts(input real now);
     pulse_rise_at = Never;
     rxc_fall_at = on_grid(now + timer_clear_s * 1.0e9);
@@ -287,7 +347,7 @@ module rx_model (
   task automatic pulse_ends(input real now);
     pulse_fall_at = Never;
     discharge_from = now + timer_start_s * 1.0e9;
-    rxc_rise_at = on_grid(discharge_from + (timer_discharge_s + timer_compare_s) * 1.0e9);
+    rxc_rise_at = on_grid(discharge_from + discharge + timer_compare_s * 1.0e9);
   endtask
 
   initial begin
@@ -313,8 +373,8 @@ module rx_model (
     // Steps sit half-way between whole nanoseconds, so that they never race a source update
     next_step = 0.5 * Step;
     forever begin
-      wake = earliest(earliest(next_step, rxd_at), earliest(earliest(pulse_rise_at, pulse_fall_at),
-                                                            earliest(rxc_fall_at, rxc_rise_at)));
+      wake = earliest(earliest(earliest(next_step, rxd_at), timeout_at),
+                      earliest(earliest(pulse_rise_at, pulse_fall_at), earliest(rxc_fall_at, rxc_rise_at)));
       #(wake - $realtime);
       now = $realtime;
 
@@ -325,6 +385,9 @@ module rx_model (
         if (reached(now, next_step)) next_step = next_step + Step;
         continue;
       end
+
+      // Preset while track is low, and once the line has idled past the timeout
+      if (!track || reached(now, timeout_at)) preset();
 
       if (reached(now, rxd_at)) rxd_edge(now);
       if (reached(now, pulse_rise_at)) pulse_starts(now);

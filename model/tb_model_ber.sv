@@ -14,7 +14,7 @@ module tb_model_ber;
   logic rxc;
 
   rx_line line (.source(source));
-  rx_model model (.source(source), .en(en), .rxd(rxd), .rxc(rxc));
+  rx_model model (.source(source), .en(en), .track(1'b0), .rxd(rxd), .rxc(rxc));
 
   int bits = 100000;
   int preamble = 32;

@@ -4,6 +4,7 @@ module tb_model_delay;
 
   real         source;
   logic        en = 1'b1;
+  logic        track = 1'b0;
   logic        rst_n = 1'b1;
   logic        tm = 1'b0;
   logic        rxd;
@@ -14,7 +15,7 @@ module tb_model_delay;
   logic [3:0]  err;
 
   rx_line line (.source(source));
-  rx_model model (.source(source), .en(en), .rxd(rxd), .rxc(rxc));
+  rx_model model (.source(source), .en(en), .track(track), .rxd(rxd), .rxc(rxc));
   rx_logic logic_block (.rxc(rxc), .rxd(rxd), .rst_n(rst_n), .en(en), .tm(tm), .cfg(cfg), .valid(valid),
                         .pass(pass), .err(err));
 
@@ -36,10 +37,12 @@ module tb_model_delay;
     string bits;
     real start_ns;
     real amplitude;
+    integer track_on;
 
     if (!$value$plusargs("bits=%s", bits)) $fatal(1, "tb_model_delay: +bits=PATTERN is needed");
     if (!$value$plusargs("start_ns=%f", start_ns)) $fatal(1, "tb_model_delay: +start_ns=T is needed");
     if ($value$plusargs("amplitude=%f", amplitude)) line.amplitude = amplitude;
+    if ($value$plusargs("track=%d", track_on)) track = track_on != 0;
 
     // Reset the logic while the line idles, then send the pattern
     #5 rst_n = 1'b0;

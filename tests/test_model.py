@@ -15,9 +15,9 @@ BENCH = """
 `timescale 1ns/1ps
 module tb_edges;
   real source;
-  logic en, rxd, rxc;
+  logic en, track, rxd, rxc;
   rx_line line (.source(source));
-  rx_model model (.source(source), .en(en), .rxd(rxd), .rxc(rxc));
+  rx_model model (.source(source), .en(en), .track(track), .rxd(rxd), .rxc(rxc));
   always @(rxd) $display("rxd %b %0.3f", rxd, $realtime);
   always @(rxc) $display("rxc %b %0.3f", rxc, $realtime);
   initial begin
@@ -27,8 +27,25 @@ module tb_edges;
     if (!$value$plusargs("bits=%s", bits)) bits = "0";
     line.amplitude = amplitude;
     en = 1'b1;
+    track = 1'b0;
     #1000;
-    line.send_bits(bits);
+
+    // Bits, and '.' for an idle bit, 'H' and 'L' to raise and lower track, 'E' for an en cycle
+    for (int i = 0; i < bits.len(); i++) begin
+      case (bits[i])
+        "0": line.send_bit(1'b0);
+        "1": line.send_bit(1'b1);
+        ".": line.idle(500.0);
+        "H": track = 1'b1;
+        "L": track = 1'b0;
+        "E": begin
+          en = 1'b0;
+          line.idle(500.0);
+          en = 1'b1;
+        end
+        default: $fatal(1, "tb_edges: '%s' is not a step", bits[i]);
+      endcase
+    end
     $finish;
   end
 endmodule
@@ -141,3 +158,101 @@ def test_worst_record_in_both_orders():
     high = {"bits": 1000, "errors": 5}
     assert model_ber.worst({"positive": low, "negative": high}) == ("negative", 0.005)
     assert model_ber.worst({"positive": high, "negative": low}) == ("positive", 0.005)
+
+
+def rise_times(edges, name):
+    return [time for level, time in edges[name] if level == 1]
+
+
+def sample_delays(edges):
+    """rxd rising edges and the delay from each to the next rxc rising edge, in ns."""
+    rises, samples = rise_times(edges, "rxd"), rise_times(edges, "rxc")
+    delays = []
+    for rise in rises:
+        later = [sample for sample in samples if sample > rise]
+        assert later, f"no rxc rising edge after the rxd edge at {rise} ns"
+        delays.append(later[0] - rise)
+    return rises, delays
+
+
+def ratiometric_delay(values):
+    return 1e9 * sum(values[name] for name in ("edge_delay_s", "edge_width_s", "timer_start_s", "timer_discharge_s",
+                                               "timer_compare_s"))
+
+
+def loop_delays(rises, values, presets=()):
+    """Delays that the loop's equation gives for the rxd edges, with a preset before every edge in presets
+    and after an idle gap past the timeout."""
+    gain, offset, ratio = values["lock_gain"], 1e9 * values["lock_offset_s"], values["timeout_ratio"]
+    tau, count, last, delays = ratiometric_delay(values), 0, None, []
+    for index, rise in enumerate(rises):
+        if index in presets or (last is not None and rise - last >= ratio * tau):
+            tau, count = ratiometric_delay(values), 0
+        count += 1
+        if count >= 3:
+            tau -= gain * (2 * tau - (rise - last) - 2 * offset) / 2
+        last = rise
+        delays.append(tau)
+    return delays
+
+
+def test_loop_follows_its_equation_and_settles_at_half_the_period(tmp_path):
+    print("test_model: 30 zeros in track mode")
+    values = parameters()
+    result, edges = run_model(tmp_path, PARAMS, "+bits=H" + "0" * 30)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rises, delays = sample_delays(edges)
+    assert len(rises) == 30
+    tau0 = ratiometric_delay(values)
+    assert delays[0] == pytest.approx(tau0, abs=0.002) and delays[1] == pytest.approx(tau0, abs=0.002)
+    assert abs(delays[2] - tau0) > 1
+    assert delays == pytest.approx(loop_delays(rises, values), abs=0.003)
+    assert delays[-1] == pytest.approx(250 + 1e9 * values["lock_offset_s"], abs=0.05)
+
+
+def test_gain_of_one_corrects_in_one_bit(tmp_path):
+    values = parameters()
+    params = with_parameter(tmp_path, "lock_gain", 1.0)
+    _, edges = run_model(tmp_path, params, "+bits=H" + "0" * 5)
+    rises, delays = sample_delays(edges)
+    period = rises[2] - rises[1]
+    assert period == pytest.approx(500, abs=2)
+    assert delays[2] == pytest.approx(period / 2 + 1e9 * values["lock_offset_s"], abs=0.003)
+    assert delays[3] == pytest.approx((rises[3] - rises[2]) / 2 + 1e9 * values["lock_offset_s"], abs=0.003)
+
+
+def test_gap_past_the_timeout_presets_and_a_shorter_one_does_not(tmp_path):
+    print("test_model: idle gaps in track mode")
+    params = with_parameter(tmp_path, "timeout_ratio", 5.0)
+    values = parameters(params)
+    tau0 = ratiometric_delay(values)
+    _, edges = run_model(tmp_path, params, "+bits=H" + "0" * 20 + "..." + "0" * 5 + "." + "0" * 5)
+    rises, delays = sample_delays(edges)
+    assert len(rises) == 30
+    assert delays == pytest.approx(loop_delays(rises, values), abs=0.003)
+    # after three idle bits the loop starts again from the ratiometric delay
+    assert delays[20] == pytest.approx(tau0, abs=0.002) and delays[21] == pytest.approx(tau0, abs=0.002)
+    # one idle bit is inside the timeout, so the next edge sees a period of two bits and lengthens tau
+    assert delays[25] - delays[24] > 0.3 * 0.3 * 500
+
+
+def test_track_low_and_en_low_preset_the_loop(tmp_path):
+    values = parameters()
+    tau0 = ratiometric_delay(values)
+    _, edges = run_model(tmp_path, PARAMS, "+bits=H" + "0" * 12 + "L" + "0" * 3 + "H" + "0" * 6 + "E" + "0" * 6)
+    rises, delays = sample_delays(edges)
+    assert len(rises) == 12 + 3 + 6 + 6
+    assert delays == pytest.approx(loop_delays(rises, values, presets={12, 13, 14, 15, 21}), abs=0.003)
+    assert delays[12:17] == pytest.approx([tau0] * 5, abs=0.002)
+    assert delays[21:23] == pytest.approx([tau0] * 2, abs=0.002)
+    assert abs(delays[17] - tau0) > 1 and abs(delays[23] - tau0) > 1
+
+
+def test_lock_parameters_are_needed_only_in_track_mode(tmp_path):
+    without = tmp_path / "without_lock.txt"
+    without.write_text("\n".join(line for line in PARAMS.read_text().splitlines()
+                                 if line.split()[:1] != ["lock_gain"]) + "\n")
+    result, edges = run_model(tmp_path, without, "+bits=000")
+    assert result.returncode == 0 and len(rise_times(edges, "rxc")) == 3
+    result, _ = run_model(tmp_path, without, "+bits=H000")
+    assert "lock_gain is missing" in result.stdout + result.stderr
