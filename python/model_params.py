@@ -2,6 +2,7 @@
 """Parameters of the real-number model from block runs."""
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,6 +15,12 @@ NAMES = ["vdd_v", "cable_gain", "cable_delay_s", "cable_tau_s", "coupling_tau_s"
          "amp_slew_vps", "amp_rest_v", "slicer_rise_v", "slicer_fall_v", "slicer_delay_rise_s", "slicer_delay_fall_s",
          "edge_delay_s", "edge_width_s", "timer_clear_s", "timer_start_s", "timer_discharge_s", "timer_compare_s",
          "noise_rms_v"]
+
+# Loop parameters, from the lock block run, for runs in track mode
+LOCK_NAMES = ["lock_gain", "lock_offset_s", "timeout_ratio"]
+
+# Values that the lock block run prints under each name: (fewest, most)
+LOCK_COUNTS = {"lock_k": (2, 2), "lock_offset_ns": (1, 1), "lock_delay_ns": (1, None), "timeout_ns": (1, 1)}
 
 # Figures taken as the block runs print them
 PRINTED = {
@@ -54,11 +61,13 @@ def write_slopes(folder, log):
     Path(folder, "model_slopes.spice").write_text(text + "\n")
 
 
-def run_blocks(folder, header, netlist, simulations=SIMULATIONS):
-    """Run the block decks, at most the given number at once, and return their logs by deck."""
+def run_blocks(folder, header, netlist, simulations=SIMULATIONS, lock=False):
+    """Run the block decks, and lock_block too if lock is set, at most the given number at once; return their
+    logs by deck."""
     with ThreadPoolExecutor(max_workers=simulations) as pool:
         cable = pool.submit(run_deck, "model_cable", folder, header, netlist)
-        others = {name: pool.submit(run_deck, name, folder, header, netlist) for name in ("model_timer", "model_amp")}
+        names = ("model_timer", "model_amp") + (("lock_block",) if lock else ())
+        others = {name: pool.submit(run_deck, name, folder, header, netlist) for name in names}
         logs = {"model_cable": cable.result()}
         write_slopes(folder, logs["model_cable"])
         slicer = pool.submit(run_deck, "model_slicer", folder, header, netlist)
@@ -125,9 +134,48 @@ def parameters(logs, vdd):
     return values
 
 
+def printed_values(log, name, fewest, most):
+    """Every value that a run printed as 'name = value'; a count outside fewest to most, or a value that is not a
+    finite number, raises BenchError."""
+    texts = re.findall(rf"^{name} = (.*)$", log, re.MULTILINE)
+    if len(texts) < fewest or (most is not None and len(texts) > most):
+        raise BenchError(f"{len(texts)} values of {name} in the log")
+    values = []
+    for text in texts:
+        try:
+            value = float(text.strip())
+        except ValueError:
+            raise BenchError(f"cannot read '{name} = {text}'") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is {value}")
+        values.append(value)
+    return values
+
+
+def lock_parameters(log):
+    """Loop gain, offset and timeout ratio from the lock block run's log.
+
+    K is the mean of the two period steps, and the timeout is taken as a multiple of the delay at the run's
+    lock, because the timeout ramp runs on a share of the timer's own current.
+    """
+    figures = {name: printed_values(log, name, *counts) for name, counts in LOCK_COUNTS.items()}
+    for value in figures["lock_k"]:
+        if not 0 < value < 2:
+            raise BenchError(f"lock_k is {value:g}, outside the stable range 0 to 2")
+    delay = sum(figures["lock_delay_ns"]) / len(figures["lock_delay_ns"])
+    timeout = figures["timeout_ns"][0]
+    if delay <= 0 or timeout <= 0:
+        raise BenchError(f"the lock delay ({delay:g} ns) and the timeout ({timeout:g} ns) must be positive")
+    return {
+        "lock_gain": sum(figures["lock_k"]) / 2,
+        "lock_offset_s": figures["lock_offset_ns"][0] * 1e-9,
+        "timeout_ratio": timeout / delay,
+    }
+
+
 def write_parameters(path, values, corner):
     lines = [f"# Model parameters at {corner}, written by python/model_params.py from block runs on transistors"]
-    lines += [f"{name} {values[name]:.9g}" for name in NAMES]
+    lines += [f"{name} {values[name]:.9g}" for name in NAMES + LOCK_NAMES if name in values]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -142,7 +190,7 @@ def read_parameters(path):
         if not text:
             continue
         fields = text.split()
-        if len(fields) != 2 or fields[0] not in NAMES or fields[0] in values:
+        if len(fields) != 2 or fields[0] not in NAMES + LOCK_NAMES or fields[0] in values:
             raise BenchError(f"{path}:{number}: cannot read '{line}'")
         try:
             values[fields[0]] = float(fields[1])
@@ -151,6 +199,9 @@ def read_parameters(path):
         if not math.isfinite(values[fields[0]]):
             raise BenchError(f"{path}:{number}: value not finite")
     missing = [name for name in NAMES if name not in values]
+    lock = [name for name in LOCK_NAMES if name in values]
+    if lock and len(lock) != len(LOCK_NAMES):
+        missing += [name for name in LOCK_NAMES if name not in values]
     if missing:
         raise BenchError(f"{path}: no {' '.join(missing)}")
     return values
@@ -161,30 +212,38 @@ def corner_name():
             f"{os.environ['SIGNOFF_VDD']} V, {os.environ.get('SIGNOFF_TEMP', '?')} C)")
 
 
-def generate(path, simulations=SIMULATIONS):
-    """Run the blocks in $SIGNOFF_DIR with the corner's header and netlist, write the file, return the values."""
+def generate(path, simulations=SIMULATIONS, lock=False):
+    """Run the blocks in $SIGNOFF_DIR with the corner's header and netlist, write the file, return the values.
+
+    With lock set, lock_block runs as well and the loop's parameters are added.
+    """
     folder = Path(os.environ["SIGNOFF_DIR"])
-    logs = run_blocks(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], simulations)
+    logs = run_blocks(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], simulations, lock)
     values = parameters(logs, float(os.environ["SIGNOFF_VDD"]))
+    if lock:
+        values.update(lock_parameters(logs["lock_block"]))
     write_parameters(path, values, corner_name())
     return values
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: model_params.py OUTFILE (in a run folder's environment)", file=sys.stderr)
+    lock = "--lock" in argv[1:]
+    arguments = [argument for argument in argv[1:] if argument != "--lock"]
+    if len(arguments) != 1:
+        print("usage: model_params.py [--lock] OUTFILE (in a run folder's environment)", file=sys.stderr)
         return 2
     try:
-        values = generate(argv[1])
+        values = generate(arguments[0], lock=lock)
     except KeyError as error:
         print(f"model_params: {error} is not set", file=sys.stderr)
         return 1
     except (BenchError, OSError, ValueError) as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1
-    for name in NAMES:
-        print(f"{name} = {values[name]:.6g}")
-    print(f"model_params: wrote {argv[1]}")
+    for name in NAMES + LOCK_NAMES:
+        if name in values:
+            print(f"{name} = {values[name]:.6g}")
+    print(f"model_params: wrote {arguments[0]}")
     return 0
 
 

@@ -155,3 +155,57 @@ def test_main_needs_the_environment(monkeypatch, tmp_path):
     assert model_params.main(["model_params.py", str(tmp_path / "model.params")]) == 1
     assert model_params.main(["model_params.py"]) == 2
     assert not (tmp_path / "model.params").exists()
+
+
+def lock_log():
+    return (CASES / "lock_block.log").read_text()
+
+
+def test_lock_parameters_from_the_example_log():
+    print("model_params: loop parameters from the example lock_block log")
+    values = model_params.lock_parameters(lock_log())
+    assert set(values) == set(model_params.LOCK_NAMES)
+    assert values["lock_gain"] == pytest.approx(0.33)
+    assert values["lock_offset_s"] == pytest.approx(1.2 * NS)
+    assert values["timeout_ratio"] == pytest.approx(1010.0 / 251.2)
+
+
+def test_lock_timeout_takes_the_mean_delay():
+    log = lock_log().replace("lock_delay_ns = 251.20\n", "lock_delay_ns = 200.0\nlock_delay_ns = 300.0\n"
+                                                          "lock_delay_ns = 253.0\n")
+    assert model_params.lock_parameters(log)["timeout_ratio"] == pytest.approx(1010.0 / 251.0)
+    # the two steps are weighed alike, whatever their order
+    swapped = lock_log().replace("lock_k = 0.310\nlock_k = 0.350", "lock_k = 0.350\nlock_k = 0.310")
+    assert model_params.lock_parameters(swapped)["lock_gain"] == pytest.approx(0.33)
+
+
+def test_lock_parameters_refuse_a_missing_or_odd_figure():
+    good = lock_log()
+    for bad in (good.replace("lock_k = 0.350\n", ""),
+                good + "lock_k = 0.4\n",
+                good.replace("lock_k = 0.350", "lock_k = 2.5"),
+                good.replace("lock_k = 0.350", "lock_k = -0.1"),
+                good.replace("lock_k = 0.350", "lock_k = nan"),
+                good.replace("lock_k = 0.350", "lock_k = failed"),
+                good.replace("lock_offset_ns = 1.20\n", ""),
+                good.replace("lock_delay_ns = 251.20\n", ""),
+                good.replace("lock_delay_ns = 251.20", "lock_delay_ns = -251.20"),
+                good.replace("timeout_ns = 1010.0\n", ""),
+                good.replace("timeout_ns = 1010.0", "timeout_ns = 0"),
+                ""):
+        assert bad != good
+        with pytest.raises(BenchError):
+            model_params.lock_parameters(bad)
+
+
+def test_parameter_file_with_the_loop(tmp_path):
+    values = model_params.parameters(block_logs(), 1.8)
+    values.update(model_params.lock_parameters(lock_log()))
+    path = tmp_path / "model.params"
+    model_params.write_parameters(path, values, "tt")
+    assert model_params.read_parameters(path) == pytest.approx(values, rel=1e-8)
+    # the loop's parameters come all together or not at all
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("timeout_ratio")))
+    with pytest.raises(BenchError):
+        model_params.read_parameters(path)
