@@ -85,8 +85,8 @@ def model_bench(folder):
     """Write the model's parameters from block runs at the corner, then run the logic around the model."""
     params = Path(folder, "model.params")
     params.unlink(missing_ok=True)
-    run_tool([sys.executable, ROOT / "python/model_params.py", params], folder, "model_params", BLOCK_SECONDS,
-             cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    run_tool([sys.executable, ROOT / "python/model_params.py", "--lock", params], folder, "model_params",
+             BLOCK_SECONDS, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     if not params.is_file():
         raise BenchError("python/model_params.py wrote no parameter file")
 

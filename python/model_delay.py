@@ -150,19 +150,20 @@ def write_delays(path, first_bit, model, transistors):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, params, bits, start_ns, amplitude):
-    """Compile the model bench with the RTL logic in Icarus, run it and return its output."""
+def run_model(folder, params, bits, start_ns, amplitude, track=False):
+    """Compile the model bench with the RTL logic in Icarus, run it, with track high if asked, and return its
+    output."""
     kit, models = kit_verilog()
     image = Path(folder, "tb_model_delay.vvp")
     rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    print("model_delay: running the model in Icarus", flush=True)
+    print(f"{Path(sys.argv[0]).stem}: running the model in Icarus", flush=True)
     result = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(image), "-I", str(kit),
                              *map(str, models), *rtl,
                              *(str(path) for path in MODEL_SOURCES), str(BENCH)], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")
     result = subprocess.run(["vvp", "-n", str(image), f"+params={params}", f"+bits={bits}", f"+start_ns={start_ns}",
-                             f"+amplitude={amplitude}"], capture_output=True, text=True)
+                             f"+amplitude={amplitude}", f"+track={int(track)}"], capture_output=True, text=True)
     log = result.stdout + result.stderr
     Path(folder, "tb_model_delay.log").write_text(log)
     if result.returncode != 0 or re.search(r"fatal|error", log, re.IGNORECASE):

@@ -4,6 +4,7 @@ module tb_model_logic;
 
   real         source;
   logic        en;
+  logic        track = 1'b0;
   logic        rst_n;
   logic        tm;
   logic        rxd;
@@ -15,12 +16,16 @@ module tb_model_logic;
   int          failures = 0;
   int          clock_edges = 0;
   real         last_rxd_rise = 0.0;
+  real         last_delay = 0.0;
 
   rx_line line (.source(source));
-  rx_model model (.source(source), .en(en), .rxd(rxd), .rxc(rxc));
+  rx_model model (.source(source), .en(en), .track(track), .rxd(rxd), .rxc(rxc));
   rx_logic dut (.*);
 
-  always @(posedge rxc) clock_edges++;
+  always @(posedge rxc) begin
+    clock_edges++;
+    last_delay = $realtime - last_rxd_rise;
+  end
   always @(posedge rxd) last_rxd_rise = $realtime;
 
   localparam logic [63:0] WordA = 64'hA5C3_0F96_7E18_D24B;
@@ -211,6 +216,20 @@ module tb_model_logic;
     check("errors saturate at 15", !pass && err == 4'hf);
     leave_test_mode();
     check("test mode leaves the last frame", cfg == WordF && valid);
+
+    // Period-locked mode: a frame and a test run with track high
+    track = 1'b1;
+    line.idle(1000.0);
+    send_frame(WordA);
+    check("track mode: frame taken", cfg == WordA && valid);
+    check("track mode: sampling edge within 10 ns of half the bit", last_delay > 240.0 && last_delay < 260.0);
+    enter_test_mode();
+    zeros(32);
+    send_sequence(sequence_bits);
+    check("track mode: test run passes", pass && err == 0);
+    check("track mode: test run leaves cfg and valid", cfg == WordA && valid);
+    leave_test_mode();
+    track = 1'b0;
 
     // Asynchronous reset
     rst_n = 1'b0;
