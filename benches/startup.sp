@@ -28,7 +28,7 @@ xbtm 0 0 0 vb vb tm sky130_fd_sc_hd__buf_2
 .model logic_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/rx_logic_cosim.vvp"]
 
 * receiver and its loads
-xdut vdd 0 en rst_n tm probe rxd rxc valid pass err0 err1 err2 err3
+xdut vdd 0 en rst_n tm 0 probe rxd rxc valid pass err0 err1 err2 err3
 + cfg0 cfg1 cfg2 cfg3 cfg4 cfg5 cfg6 cfg7 cfg8 cfg9 cfg10 cfg11 cfg12 cfg13 cfg14 cfg15
 + cfg16 cfg17 cfg18 cfg19 cfg20 cfg21 cfg22 cfg23 cfg24 cfg25 cfg26 cfg27 cfg28 cfg29 cfg30 cfg31
 + cfg32 cfg33 cfg34 cfg35 cfg36 cfg37 cfg38 cfg39 cfg40 cfg41 cfg42 cfg43 cfg44 cfg45 cfg46 cfg47

@@ -26,7 +26,7 @@ ven en_in 0 pwl(0 0 {en_start} 0 {en_start + en_ramp} {en_level})
 xben en_in 0 0 vb vb en sky130_fd_sc_hd__buf_2
 
 * front end, loaded as in rx_top
-xdut vdd 0 en probe rxd rxc rxd_late rx_afe
+xdut vdd 0 en 0 probe rxd rxc rxd_late rx_afe
 xlrxc rxc 0 0 vb vb rxc_b sky130_fd_sc_hd__clkbuf_4
 xlrxd rxd 0 0 vb vb rxd_b sky130_fd_sc_hd__inv_1
 xllate rxd_late 0 0 vb vb late_b sky130_fd_sc_hd__buf_1

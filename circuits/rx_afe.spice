@@ -1,5 +1,5 @@
 * rx_afe
-.subckt rx_afe vdd vss en cable rxd rxc rxd_late
+.subckt rx_afe vdd vss en track cable rxd rxc rxd_late
 
 * reference and bias
 xref vdd vss en vref rx_ref

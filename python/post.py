@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from funrx import measure, stimuli  # noqa: E402
+from funrx import lock, measure, stimuli  # noqa: E402
 
 NS = 1e-9
 
@@ -153,13 +153,116 @@ def startup(folder, vdd, name):
     print(f"aout_off_rail_us = {last / 1e-6:.2f}")
 
 
+def frames(bits, start_ns):
+    """Start and end times in seconds of each run of bits between idle (None) bits."""
+    runs = []
+    for index, bit in enumerate(bits):
+        t = (start_ns + index * stimuli.BIT_NS) * NS
+        if bit is None:
+            continue
+        if runs and abs(runs[-1][1] - t) < 1e-12:
+            runs[-1][1] = t + stimuli.BIT_NS * NS
+            runs[-1][2].append(bit)
+        else:
+            runs.append([t, t + stimuli.BIT_NS * NS, [bit]])
+    return runs
+
+
+def sampled_bits(time, rxc_rises, late, source_starts, vdd):
+    """rxd_late at the first rxc rising edge within each source bit; -1 where the bit has no rxc edge."""
+    bit = stimuli.BIT_NS * NS
+    values = []
+    for start in source_starts:
+        edges = measure.edges_in(rxc_rises, start, start + bit)
+        values.append(int(np.interp(edges[0], time, late) > vdd / 2) if edges.size else -1)
+    return np.array(values)
+
+
+def lock_run(folder, vdd):
+    """lock_bits after en and after the gap, every locked delay, and the bit errors of the second frame."""
+    case = stimuli.CASES["lock"]
+    time, wave = measure.read_wrdata(Path(folder, "lock.dat"), ["probe", "rxd", "rxc", "rxd_late"])
+    runs = frames(case["bits"], case["start_ns"])
+    if len(runs) != 2:
+        raise measure.MeasureError(f"the lock case holds {len(runs)} frames, not two")
+    if time[-1] < runs[-1][1]:
+        raise measure.MeasureError(f"run ends at {time[-1]:g} s, before the second frame ends at {runs[-1][1]:g} s")
+    period = stimuli.BIT_NS * NS
+    rxd_rises = measure.crossings(time, wave["rxd"], vdd / 2, 1)
+    rxc_rises = measure.crossings(time, wave["rxc"], vdd / 2, 1)
+
+    # Count lock from the first rxd edge of each frame
+    for (start, stop, bits), label in zip(runs, ("after en", "after the gap")):
+        edges = measure.edges_in(rxd_rises, start, stop)
+        if not edges.size:
+            raise measure.MeasureError(f"no rxd edge in the frame {label}")
+        delays = lock.bit_delays(edges, rxc_rises, period)
+        first = lock.lock_bits(delays, period)
+        locked = lock.locked_delays(delays, first)
+        print(f"lock: frame {label}: first rxd edge at {edges[0] / 1e-6:.2f} us, {edges.size} edges, "
+              f"locked from edge {first}, delays {np.nanmin(locked) / NS:.1f} to {np.nanmax(locked) / NS:.1f} ns")
+        print(f"lock_bits = {first}")
+        for delay in locked:
+            print(f"lock_delay_ns = {delay / NS:.3f}")
+
+    # Decode the start bit and data of the second frame at the rxc edges
+    start, stop, bits = runs[1]
+    starts = [start + index * period for index in range(len(bits))]
+    taken = stimuli.PREAMBLE_BITS
+    got = sampled_bits(time, rxc_rises, wave["rxd_late"], starts[taken:], vdd)
+    errors = int(np.sum(got != np.array(bits[taken:])))
+    print(f"lock: second frame, {len(bits) - taken} bits from the start bit, {errors} wrong or missing")
+    print(f"frame_bit_errors = {errors}")
+
+
+def stray_clocks(rxd_rises, rxc_rises, window):
+    """rxc rising edges with no rxd rising edge within window before them, and rxd edges followed by two.
+
+    rxc edges before the first rxd edge are left out, because the timer's latches may take either state
+    at the operating point and run the ramp down once before the first bit.
+    """
+    rxd_rises = np.asarray(rxd_rises, dtype=float)
+    if not rxd_rises.size:
+        raise measure.MeasureError("no rxd rising edge")
+    orphans = 0
+    for edge in np.asarray(rxc_rises)[np.asarray(rxc_rises) > rxd_rises[0]]:
+        if not measure.edges_in(rxd_rises, edge - window, edge).size:
+            orphans += 1
+    doubles = 0
+    for index, edge in enumerate(rxd_rises):
+        stop = rxd_rises[index + 1] if index + 1 < rxd_rises.size else np.inf
+        if measure.edges_in(rxc_rises, edge, stop).size > 1:
+            doubles += 1
+    return orphans, doubles
+
+
+def testmode_run(folder, vdd):
+    """rxc edges that no rxd edge explains, over the whole tester run."""
+    time, wave = measure.read_wrdata(Path(folder, "testmode.dat"), ["rxc", "rxd_late"])
+    rxd_rises = measure.crossings(time, wave["rxd_late"], vdd / 2, 1)
+    rxc_rises = measure.crossings(time, wave["rxc"], vdd / 2, 1)
+    if not rxc_rises.size:
+        raise measure.MeasureError("no rxc edge in the tester run")
+    orphans, doubles = stray_clocks(rxd_rises, rxc_rises, 0.9 * stimuli.BIT_NS * NS)
+    print(f"testmode: {rxd_rises.size} rxd_late and {rxc_rises.size} rxc rising edges")
+    print(f"rxc_without_rxd = {orphans}")
+    print(f"rxc_doubled = {doubles}")
+
+
+POSTS = ("timing", "startup", "startup_en", "lock", "testmode")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("timing", "startup", "startup_en"):
-        raise SystemExit("usage: post.py timing|startup|startup_en (in the run folder's environment)")
+    if len(argv) != 2 or argv[1] not in POSTS:
+        raise SystemExit(f"usage: post.py {'|'.join(POSTS)} (in the run folder's environment)")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         if argv[1] == "timing":
             timing(folder, setting("vdd"), setting("vcable"))
+        elif argv[1] == "lock":
+            lock_run(folder, setting("vdd"))
+        elif argv[1] == "testmode":
+            testmode_run(folder, setting("vdd"))
         else:
             startup(folder, setting("vdd"), argv[1])
     except measure.MeasureError as error:

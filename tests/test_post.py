@@ -187,3 +187,26 @@ def test_timing_missing_clock_fails(tmp_path):
 def test_timing_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         post.timing(tmp_path, VDD, VCABLE)
+
+
+def test_frames_split_at_idle_bits():
+    runs = post.frames([0, 1, None, None, 1], 1000.0)
+    assert [(round(a / NS), round(b / NS), bits) for a, b, bits in runs] == [(1000, 2000, [0, 1]), (3000, 3500, [1])]
+
+
+def test_stray_clocks_counts_orphans_and_doubles():
+    rxd = np.array([1000, 1500, 2000]) * NS
+    rxc = np.array([900, 1250, 1750, 1800, 2600]) * NS
+    # 900 ns is before the first rxd edge and left out; 2600 ns is 600 ns after the last edge
+    assert post.stray_clocks(rxd, rxc, 450 * NS) == (1, 1)
+    assert post.stray_clocks(rxd, np.array([1250, 1750, 2250]) * NS, 450 * NS) == (0, 0)
+    with pytest.raises(measure.MeasureError):
+        post.stray_clocks(np.array([]), rxc, 450 * NS)
+
+
+def test_sampled_bits_read_the_late_data_at_each_clock():
+    time = np.linspace(0, 2000 * NS, 2001)
+    late = np.where((time % (500 * NS)) < 300 * NS, 1.8, 0.0)
+    rxc = np.array([250, 1350]) * NS
+    got = post.sampled_bits(time, rxc, late, [0.0, 500 * NS, 1000 * NS], 1.8)
+    assert list(got) == [1, -1, 0]
