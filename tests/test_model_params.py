@@ -154,6 +154,8 @@ def test_main_needs_the_environment(monkeypatch, tmp_path):
         monkeypatch.delenv(name, raising=False)
     assert model_params.main(["model_params.py", str(tmp_path / "model.params")]) == 1
     assert model_params.main(["model_params.py"]) == 2
+    assert model_params.main(["model_params.py", "--lock"]) == 2
+    assert model_params.main(["model_params.py", "--lock", str(tmp_path / "model.params")]) == 1
     assert not (tmp_path / "model.params").exists()
 
 
@@ -209,3 +211,24 @@ def test_parameter_file_with_the_loop(tmp_path):
                             if not line.startswith("timeout_ratio")))
     with pytest.raises(BenchError):
         model_params.read_parameters(path)
+
+
+def test_lock_block_runs_only_when_asked(monkeypatch, tmp_path):
+    print("model_params: block runs with and without the loop")
+    logs = dict(block_logs(), lock_block=lock_log())
+    decks = []
+
+    def fake_run(name, folder, header, netlist):
+        decks.append(name)
+        return logs[name]
+
+    monkeypatch.setattr(model_params, "run_deck", fake_run)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "netlist.spice"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, value)
+    values = model_params.generate(tmp_path / "plain.params")
+    assert "lock_block" not in decks and not set(model_params.LOCK_NAMES) & set(values)
+    decks.clear()
+    values = model_params.generate(tmp_path / "lock.params", lock=True)
+    assert "lock_block" in decks and values["lock_gain"] == pytest.approx(0.33)
+    assert model_params.read_parameters(tmp_path / "lock.params")["timeout_ratio"] == pytest.approx(1010.0 / 251.2)
