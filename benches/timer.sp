@@ -23,7 +23,7 @@ xdrive data 0 0 vb vb rxd sky130_fd_sc_hd__buf_2
 
 * clock recovery, loaded as in rx_top
 xedge vdd 0 rxd rst rxd_late rx_edge
-xtmr vdd 0 en rst vref ib_tmr rxc rx_timer
+xtmr vdd 0 en 0 rst vref ib_tmr rxc trip_b rx_timer
 xlrxc rxc 0 0 vb vb rxc_b sky130_fd_sc_hd__clkbuf_4
 xllate rxd_late 0 0 vb vb late_b sky130_fd_sc_hd__buf_1
 clrxc rxc 0 80f

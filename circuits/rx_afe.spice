@@ -13,7 +13,7 @@ xslc vdd vss en vref aout rxd ib_slc rx_slicer
 
 * clock recovery
 xedge vdd vss rxd rst rxd_late rx_edge
-xtmr vdd vss en rst vref ib_tmr rxc rx_timer
+xtmr vdd vss en track rst vref ib_tmr rxc trip_b rx_timer
 
 * wire estimates
 cw_vref vref vss 20f

@@ -1,5 +1,5 @@
 * rx_timer
-.subckt rx_timer vdd vss en rst vref ib out
+.subckt rx_timer vdd vss en track rst vref ib out trip_b
 
 * decode enable and clear
 * minimum inverter, logic only
@@ -160,6 +160,201 @@ xmn_o2 out out_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87
 * pfet of the final stage
 xmp_o2 out out_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* ramp B decode
+* Ramp B runs only with en and track both high. run_b_n = nand(en, track), stacked nfets doubled
+xmn_m1 run_b_n en run_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* lower nfet of the nand
+xmn_m2 run_stack track vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* nand pull-up on en
+xmp_m1 run_b_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* nand pull-up on track
+xmp_m2 run_b_n track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* start ramp B on rxc
+* start_b = nor(out_n, run_b_n) is a copy of out that rises beside it and stays low while ramp B is
+* off, so the one-shot below makes no edge in the ratiometric mode. It crosses half the supply
+* 0.07 ns ahead of out at tt.
+* nor pull-down on out_n
+xmn_g1 start_b out_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nor pull-down on run_b_n
+xmn_g2 start_b run_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series pfet on run_b_n, on the vdd side, because run_b_n is static while ramp B runs
+xmp_g2 start_stack run_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* series pfet on out_n, next to the output
+xmp_g1 start_b out_n start_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* empties start_stack while run_b_n is high; as xmn_q5
+xmn_g3 start_stack run_b_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* reset pulse of ramp B
+* Every device, the delay and the wire loads copy rx_edge's one-shot, so that rst_b lasts as long as
+* rst and comes as late after its input edge.
+* copy of rx_edge's input inverter
+xmn_b_in start_n_b start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet of the input inverter
+xmp_b_in start_n_b start_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* copy of rx_edge's delay resistor
+xrd_b start_n_b slow_b vss sky130_fd_pr__res_high_po_0p35 l=39
+* copy of rx_edge's delay capacitor
+xcd_b slow_b vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* copy of the first squaring inverter
+xmn_b_sq1 late_b slow_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet of the first squaring inverter
+xmp_b_sq1 late_b slow_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* copy of the second squaring inverter
+xmn_b_sq2 armed_b late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet of the second squaring inverter
+xmp_b_sq2 armed_b late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* copy of the nand, pulse_n_b = nand(start_b, armed_b), stacked nfets doubled
+xmn_b_nd1 pulse_n_b start_b pulse_stack_b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* lower nfet of the nand
+xmn_b_nd2 pulse_stack_b armed_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* nand pull-up on start_b
+xmp_b_nd1 pulse_n_b start_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* nand pull-up on armed_b
+xmp_b_nd2 pulse_n_b armed_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* copy of the output inverter, drives B's clear gates and the rst_b wire
+xmn_b_out rst_b pulse_n_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet of the output inverter
+xmp_b_out rst_b pulse_n_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* load only: copy of rx_edge's delayed-data inverter, which slows the fall of armed and so sets the pulse's end
+xmn_b_late late_load_b armed_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet of the load inverter
+xmp_b_late late_load_b armed_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* idle latch of ramp B
+* A copy of ramp A's idle latch on run_b_n and rst_b. idle_b holds ramp B cleared from en or track
+* low until the first rst_b after both are high.
+* idle_n_b = nor(run_b_n, idle_b), minimum logic
+xmn_bi1 idle_n_b run_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nor pull-down on idle_b
+xmn_bi2 idle_n_b idle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series pfet on the vdd side, as xmp_i1
+xmp_bi1 idle_n_stack_b run_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* series pfet of the nor
+xmp_bi2 idle_n_b idle_b idle_n_stack_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* idle_b = not((rst_b and ib) or idle_n_b), as xmn_i3
+xmn_bi3 idle_b rst_b idle_foot_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series nfet on ib
+xmn_bi6 idle_foot_b ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nor pull-down on idle_n_b
+xmn_bi4 idle_b idle_n_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series pfet on the vdd side
+xmp_bi3 idle_stack_b idle_n_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* series pfet on rst_b, next to the output
+xmp_bi4 idle_b rst_b idle_stack_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* holds idle_b high through a reset that comes before ib is up, as xmp_i5
+xmp_bi5 idle_b ib idle_stack_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* empties idle_stack_b while idle_n_b is high; as xmn_q5
+xmn_bi5 idle_stack_b idle_n_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Drives the discharge cut-off from its own inverter. On the latch's idle_n_b, the cut-off's channel
+* lifted the gate 128 mV over vdd as dis_b rose at the first reset (tt).
+xmn_bi7 cut_on idle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet of the cut-off driver
+xmp_bi7 cut_on idle_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* clear of ramp B, a copy of ramp A's
+* clear_n_b = nor(rst_b, idle_b), nfets of the nor
+xmn_bc1 clear_n_b rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* nor pull-down on idle_b
+xmn_bc2 clear_n_b idle_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* series pfet on idle_b, on the vdd side as xmp_c2
+xmp_bc2 clear_stack_b idle_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* series pfet on rst_b
+xmp_bc1 clear_n_b rst_b clear_stack_b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* clear inverter, as xmn_c3
+xmn_bc3 clear_b clear_n_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet of the clear inverter
+xmp_bc3 clear_b clear_n_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* switch driver, switch_n_b = nor(clear_b, trip_b); trip_b holds ramp B at vdd from its trip to its next reset
+xmn_bc4 switch_n_b clear_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nor pull-down on trip_b
+xmn_bc5 switch_n_b trip_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* series pfet on trip_b, on the vdd side as xmp_c5
+xmp_bc5 switch_stack_b trip_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* series pfet on clear_b
+xmp_bc4 switch_n_b clear_b switch_stack_b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ramp B
+* Ct copy, units for the common-centroid array with xct1 and xct2
+xct_b1 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=23.085 l=23.085
+* second unit of the copy
+xct_b2 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=23.085 l=23.085
+* Cuts the discharge while ramp B is idle. It sits on the drain side, so that the copy's gate and
+* source see exactly what xmn_dis sees. lvt and short, because the copy's current falls with its
+* drain voltage (about 3.6%/V at tt), and a standard W 2, L 0.3 switch dropped enough near the top
+* of the ramp to make B 0.45 ns slower than A. It leaks 19 nA at ff, 1.98 V, 125 C.
+xmn_cut ramp_b cut_on dis_b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* copy of xmn_dis
+xmn_dis_b dis_b ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Holds dis_b at vss while ramp B is idle. Cut off and left to float, dis_b took the channel charge of
+* xmn_dis_b as the bias started and rose to 11 V (tt), which xmn_cut cannot pass back to the ramp.
+* L 1 keeps its leakage off the discharge current at 125 C.
+xmn_hold_b dis_b idle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* copy of xmp_sw
+xmp_sw_b ramp_b switch_n_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* comparator of ramp B, a copy of ramp A's
+* header, off while ramp B is off
+xmp_hdr_b supply_b run_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ties the tail low while ramp B is off
+xmn_toff_b tail_b run_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* copy of xmn_tail
+xmn_tail_b tail_b ib vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* copy of xmn_inp
+xmn_inp_b stage1_b ramp_b tail_b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* copy of xmn_inn
+xmn_inn_b mirror_b vref tail_b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* copy of xmp_ld1
+xmp_ld1_b mirror_b mirror_b supply_b vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* copy of xmp_ld2
+xmp_ld2_b stage1_b mirror_b supply_b vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* copy of xmn_gain
+xmn_gain_b stage2_b stage1_b tail_b vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* copy of xmp_pull
+xmp_pull_b stage2_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* copy of xmp_clr
+xmp_clr_b stage2_b switch_n_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* copy of xmn_tie
+xmn_tie_b stage1_b clear_b tail_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* copy of xmp_tie
+xmp_tie_b stage1_b switch_n_b tail_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* copy of the trip inverter
+xmn_bs1 crossed_b stage2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet of the trip inverter
+xmp_bs1 crossed_b stage2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* latch of ramp B, clear wins, a copy of ramp A's
+* held_b = nor(clear_b, held_n_b), minimum logic
+xmn_bq1 held_b clear_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nor pull-down on held_n_b
+xmn_bq2 held_b held_n_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series pfet of the nor
+xmp_bq1 held_stack_b clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* series pfet of the nor
+xmp_bq2 held_b held_n_b held_stack_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties held_stack_b while clear_b is high, as xmn_q5
+xmn_bq5 held_stack_b clear_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* held_n_b = nor(crossed_b, held_b), minimum logic
+xmn_bq3 held_n_b crossed_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nor pull-down on held_b
+xmn_bq4 held_n_b held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series pfet of the nor, on the vdd side as xmp_q4
+xmp_bq4 held_n_stack_b held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* series pfet of the nor
+xmp_bq3 held_n_b crossed_b held_n_stack_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties held_n_stack_b while held_b is high, as xmn_q5
+xmn_bq6 held_n_stack_b held_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* trip_b buffer
+* copy of the first stage of out's buffer
+xmn_bo1 trip_n_b held_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* pfet of the first stage
+xmp_bo1 trip_n_b held_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* copy of the final stage of out's buffer
+xmn_bo2 trip_b trip_n_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* pfet of the final stage
+xmp_bo2 trip_b trip_n_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 * wire estimates
 cw_ramp ramp vss 5f
 cw_ib ib vss 5f
@@ -169,4 +364,16 @@ cw_stage2 stage2 vss 2f
 cw_switch switch_n vss 5f
 cw_clear clear vss 3f
 cw_out out vss 10f
+cw_start_n_b start_n_b vss 2f
+cw_slow_b slow_b vss 2f
+cw_armed_b armed_b vss 2f
+cw_pulse_b pulse_n_b vss 2f
+cw_rst_b rst_b vss 5f
+cw_ramp_b ramp_b vss 5f
+cw_tail_b tail_b vss 2f
+cw_stage1_b stage1_b vss 2f
+cw_stage2_b stage2_b vss 2f
+cw_switch_b switch_n_b vss 5f
+cw_clear_b clear_b vss 3f
+cw_trip_b trip_b vss 10f
 .ends rx_timer
