@@ -169,6 +169,11 @@ xmn_m2 run_stack track vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2
 xmp_m1 run_b_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * nand pull-up on track
 xmp_m2 run_b_n track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* drives only the nfet of the discharge cut-off. Twice minimum, because the cut-off's channel lifts
+* run_b as dis_b rises when track does (126 mV over vdd at minimum size, tt).
+xmn_m3 run_b run_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pfet of the run_b inverter
+xmp_m3 run_b run_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * start ramp B on rxc
 * start_b = nor(out_n, run_b_n) is a copy of out that rises beside it and stays low while ramp B is
@@ -246,11 +251,6 @@ xmp_bi4 idle_b rst_b idle_stack_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 xmp_bi5 idle_b ib idle_stack_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * empties idle_stack_b while idle_n_b is high; as xmn_q5
 xmn_bi5 idle_stack_b idle_n_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* Drives the discharge cut-off from its own inverter. On the latch's idle_n_b, the cut-off's channel
-* lifted the gate 128 mV over vdd as dis_b rose at the first reset (tt).
-xmn_bi7 cut_on idle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pfet of the cut-off driver
-xmp_bi7 cut_on idle_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * clear of ramp B, a copy of ramp A's
 * clear_n_b = nor(rst_b, idle_b), nfets of the nor
@@ -279,17 +279,22 @@ xmp_bc4 switch_n_b clear_b switch_stack_b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 xct_b1 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=23.085 l=23.085
 * second unit of the copy
 xct_b2 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=23.085 l=23.085
-* Cuts the discharge while ramp B is idle. It sits on the drain side, so that the copy's gate and
-* source see exactly what xmn_dis sees. lvt and short, because the copy's current falls with its
-* drain voltage (about 3.6%/V at tt), and a standard W 2, L 0.3 switch dropped enough near the top
-* of the ramp to make B 0.45 ns slower than A. It leaks 19 nA at ff, 1.98 V, 125 C.
-xmn_cut ramp_b cut_on dis_b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Cuts the discharge while ramp B is off, on the drain side so that the copy's gate and source see
+* exactly what xmn_dis sees. It follows en and track, not B's idle latch: switched at B's first reset,
+* xmn_dis_b left triode there, its channel charge lifted ib by 60 mV and that ramp ended 19 ns early
+* (tt). Track raised while en is high still does this once, so the ramp then running ends about 16 ns
+* early (tt). lvt and short, because the copy's current falls by about 3.6%/V of drain voltage (tt).
+* It leaks 19 nA at ff, 1.98 V, 125 C.
+xmn_cut ramp_b run_b dis_b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Passes back to the held ramp the channel charge that xmn_dis_b pushes into dis_b as the bias starts,
+* which the nfet cannot pass; dis_b rose to 11 V (tt) through the nfet alone. Minimum, because its
+* channel adds to ramp B's capacitance.
+xmp_cut ramp_b run_b_n dis_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * copy of xmn_dis
 xmn_dis_b dis_b ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Holds dis_b at vss while ramp B is idle. Cut off and left to float, dis_b took the channel charge of
-* xmn_dis_b as the bias started and rose to 11 V (tt), which xmn_cut cannot pass back to the ramp.
+* Holds dis_b at vss while ramp B is off, for the same charge when en rises with track low.
 * L 1 keeps its leakage off the discharge current at 125 C.
-xmn_hold_b dis_b idle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_hold_b dis_b run_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * copy of xmp_sw
 xmp_sw_b ramp_b switch_n_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -346,6 +351,9 @@ xmp_bq3 held_n_b crossed_b held_n_stack_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0
 xmn_bq6 held_n_stack_b held_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * trip_b buffer
+* A copy of out's buffer. trip_b carries about 10 fF of wire and the phase detector's input against
+* the 90 to 110 fF on out, which puts B's output about 0.1 ns ahead of A's (tt). The cut-off adds
+* about 0.6 ns to B's ramp, so B still ends 0.3 to 0.5 ns after A at tt.
 * copy of the first stage of out's buffer
 xmn_bo1 trip_n_b held_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 * pfet of the first stage
