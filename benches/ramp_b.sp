@@ -57,7 +57,8 @@ set num_threads=1
 save rxd rxc trip_b half vdd#branch
 tran 1n 5.4u
 
-* delay of each stage on every bit; a preset shows a failed measure
+* delay of each stage on every bit; a preset shows a failed measure, and each ramp B must trip
+* before the next rxc edge
 echo "track high"
 let threshold = v(half)[0]
 let found = 1
@@ -69,7 +70,7 @@ while index le 8
   meas tran t_rxd when v(rxd)=$&threshold rise=$&index
   meas tran t_rxc when v(rxc)=$&threshold rise=1 td=$&t_rxd
   meas tran t_trip when v(trip_b)=$&threshold rise=1 td=$&t_rxc
-  let found = found and t_rxd gt 0 and t_rxc gt t_rxd and t_trip gt t_rxc
+  let found = found and t_rxd gt 0 and t_rxc gt t_rxd and t_trip gt t_rxc and t_trip lt t_rxc + 500n
   let delay_a_ns = (t_rxc - t_rxd) * 1e9
   let delay_b_ns = (t_trip - t_rxc) * 1e9
   let stage_mismatch_ns = delay_b_ns - delay_a_ns
