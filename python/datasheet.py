@@ -15,11 +15,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import post  # noqa: E402
 import results_table  # noqa: E402
-from funrx import measure  # noqa: E402
+from funrx import lock, measure, stimuli  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER_LABELS = {"tt": "tt, 1.8 V", "ss_n40C_1v62": "ss, 1.62 V", "ff_125C_1v98": "ff, 1.98 V"}
+# The RC ends of the lock plot: res and cap high at 125 C, low at -40 C
+LOCK_ENDS = {"ss_n40C_1v62_temp_125": "ss, res and cap high, 1.62 V, 125 °C",
+             "ff_125C_1v98_temp_-40": "ff, res and cap low, 1.98 V, -40 °C"}
 FIGURE_SIZE = (6.0, 3.4)
 
 
@@ -204,6 +208,66 @@ def plot_model_delay(spec, out):
     save(figure, out)
 
 
+def lock_frames(folder, vdd):
+    """Sampling delay of every rxd edge of each frame of one lock run, from its wrdata file."""
+    time, wave = measure.read_wrdata(Path(folder, "lock.dat"), ["probe", "rxd", "rxc", "rxd_late"])
+    case = stimuli.CASES["lock"]
+    rxd = measure.crossings(time, wave["rxd"], vdd / 2, 1)
+    rxc = measure.crossings(time, wave["rxc"], vdd / 2, 1)
+    period = stimuli.BIT_NS * 1e-9
+    frames = []
+    for start, stop, _ in post.frames(case["bits"], case["start_ns"]):
+        edges = measure.edges_in(rxd, start, stop)
+        if not edges.size:
+            raise DatasheetError(f"{folder}: no rxd edge in the frame from {start / 1e-6:.1f} us")
+        frames.append(lock.bit_delays(edges, rxc, period) / 1e-9)
+    return frames
+
+
+def plot_lock(spec, out):
+    """Sampling delay of every bit after en and after the idle gap, track high, at the two RC ends."""
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for place, label in LOCK_ENDS.items():
+        vdd = 1.62 if place.startswith("ss") else 1.98
+        first, second = lock_frames(run_folder(spec, "lock", place), vdd)
+        line, = axis.plot(np.arange(1, first.size + 1), first, marker=".", label=f"{label}, after en")
+        axis.plot(np.arange(1, second.size + 1), second, marker="x", linestyle="--", color=line.get_color(),
+                  label=f"{label}, after the gap")
+    axis.axhspan(240, 260, color="0.9", zorder=0, label="240 to 260 ns")
+    axis.set_xlim(0, 40)
+    axis.set_xlabel("rxd edge of the frame")
+    axis.set_ylabel("rxd to rxc delay (ns)")
+    axis.legend(fontsize=6)
+    axis.grid(alpha=0.3)
+    save(figure, out)
+
+
+def ranges_by_place(spec, row):
+    """{(corner, temperature): (least, greatest)} of one row's figures."""
+    spread = defaultdict(list)
+    for where, value in values_of(spec, row):
+        spread[where.split()[0], temperature_of(where)].append(value)
+    return {key: (min(values), max(values)) for key, values in spread.items()}
+
+
+def lock_table(spec):
+    """Sampling delay of both modes and lock_bits at each corner and temperature end."""
+    ratiometric = ranges_by_place(spec, "sample_delay")
+    locked = ranges_by_place(spec, "lock_delay")
+    bits = ranges_by_place(spec, "lock_bits")
+    lines = ["| Corner | Temperature | Ratiometric (track low) | Period-locked (track high) | rxd edges to lock |",
+             "| --- | --- | --- | --- | --- |"]
+    for corner, label in CORNER_LABELS.items():
+        for temp in (-40, 125):
+            key = (corner, float(temp))
+            for table, name in ((ratiometric, "sample_delay"), (locked, "lock_delay"), (bits, "lock_bits")):
+                if key not in table:
+                    raise DatasheetError(f"no {name} at {corner}, {temp} °C")
+            lines.append(f"| {label} | {temp} °C | {ratiometric[key][0]:.1f} to {ratiometric[key][1]:.1f} ns | "
+                         f"{locked[key][0]:.1f} to {locked[key][1]:.1f} ns | {bits[key][1]:.0f} |")
+    return "\n".join(lines)
+
+
 def save(figure, out):
     figure.tight_layout()
     figure.savefig(out, dpi=90)
@@ -224,6 +288,7 @@ def interface():
 | en | input | 0 to vdd | high to receive. Low powers the analog cells down and returns the framing to idle. cfg and valid are kept. |
 | rst_n | input | 0 to vdd | asynchronous reset of all logic, low active |
 | tm | input | 0 to vdd | high enables the PRBS-5 checker. Low holds it clear. |
+| track | input | 0 to vdd | high selects the period-locked sampling mode. Low keeps the ratiometric mode. |
 | cfg[63:0] | output | 0 to vdd | configuration word. Each bit enters cfg[0], so the first data bit of a frame ends in cfg[63]. |
 | valid | output | 0 to vdd | high once a whole frame has been taken, low from the next start bit |
 | pass, err[3:0] | output | 0 to vdd | test-mode result and saturating error count |
@@ -286,6 +351,8 @@ def main(argv=None):
         spread, timer_samples = timer_spread(spec)
         plot_waveforms(spec, out.parent / "datasheet_waveforms.png")
         plot_model_delay(spec, out.parent / "datasheet_model_delay.png")
+        plot_lock(spec, out.parent / "datasheet_lock.png")
+        modes = lock_table(spec)
     except (DatasheetError, OSError, ValueError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
@@ -301,6 +368,20 @@ The sampling clock comes from a ratiometric timer. Each rising edge of the recov
 
 {interface()}
 {operation()}
+## Period-locked mode
+
+In the ratiometric mode (track low) the sampling edge sits at Rb·Ct after each data edge, so it follows the kit's spread of R and C and cannot follow a change of bit rate. Raise track when your link runs at a bit rate other than 2 Mb/s, or when you need the sampling edge in the middle of the bit. A delay-locked loop then sets the timer's discharge current so that the sampling edge lands at half the bit period, at bit periods of 400 to 600 ns (1.67 to 2.5 Mb/s). Every bit starts with a rising edge, so the loop sees the period on every bit, whatever the data.
+
+The loop starts from the ratiometric delay at every frame. It is preset while track or en is low, while the bias starts, and once the line has been idle for about four sampling delays. It locks within 24 rxd edges, counted from the first rxd edge after en, after track rises or after an idle gap. After en the coupling network recovers for 25 to 44 bits before '0' bits give rxd edges, so send at least 70 '0' bits ahead of the start bit of the first frame after en. Later frames need the usual 32. You may change track at any time between frames. A change inside a frame keeps one rxc edge a bit, but the bits sent while the loop settles are sampled at the ratiometric delay.
+
+The logic and its timing do not change with the mode. The specification's rows are judged with track low. The table gives the sampling delay of both modes at 2 Mb/s, over every bit of the timing bench (track low) and every locked bit of the lock bench (track high), and the rxd edges to lock, the greater of the counts after en and after the gap ({run}):
+
+{modes}
+
+Sampling delay of every rxd edge of the frame after en and of the frame after a 20 us idle gap, track high, at the two RC ends (schematic with the core extracted, {run}):
+
+![Lock at the RC ends](datasheet_lock.png)
+
 ## Results
 
 Every figure in this table comes from {run}. In it, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, and every other analog cell from its schematic with estimated wire loads. Where a cell holds two figures, they are at -40 °C and at 125 °C, and a range gives the least and the greatest figure over the bits, samples or ramp orders. The model rows come from the real-number model with parameters from block runs at the same corner, the logic rows from Icarus, and the flow rows from the routed layout of the stock OpenROAD flow.
