@@ -319,3 +319,18 @@ Opening bits of the timing bench
 
 Model after the run of '1' bits
    On the 128-bit timing pattern, model_delay reads its largest difference at the end of the run of 32 '1' bits at every corner, with the model's sampling edge 10.0 ns (ss, ff) to 10.2 ns (tt) earlier from the source edge than the transistors', against about 5.4 ns in the mixed bits. The rxd-to-rxc delays there agree within 0.65 ns, so the difference lies in the path from the cable to rxd, where the long run moves the running mean that sets the slicer's threshold. At tt the opening bit still gives the largest figure, +10.8 ns, as described above. Both are inside the 15 ns of the row, with about 5 ns to spare, and the model was not changed. The figures are from the CI run of commit bf4c4b8.
+
+Period-locked mode
+------------------
+
+Floating drain of ramp B's mirror copy
+   Ramp B's discharge was first cut by an nfet on the drain side of xmn_dis_b. When en rose with track high, the forming channel of xmn_dis_b drew its charge from the drain, which the nfet cannot pass back to a ramp held at vdd, and dis_b rose to 11 V (tt). A minimum pfet now sits in parallel with the cut-off, and an nfet holds dis_b at vss while en or track is low.
+
+Ramp B kicked at its first reset
+   With the cut-off switched by B's idle latch, xmn_dis_b left triode at B's first reset. Its channel charge lifted ib by 60 mV and that ramp ended 19 ns early (tt). A mismatch sample whose latch came up idle at the operating point read -18.5 ns on its first bit. The cut-off now follows en and track, so dis_b already sits near the held ramp as the bias starts. Raising track while en is high still moves dis_b from vss once, and the ramp then running ends about 16 ns early (tt).
+
+Drop across ramp B's cut-off
+   The mirror copy's current falls by about 3.6% per volt of drain voltage. A standard nfet of W 2, L 0.3 as the cut-off made B 0.45 ns slower than A at tt. A transmission gate of W 2 on each side made it 0.62 ns slower, because its channels add to the ramp's capacitance. An lvt nfet of W 2, L 0.15 with a minimum pfet gives 0.27 to 0.49 ns at tt and 0.15 to 0.51 ns at ff, -40 °C and ss, 125 °C. At ss, 1.62 V, -40 °C it gives 1.06 to 1.34 ns, where the switch drops 0.3 V in mid-ramp. Wider devices gave 1.0 to 1.2 ns there.
+
+Gate lifted by the cut-off
+   As dis_b rises, the cut-off's channel couples into its gate. Driven from the idle latch's idle_n_b, the gate went 128 mV over vdd, and from a minimum run_b inverter 126 mV (tt). A run_b inverter of twice minimum keeps it under the 118 mV that ramp A's logic nodes reach on ordinary edges.
