@@ -333,4 +333,4 @@ Drop across ramp B's cut-off
    The mirror copy's current falls by about 3.6% per volt of drain voltage. A standard nfet of W 2, L 0.3 as the cut-off made B 0.45 ns slower than A at tt. A transmission gate of W 2 on each side made it 0.62 ns slower, because its channels add to the ramp's capacitance. An lvt nfet of W 2, L 0.15 with a minimum pfet gives 0.27 to 0.49 ns at tt and 0.15 to 0.51 ns at ff, -40 °C and ss, 125 °C. At ss, 1.62 V, -40 °C it gives 1.06 to 1.34 ns, where the switch drops 0.3 V in mid-ramp. Wider devices gave 1.0 to 1.2 ns there.
 
 Gate lifted by the cut-off
-   As dis_b rises, the cut-off's channel couples into its gate. Driven from the idle latch's idle_n_b, the gate went 128 mV over vdd, and from a minimum run_b inverter 126 mV (tt). A run_b inverter of twice minimum keeps it under the 118 mV that ramp A's logic nodes reach on ordinary edges.
+   As dis_b rises, the cut-off's channel couples into its gate. Driven from the idle latch's idle_n_b, the gate went 128 mV over vdd, and from a minimum run_b inverter 126 mV (tt). A run_b inverter of twice minimum keeps it under the 118 mV that ramp A's clear_n reached on each rxd edge in the same run. The stress bench makes no data edges, so neither figure is judged by its rows.
