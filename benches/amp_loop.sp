@@ -11,7 +11,7 @@ rsource cable_src cable 50
 * reference and bias
 xref vdd 0 en vref rx_ref
 xota vdd 0 en fb vref gate ib_ota rx_bias_ota
-xbias vdd 0 en gate fb ib_ota ib_amp ib_slc ib_tmr kick rx_bias
+xbias vdd 0 en gate fb ib_ota ib_amp ib_slc ib_tmr ib_lck kick rx_bias
 * timer bias diode
 xdtmr ib_tmr ib_tmr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

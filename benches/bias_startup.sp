@@ -15,7 +15,7 @@ xenload en 0 0 vdd vdd en_b sky130_fd_sc_hd__inv_1
 * reference, OTA and bias
 xref vdd_ref 0 en vref rx_ref
 xota vdd_ota 0 en fb vref gate ib_ota rx_bias_ota
-xbias vdd_bias 0 en gate fb ib_ota ib_amp ib_slc ib_tmr kick rx_bias
+xbias vdd_bias 0 en gate fb ib_ota ib_amp ib_slc ib_tmr ib_lck kick rx_bias
 * hold switch of rx_input on kick
 xkickload 0 kick 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -11,7 +11,7 @@ vprobe probe 0 dc {vcable} ac 1 pwl(0 {vcable} 1u {vcable} 1.001u {vcable+0.4} 1
 * reference and bias, every mirror loaded as in rx_afe
 xref vdd 0 en vref rx_ref
 xota vdd 0 en fb vref gate ib_ota rx_bias_ota
-xbias vdd 0 en gate fb ib_ota ib_amp ib_slc ib_tmr kick rx_bias
+xbias vdd 0 en gate fb ib_ota ib_amp ib_slc ib_tmr ib_lck kick rx_bias
 * the timer's bias diode, sized as xmn_d of rx_timer
 xdtmr ib_tmr ib_tmr 0 0 sky130_fd_pr__nfet_01v8 w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 

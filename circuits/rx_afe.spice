@@ -4,7 +4,7 @@
 * reference and bias
 xref vdd vss en vref rx_ref
 xota vdd vss en fb vref gate ib_ota rx_bias_ota
-xbias vdd vss en gate fb ib_ota ib_amp ib_slc ib_tmr kick rx_bias
+xbias vdd vss en gate fb ib_ota ib_amp ib_slc ib_tmr ib_lck kick rx_bias
 
 * data path
 xin cable sum aout vdd vss en kick rx_input

@@ -1,5 +1,5 @@
 * rx_bias
-.subckt rx_bias vdd vss en gate fb ib_ota ib_amp ib_slc ib_tmr kick
+.subckt rx_bias vdd vss en gate fb ib_ota ib_amp ib_slc ib_tmr ib_lck kick
 
 * PMOS source and Rb
 * The pfet_01v8 needs 1.2 V of VSG at ss, -40 C even near weak inversion, which leaves the OTA no room
@@ -30,6 +30,8 @@ xmota ib_ota gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.
 * 10 uA copies, two fingers of 10, drain inside
 xmamp ib_amp gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmslc ib_slc gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* 10 uA for rx_lock's transconductor tails, no match to the source needed
+xmlck ib_lck gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * the timer's copy, matched to xmsrc
 xmtmr ib_tmr gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=18 nf=4 ad=6.525 as=9.788 pd=46.16 ps=69.24
 
@@ -46,6 +48,7 @@ xmhtmr ib_tmr kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 
 * about 200 fF on each of these light nodes holds it.
 xcslc ib_slc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcamp ib_amp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xclck ib_lck vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * power-down
 * pulls gate to vdd while en is low; minimum length, it only has to beat leakage
@@ -77,4 +80,5 @@ cw_ib_ota ib_ota vss 3f
 cw_ib_amp ib_amp vss 10f
 cw_ib_slc ib_slc vss 10f
 cw_ib_tmr ib_tmr vss 10f
+cw_ib_lck ib_lck vss 10f
 .ends rx_bias
