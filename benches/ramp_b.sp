@@ -12,7 +12,7 @@ xtrackbuf track_in 0 0 vb vb track sky130_fd_sc_hd__buf_2
 * reference and bias, every mirror loaded as in rx_afe
 xref vdd 0 en vref rx_ref
 xota vdd 0 en fb vref gate ib_ota rx_bias_ota
-xbias vdd 0 en gate fb ib_ota ib_amp ib_slc ib_tmr kick rx_bias
+xbias vdd 0 en gate fb ib_ota ib_amp ib_slc ib_tmr ib_lck kick rx_bias
 xdamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdslc ib_slc ib_slc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
