@@ -14,6 +14,7 @@ xslc vdd vss en vref aout rxd ib_slc rx_slicer
 * clock recovery
 xedge vdd vss rxd rst rxd_late rx_edge
 xtmr vdd vss en track rst vref ib_tmr rxc trip_b rx_timer
+xlock vdd vss en track kick rst trip_b vref ib_tmr ib_lck rx_lock
 
 * wire estimates
 cw_vref vref vss 20f
@@ -25,4 +26,6 @@ cw_late rxd_late vss 5f
 cw_gate gate vss 3f
 cw_fb fb vss 3f
 cw_kick kick vss 5f
+cw_trip_b trip_b vss 5f
+cw_ib_lck ib_lck vss 3f
 .ends rx_afe
