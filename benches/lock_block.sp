@@ -122,8 +122,16 @@ cw_kick kick 0 5f
 set num_threads=1
 save rxd rxc half bit_s v(xlock.timed_out) i(vdd)
 run
+
+* A failed let keeps the preset value, so every check below tests a preset
+let threshold = -1
+let period = -1
 let threshold = v(half)[0]
 let period = v(bit_s)[0]
+if threshold le 0 or period le 0
+  echo "the run has no waveforms"
+  quit 1
+end
 
 * delay of every bit, rxd rising edge to the first rxc rising edge after it, within its bit
 let bits = 64
@@ -138,8 +146,11 @@ while index le bits
   if t_rxd gt 0
     meas tran t_rxc when v(rxc)=$&threshold rise=1 td=$&t_rxd
   end
+  let delay = -1
   let delay = t_rxc - t_rxd
-  if t_rxd lt 0 or t_rxc lt 0 or delay gt 0.8 * period
+  let missing = 1
+  let missing = t_rxd lt 0 or t_rxc lt 0 or delay lt 0 or delay ge period
+  if missing
     echo "bit $&index: no rxd edge or no rxc edge within the bit"
     let found = 0
   end
@@ -166,14 +177,15 @@ let settled = total / 16
 let lock_offset_ns = (settled - period / 2) * 1e9
 print lock_offset_ns
 
-* correction factor a bit after each period step. The deviation from the settled delay falls as
-* (1 - K)^k, so K comes from a least-squares line through ln|deviation| of the first bits after
-* the step that are still above 1 ns and on the side of the step.
+* correction factor a bit after each period step
+* The deviation from the settled delay falls as (1 - K)^k. The settled delay is the locked one after
+* the step back, and 0.9 of it after the step down. K comes from a least-squares line through
+* ln|deviation| of the first five bits after the step, up to the first under 1 ns or past the target.
 let steps = vector(2)
 let steps[0] = 40
 let steps[1] = 52
 let targets = vector(2)
-let targets[0] = settled - 0.05 * period
+let targets[0] = 0.9 * settled
 let targets[1] = settled
 let signs = vector(2)
 let signs[0] = 1
@@ -188,7 +200,8 @@ while step lt 2
   let sum_ky = 0
   let k = 0
   let usable = 1
-  while k lt 6
+  while k lt 5
+    let deviation = 0
     let deviation = (delays[first + k] - targets[step]) * signs[step]
     if deviation lt 1e-9
       let usable = 0
@@ -207,8 +220,12 @@ while step lt 2
     echo "period step $&step: only $&count bits above 1 ns after the step, no correction factor"
     quit 1
   end
-  let slope = (count * sum_ky - sum_k * sum_y) / (count * sum_kk - sum_k * sum_k)
-  let lock_k = 1 - exp(slope)
+  let lock_k = -1
+  let lock_k = 1 - exp((count * sum_ky - sum_k * sum_y) / (count * sum_kk - sum_k * sum_k))
+  if lock_k lt 0.02
+    echo "period step $&step: the delay does not settle, no correction factor"
+    quit 1
+  end
   print lock_k
   let step = step + 1
 end

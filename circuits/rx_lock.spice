@@ -34,8 +34,8 @@ xmn_p4 preset preset_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2
 xmp_p4 preset preset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * loop capacitor and its preset
-* Sets K = T*Gm*alpha/Cl with the transconductor and pump below; one MIM unit
-xcl ctl vss sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6
+* Sets K = T*Gm*alpha/Cl with the transconductor, the pump and the feed-forward below
+xcl ctl vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 * preset switch to vref, nfet side. L 0.5 keeps its leakage into ctl small at ff, 125 C.
 xmn_ps ctl preset vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet side, so that ctl reaches vref from either side
@@ -46,31 +46,49 @@ xmp_ps ctl preset_n vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218
 xmp_lkt ib_lck on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series switch into the tail diode, about 10 mV at 10 uA
 xmn_lks ib_lck on tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail diode, 10 uA at 0.5 uA/um, so the tails saturate with about 0.1 V
-xmn_ltd tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tail diode, 10 uA at 0.25 uA/um
+xmn_ltd tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * ties the tail gates to vss while off
 xmn_lto tail_gate on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* tail of the ctl side, half the diode: 5 uA
-xmn_lt1 source1 tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Tail of the ctl side, 3/4 of the diode: 7.5 uA. Wide and near weak inversion, so it stays saturated
+* with source1 at 0.15 V when ctl sits low at ff, -40 C. There a tail in triode had raised Gm by
+* 40% and the loop gain with it.
+xmn_lt1 source1 tail_gate vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * tail of the vref side, matched to xmn_lt1
-xmn_lt2 source2 tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn_lt2 source2 tail_gate vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * lvt for headroom: its source stays above the tail's saturation at ss, 1.62 V, -40 C; gm/ID about 20
-xmn_lp1 drain1 ctl source1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn_lp1 drain1 ctl source1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * matched to xmn_lp1
-xmn_lp2 drain2 vref source2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn_lp2 drain2 vref source2 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * degeneration, 90 kOhm in two units, several times 2/gm so that Gm follows 1/R of the kit
 xrdeg1 source1 source_mid vss sky130_fd_pr__res_high_po_0p35 l=45
 xrdeg2 source_mid source2 vss sky130_fd_pr__res_high_po_0p35 l=45
-* pfet diode of I_a; lvt and 0.25 uA/um so that drain1 stays high enough for xmn_lp1 at ss, 1.62 V
-xmp_ld drain1 drain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Diode of I_a, lvt at L 1 for a low VSG, so that xmn_lp1 stays saturated with ctl 0.3 V under vdd
+* at ss, 1.62 V, 125 C. At L 2 it left triode there, and the loop gain fell by a fifth.
+xmp_ld drain1 drain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * ties the mirror gates to vdd while off
 xmp_ldo drain1 on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * I_a, 1:1 copy of xmp_ld
-xmp_la source_a drain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp_la source_a drain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * I_a switch into ib; L 1, because at L 0.15 it leaked 21 nA into ib at ff, 125 C while off
 xmp_las ib on_n source_a vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * I_b switch from ib
 xmn_lbs ib on drain2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* feed-forward from ctl to ib
+* ib's own pole (its gate capacitance over xmn_d's gm, 50 to 100 ns) held back each correction by
+* up to half a bit, which lowered the loop gain at the slow RC end and raised it at the fast end. A
+* capacitor of about Gm/gm of xmn_d times ib's capacitance steps ib at once by its final change.
+xcff1 feed ctl sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcff2 feed ctl sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* Joins it to ib in the track mode, lvt on both sides, so that it passes ib's 0.9 to 1.1 V at 1.62 V
+* with about 10 kOhm, well under ib's pole.
+xmn_ffs ib on feed vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pfet side
+xmp_ffs ib on_n feed vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Keeps feed at ib's voltage while the switch is open, so it does not kick ib as track rises. It
+* carries no current at rest, and leaves ib's path in the ratiometric mode as it is.
+xrff feed ib vss sky130_fd_pr__res_high_po_0p35 l=250
 
 * phase-frequency detector, up flip-flop on rst
 * Edge-triggered set with clear (the six-nand flip-flop with D high). A clear that ends while rst is
@@ -313,8 +331,9 @@ xmp_q1 up_n up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 xmn_q2 dn_n dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet of the down inverter
 xmp_q2 dn_n dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* down source, 1/20 of xmn_d (alpha 0.05) at the same L for a copy that follows I
-xmn_dnc dn_source ib dn_foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* down source, 1/10 of xmn_d. W 1 keeps alpha within 3% of typical at both RC ends (W 0.5 moved it
+* by 8%), and a single L 20 device adds little to ib's capacitance, which already delays each correction.
+xmn_dnc dn_source ib dn_foot vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * enable of the down source
 xmn_dne dn_foot on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * down switch into ctl, nfet side
@@ -323,16 +342,16 @@ xmn_dns ctl dn dn_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 xmp_dns ctl dn_n dn_source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * parks the down source at vdd between pulses
 xmp_dnp dn_source dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* up reference, a copy of xmn_dnc into the up diode
-xmn_upc up_ref ib up_foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* up reference, matched to xmn_dnc
+xmn_upc up_ref ib up_foot vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * enable of the up reference
 xmn_upe up_foot on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up diode; lvt and 0.25 uA/um so the up source keeps 0.4 V of compliance at ss, 1.62 V
-xmp_upd up_ref up_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* up diode; lvt and 0.4 uA/um so the up source stays saturated with ctl 0.3 V under vdd at ss, 1.62 V
+xmp_upd up_ref up_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ties the up gates to vdd while off
 xmp_upo up_ref on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * up source, matched to xmp_upd
-xmp_ups up_source up_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_ups up_source up_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * up switch into ctl, pfet side
 xmp_uss ctl up_n up_source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nfet side
@@ -370,11 +389,11 @@ xmp_t7b ramp_reset_n timeout_reset ramp_reset_stack vdd sky130_fd_pr__pfet_01v8 
 xcto timeout_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 * reset switch, recharges the ramp from vss within a 5 ns pulse
 xmp_tos timeout_ramp ramp_reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* discharge, a copy of xmn_dnc
+* discharge, 1/20 of xmn_d; its spread over the corners only moves the timeout
 xmn_tod timeout_ramp ib timeout_foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * enable of the discharge
 xmn_toe timeout_foot on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* comparator tail, a copy of xmn_dnc
+* comparator tail, 1/20 of xmn_d
 xmn_tct compare_tail ib compare_foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * enable of the tail
 xmn_tce compare_foot on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
