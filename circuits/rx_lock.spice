@@ -35,7 +35,7 @@ xmp_p4 preset preset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4
 
 * loop capacitor and its preset
 * Sets K = T*Gm*alpha/Cl with the transconductor, the pump and the feed-forward below
-xcl ctl vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcl ctl vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * preset switch to vref, nfet side. L 0.5 keeps its leakage into ctl small at ff, 125 C.
 xmn_ps ctl preset vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet side, so that ctl reaches vref from either side
@@ -331,21 +331,39 @@ xmp_q1 up_n up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 xmn_q2 dn_n dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet of the down inverter
 xmp_q2 dn_n dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* down source, 1/10 of xmn_d. W 1 keeps alpha within 3% of typical at both RC ends (W 0.5 moved it
-* by 8%), and a single L 20 device adds little to ib's capacitance, which already delays each correction.
-xmn_dnc dn_source ib dn_foot vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* enable of the down source
-xmn_dne dn_foot on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pump reference, alpha*(I + I_net/2) with alpha 0.08
+* A pump current of alpha*I gives a loop gain K = T*Gm*alpha/Cl that follows 1/(1 + x), so it spans the
+* whole T/RC spread of 2.7 and more. Adding alpha*I_net/2 = alpha*(I_1 - I_t) flattens it to about 1.5
+* over x from -0.41 to 0.64. The sum stays positive down to x = -0.67, beyond the range the loop needs.
+* alpha*I: copy of xmn_d at its L. W 1 keeps alpha within 3% of typical at both RC ends (W 0.5 moved
+* by 8%), and it adds little to ib's capacitance.
+xmn_pic pump_i ib pump_i_foot vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* enable of the copy, because ib is live in the ratiometric mode
+xmn_pie pump_i_foot on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet diode of alpha*I; lvt for headroom
+xmp_pid pump_i pump_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ties it to vdd while off
+xmp_pio pump_i on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* alpha*I into pump_ref, matched to xmp_pid
+xmp_pis pump_ref pump_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* alpha*I_1 into pump_ref. W 1.8 gives 0.08 of xmp_ld; the narrow copy carries more than its W ratio.
+xmp_pas pump_ref drain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* alpha*I_t out of pump_ref. W 2.7 matches xmp_pas at x = 0 within 3% of the pump at tt and both RC ends.
+xmn_pts pump_ref tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=2 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
+* diode of the sum, 0.8 uA at typical
+xmn_prd pump_ref pump_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ties it to vss while off
+xmn_pro pump_ref on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* down source, matched to xmn_prd
+xmn_dnc dn_source pump_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * down switch into ctl, nfet side
 xmn_dns ctl dn dn_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet side, so the switch conducts over the whole range of ctl
 xmp_dns ctl dn_n dn_source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * parks the down source at vdd between pulses
 xmp_dnp dn_source dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* up reference, matched to xmn_dnc
-xmn_upc up_ref ib up_foot vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* enable of the up reference
-xmn_upe up_foot on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* up reference, matched to xmn_prd
+xmn_upc up_ref pump_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * up diode; lvt and 0.4 uA/um so the up source stays saturated with ctl 0.3 V under vdd at ss, 1.62 V
 xmp_upd up_ref up_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ties the up gates to vdd while off
@@ -360,8 +378,8 @@ xmn_uss ctl up up_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 xmn_usp up_source up_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * idle timeout
-* The ramp is reset to vdd by every rst pulse and discharged by 1/20 of I, so it crosses vref about
-* 4*tau after the last edge at every corner and in both modes of the loop.
+* The ramp is reset to vdd by every rst pulse and discharged by 1/40 of rx_bias's copy, so it crosses
+* vref about 4.5 ratiometric delays after the last edge at every corner.
 * latch clear = rst or off; timeout_reset_n = nor(rst, on_n), minimum logic
 xmn_t1a timeout_reset_n rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor pull-down on on_n
@@ -386,17 +404,18 @@ xmp_t7a ramp_reset_stack timed_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 * series pfet on timeout_reset, next to the output
 xmp_t7b ramp_reset_n timeout_reset ramp_reset_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * ramp capacitor
-xcto timeout_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
+xcto timeout_ramp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * reset switch, recharges the ramp from vss within a 5 ns pulse
 xmp_tos timeout_ramp ramp_reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* discharge, 1/20 of xmn_d; its spread over the corners only moves the timeout
-xmn_tod timeout_ramp ib timeout_foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* enable of the discharge
-xmn_toe timeout_foot on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* comparator tail, 1/20 of xmn_d
-xmn_tct compare_tail ib compare_foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* enable of the tail
-xmn_tce compare_foot on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Discharge, 1/40 of rx_bias's copy through the tail diode, so it never depends on the loop. From I
+* it stopped when a down pulse left hanging after the last edge took I to zero at ff, -40 C.
+xmn_tod timeout_ramp tail_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* comparator tail, 1/40 of rx_bias's copy
+xmn_tct compare_tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Holds the tail against the ramp's reset edge. While the ramp is above vref, the ramp side of the pair
+* ties compare_out to the tail, and without this capacitor the reset edge lifted both to 0.93 V
+* (ff, 1.98 V, -40 C), past the inverter, and the timeout set as rst ended, 600 ns after an edge.
+xctc compare_tail vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * pair, lvt for headroom at 1.62 V; its offset moves the timeout by a few ns only
 xmn_tci compare_out timeout_ramp compare_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vref side
