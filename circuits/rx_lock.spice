@@ -35,7 +35,7 @@ xmp_p4 preset preset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4
 
 * loop capacitor and its preset
 * Sets K = T*Gm*alpha/Cl with the transconductor, the pump and the feed-forward below
-xcl ctl vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xcl ctl vss sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 * preset switch to vref, nfet side. L 0.5 keeps its leakage into ctl small at ff, 125 C.
 xmn_ps ctl preset vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet side, so that ctl reaches vref from either side
@@ -64,7 +64,7 @@ xmn_lp2 drain2 vref source2 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 nf=1 ad=4.3
 xrdeg1 source1 source_mid vss sky130_fd_pr__res_high_po_0p35 l=45
 xrdeg2 source_mid source2 vss sky130_fd_pr__res_high_po_0p35 l=45
 * Diode of I_a, lvt at L 1 for a low VSG, so that xmn_lp1 stays saturated with ctl 0.3 V under vdd
-* at ss, 1.62 V, 125 C. At L 2 it left triode there, and the loop gain fell by a fifth.
+* at ss, 1.62 V, 125 C. At L 2 the pair entered triode there, and the loop gain fell by a fifth.
 xmp_ld drain1 drain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * ties the mirror gates to vdd while off
 xmp_ldo drain1 on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -87,7 +87,7 @@ xmn_ffs ib on feed vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.1
 * pfet side
 xmp_ffs ib on_n feed vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Keeps feed at ib's voltage while the switch is open, so it does not kick ib as track rises. It
-* carries no current at rest, and leaves ib's path in the ratiometric mode as it is.
+* carries no current at rest, so the ratiometric mode keeps its DC path into xmn_d.
 xrff feed ib vss sky130_fd_pr__res_high_po_0p35 l=250
 
 * phase-frequency detector, up flip-flop on rst
@@ -331,10 +331,10 @@ xmp_q1 up_n up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 xmn_q2 dn_n dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet of the down inverter
 xmp_q2 dn_n dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* pump reference, alpha*(I + I_net/2) with alpha 0.08
+* pump reference, alpha*(I + c*I_net/2), alpha 0.08 and c about 1.3
 * A pump current of alpha*I gives a loop gain K = T*Gm*alpha/Cl that follows 1/(1 + x), so it spans the
-* whole T/RC spread of 2.7 and more. Adding alpha*I_net/2 = alpha*(I_1 - I_t) flattens it to about 1.5
-* over x from -0.41 to 0.64. The sum stays positive down to x = -0.67, beyond the range the loop needs.
+* whole T/RC spread of 2.7 and more. Adding part of I_net = 2*(I_1 - I_t) flattens it over x from
+* -0.41 to 0.64. The sum stays positive down to x = -0.6, beyond the range the loop needs.
 * alpha*I: copy of xmn_d at its L. W 1 keeps alpha within 3% of typical at both RC ends (W 0.5 moved
 * by 8%), and it adds little to ib's capacitance.
 xmn_pic pump_i ib pump_i_foot vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -346,20 +346,22 @@ xmp_pid pump_i pump_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 a
 xmp_pio pump_i on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * alpha*I into pump_ref, matched to xmp_pid
 xmp_pis pump_ref pump_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* alpha*I_1 into pump_ref. W 1.8 gives 0.08 of xmp_ld; the narrow copy carries more than its W ratio.
-xmp_pas pump_ref drain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* alpha*I_t out of pump_ref. W 2.7 matches xmp_pas at x = 0 within 3% of the pump at tt and both RC ends.
-xmn_pts pump_ref tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=2 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
+* alpha*I_1 into pump_ref, about 0.11 of xmp_ld; the narrow copy carries more than its W ratio, and
+* more still at low current, so the weight is set a little above alpha to reach c = 1.5 at the fast end.
+xmp_pas pump_ref drain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.9 l=1 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+* alpha*I_t out of pump_ref; W 3.55 matches xmp_pas at x = 0 within 5% of the pump at tt and both RC ends
+xmn_pts pump_ref tail_gate vss vss sky130_fd_pr__nfet_01v8 w=3.55 l=2 nf=1 ad=1.0295 as=1.0295 pd=7.68 ps=7.68
 * diode of the sum, 0.8 uA at typical
 xmn_prd pump_ref pump_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ties it to vss while off
 xmn_pro pump_ref on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * down source, matched to xmn_prd
 xmn_dnc dn_source pump_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* down switch into ctl, nfet side
-xmn_dns ctl dn dn_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Down switch into ctl, nfet side. L 0.35, because at L 0.15 the off switch from the parked source
+* leaked 6 nA into ctl at ff, 125 C, which moved the locked edge by 4 ns at T = 600 ns.
+xmn_dns ctl dn dn_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet side, so the switch conducts over the whole range of ctl
-xmp_dns ctl dn_n dn_source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_dns ctl dn_n dn_source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * parks the down source at vdd between pulses
 xmp_dnp dn_source dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * up reference, matched to xmn_prd
@@ -370,10 +372,10 @@ xmp_upd up_ref up_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 a
 xmp_upo up_ref on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * up source, matched to xmp_upd
 xmp_ups up_source up_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* up switch into ctl, pfet side
-xmp_uss ctl up_n up_source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* up switch into ctl, pfet side, L 0.35 as the down switch
+xmp_uss ctl up_n up_source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nfet side
-xmn_uss ctl up up_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_uss ctl up up_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * parks the up source at vss between pulses
 xmn_usp up_source up_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
