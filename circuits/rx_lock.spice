@@ -35,7 +35,7 @@ xmp_p4 preset preset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4
 
 * loop capacitor and its preset
 * Sets K = T*Gm*alpha/Cl with the transconductor, the pump and the feed-forward below
-xcl ctl vss sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
+xcl ctl vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
 * preset switch to vref, nfet side. L 0.5 keeps its leakage into ctl small at ff, 125 C.
 xmn_ps ctl preset vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet side, so that ctl reaches vref from either side
