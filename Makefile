@@ -14,7 +14,7 @@ at_options = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
 LOGIC_SOURCES := rtl/rx_shift.sv rtl/rx_prbs_check.sv rtl/rx_logic.sv
 
-.PHONY: all setup logic cases tables sizes sim testmode test signoff pending layout ext crossed model-ber datasheet flow clean
+.PHONY: all setup logic cases tables sizes sim testmode test signoff pending layout ext crossed lock-spread model-ber datasheet flow clean
 
 all: sim
 
@@ -117,6 +117,11 @@ crossed: layout
 # Run long bit-error records of the model at every corner and an amplitude sweep, into doc/model_ber.rst
 model-ber: layout
 	$(PYTHON) python/model_ber_records.py
+
+# Run lock_block's 30 mismatch samples at the two RC ends with track high, outside CI, into doc/lock_spread.rst
+LOCK_SPREAD_JOBS ?= 3
+lock-spread: logic layout
+	$(PYTHON) python/lock_spread.py $(LOCK_SPREAD_JOBS)
 
 # Write doc/datasheet.md and its plots from the last signoff run of signoff/funrx.toml
 datasheet: build/.setup
