@@ -216,6 +216,24 @@ xmp_d6b dn_b dn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as
 * pull-up on clr_n
 xmp_d6c dn_b clr_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* flip-flop node capacitance
+* About 60 fF on every node of both flip-flops, so that each node needs about 1 ns to swing. With only
+* their gates on them, the down flip-flop's nodes, cleared while trip_b was high, took the set state
+* within one time step at the rxc edge (tt, rx_afe at reltol=1e-3), because with the clock high both
+* states solve the latch. The added charge keeps a node from moving without a drive that lasts.
+xcn_up1 up1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcn_up2 up2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcn_up3 up3 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcn_up4 up4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcn_up up vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcn_up_b up_b vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcn_dn1 dn1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcn_dn2 dn2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcn_dn3 dn3 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcn_dn4 dn4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcn_dn dn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcn_dn_b dn_b vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 * reset path
 * both_n = nand(up, dn)
 xmn_r1a both_n up both_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -233,18 +251,34 @@ xcdel both_rc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xmn_r2 both_d both_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet of the inverter
 xmp_r2 both_d both_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* clr_n = nor3(preset, armed_b, both_d), minimum nfets
+* Stretch the clear by about 8 ns after both_d falls, with a fast pull-down and a slow poly and MIM
+* pull-up. A clear of 1.5 ns that ended while trip_b was still high left the down flip-flop to set
+* on trip_b's fall (tt, in rx_afe), and the loop ran away to a sampling delay near the bit period.
+xmn_h1 hold_n both_d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* about 110 kOhm; draws 16 uA only while both_d is high, a few ns a bit
+xrhold vdd hold_n vss sky130_fd_pr__res_high_po_0p35 l=120
+* about 0.1 pF with the inverter's gate
+xchold hold_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* minimum inverter; the slow input costs a short crowbar current once a bit
+xmn_r4 both_h hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet of the inverter
+xmp_r4 both_h hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* clr_n = nor4(preset, armed_b, both_d, both_h), minimum nfets
 xmn_r3a clr_n preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor pull-down on armed_b
 xmn_r3b clr_n armed_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor pull-down on both_d
 xmn_r3c clr_n both_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nor pull-down on both_h
+xmn_r3d clr_n both_h vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfets tripled against the stack; clr_n drives six flip-flop gates
 xmp_r3a clr_stack1 preset vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * middle of the stack
 xmp_r3b clr_stack2 armed_b clr_stack1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* third of the stack
+xmp_r3d clr_stack3 both_h clr_stack2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * next to the output
-xmp_r3c clr_n both_d clr_stack2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmp_r3c clr_n both_d clr_stack3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * arming
 * After a preset the detector waits for an rst edge (pending), then for trip_b high (seen), then for
