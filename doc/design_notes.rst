@@ -334,3 +334,12 @@ Drop across ramp B's cut-off
 
 Gate lifted by the cut-off
    As dis_b rises, the cut-off's channel couples into its gate. Driven from the idle latch's idle_n_b, the gate went 128 mV over vdd, and from a minimum run_b inverter 126 mV (tt). A run_b inverter of twice minimum keeps it under the 118 mV that ramp A's clear_n reached on each rxd edge in the same run. The stress bench makes no data edges, so neither figure is judged by its rows.
+
+Down flip-flop set at trip_b's fall
+   In rx_afe at tt the loop locked within three bits and then ran away to a sampling delay near the bit period, while lock_block held 250 ns. On every bit with trip_b ahead of the rxd edge, the down flip-flop was cleared with trip_b still high, and in the time step that held rxc's rising edge its four nodes took the set state at once. With the clock high both states solve that latch, and its nodes held only their gates' charge, so a step of 0.3 ns with large currents elsewhere was enough. The detector then kept a down pulse of 250 ns each bit. Every node of both flip-flops now holds about 60 fF, so a node cannot move without a drive that lasts about 1 ns, and the clear is stretched to about 10 ns. The same 12 us of rx_afe then locks at bit 5 and stays at 250 to 251 ns (tt).
+
+Period-locked mode in the model
+   The model's timer has a track input. With track high, every rxd rising edge applies tau(k+1) = tau(k) - K·(2·tau(k) - T(k) - 2·offset)/2, where tau is the delay from rxd rising to rxc rising and T(k) is the period to the next rxd rising edge, and only the discharge part of tau scales. K is the mean of lock_block's two period steps, and the offset is lock_block's locked delay less T/2. The timeout is lock_block's timeout divided by its mean locked delay, applied as a multiple of the present tau, because the timeout ramp runs on a share of the timer's current. While track or en is low, and once no rxd edge has come within the timeout, tau is preset to the ratiometric delay. Counted from the preset, edge 1 releases the loop capacitor, edge 2 arms the detector and edge 3 makes the first correction. The model does not limit the discharge current to the transconductor's range, and it stops with an error if the discharge time reaches zero or below.
+
+Cost of the track-mode devices in every front-end bench
+   Ramp B and rx_lock add about 280 transistors to rx_afe, and ngspice evaluates them at every time step also with track low, where they are idle. The timing bench at tt went from 4.5 to 9.6 minutes, and a lock_block run takes several minutes, because its latches need reltol=1e-4. Device bypass would skip the idle devices, but it moved the timing bench's edges before (see the timing bench above), so it stays out. The mismatch samples of the locked delay moved to make lock-spread, and CI takes longer than before.
