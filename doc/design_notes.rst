@@ -335,6 +335,45 @@ Drop across ramp B's cut-off
 Gate lifted by the cut-off
    As dis_b rises, the cut-off's channel couples into its gate. Driven from the idle latch's idle_n_b, the gate went 128 mV over vdd, and from a minimum run_b inverter 126 mV (tt). A run_b inverter of twice minimum keeps it under the 118 mV that ramp A's clear_n reached on each rxd edge in the same run. The stress bench makes no data edges, so neither figure is judged by its rows.
 
+Arming against the wrong trip
+   With 2·τ > T at the start of a frame (ss with res and cap high, 125 °C, τ = 320 ns at T = 400 or 500 ns), the trip_b of the bit before the arming edge comes after that edge, and a detector armed by the rst edge alone would take it as the feedback edge and pump down where up is due. This was found by working the timing through before the first run. The detector is armed in three steps, each a latch cleared by the preset: an rst edge (pending), trip_b high (seen), then trip_b falling (armed). trip_b falls on the rxc edge of the same bit, so the first comparison is the trip_b of the arming bit against the next edge.
+
+Detector flip-flop set inside one time step in lock_block
+   In lock_block at tt, reltol=1e-3 and trtol=1, the down flip-flop went from its blocked state (clear released while trip_b was high) to set within one 1.3 ns step, with trip_b steady, and the loop then swung by up to 250 ns a bit. lock_block runs at reltol=1e-4, which removed it there (a 0.2 ns step limit did too, at twice the time). The same fault in rx_afe, whose benches run at reltol=1e-3, led to the node capacitance described below.
+
+Timeout comparator kicking ib
+   The timeout comparator's output was held low during rst by a pull-down. It dragged the tail and its L 20 copy of xmn_d into triode, whose channel charge moved ib by 4 mV at every rst edge (tt). The pull-down is gone. Once timed out, the ramp is held at vdd, so the comparator only recovers while the latch holds.
+
+Timeout set by the ramp's reset edge
+   While the timeout ramp is above vref, the ramp side of the comparator's pair ties its output to the tail node. The ramp's reset edge lifted both from 0.47 to 0.93 V at ff, 1.98 V, -40 °C, past the first inverter, and the latch set as rst ended, about 600 ns after an edge at T = 600 ns, so the loop never locked there. A 100 fF MIM unit on the tail holds the output at 0.57 V at most.
+
+Timeout that never tripped
+   The timeout ramp was first discharged by a copy of the timer's current I. After the last edge at ff, -40 °C, T = 600 ns, a down pulse is left on until the timeout, and it drove I to zero, so the ramp stopped. The ramp and its comparator's tail now copy rx_bias's current through the transconductor's tail diode, which gives 0.82 us (ff, -40 °C) to 1.84 us (ss, -40 °C) at T = 500 ns, 4.6 to 5.6 ratiometric delays.
+
+Leakage of the I_a switch
+   With track low, the pfet switch from I_a's mirror into ib (W 2, L 0.15) leaked 21 nA into ib at ff, 1.98 V, 125 °C, against the 10 nA (0.1% of Ib) that the ratiometric mode allows. At L 1 it is 5 pA, and 0.08 nA for the whole cell.
+
+Pump leakage from the parked sources
+   The pump's sources stay on and are steered into ctl or parked at the far rail, so they never leave saturation. With the pump switches at L 0.15, the off switch from the down source parked at vdd leaked 6 nA into ctl at ff, 125 °C, so the loop locked 3.8 ns early at T = 600 ns. At L 0.35 it is 0.19 nA and the offset -0.4 ns.
+
+Pump current that moved with the corners
+   A single W 0.5, L 20 copy of xmn_d gave 0.033 to 0.045 of I over the corners. A stack of four W 2 copies held 0.040 to 0.043 but put 2.7 pF more on ib. A single W 1 copy, 0.072 to 0.088 and within 3% of typical at both RC ends, is used.
+
+Transconductor out of saturation at both RC ends
+   At ff, -40 °C the loop sits at ctl of about 0.7 V, where the ctl side's tail (W 10, L 4) entered triode and Gm rose by 40%. At ss, 1.62 V, 125 °C and T = 360 ns it sits at 1.3 V, where the L 2 pfet diode of I_a left the pair too little VDS and Gm fell by 13%. Tails of W 30, L 2 near weak inversion and an lvt diode of W 40, L 1 keep Gm within about 10% of its value at vref from ctl 0.65 to 1.5 V.
+
+ib's pole in the loop
+   After a step of ctl, ib took 53 ns (ff, -40 °C) to 103 ns (ss, 125 °C) to reach 63% of its change, so each correction reached the ramp of the next bit only in part. Two MIM units of 21 um from ctl to ib, joined in the track mode, bring ib within 10 ns to 79% (ss, 125 °C) to 103% (ff, -40 °C) of its change. The ratio of K at the fast RC end (600 ns) to K at the slow end (400 ns) only went from 4.1 to 3.9 with it.
+
+Loop gain following 1/(1 + x)
+   With a pump current of α·I, K = T·Gm·α/Cl, and T/(R·C) spans 2.7 over periods of 400 to 600 ns and the kit's RC spread, and K read 0.14 to 0.61. The pump reference is now α·(I + c·I_net/2) with c of about 1.5, from copies of I_a's diode and of the tail diode, and K reads 0.17 (ss, -40 °C, T = 400 ns) to 0.54 (ff, 125 °C, T = 600 ns) in lock_block, while the pump stays positive down to x = -0.6.
+
+K from bit-to-bit changes
+   An estimate of K from the change of the delay from one bit to the next, which needs no settled value, read 0.09 where the deviation from the settled delay read 0.22 (ss, 125 °C, T = 500 ns), because the first correction after a step lands partly in the bit after it. lock_block fits ln|deviation| of the first five bits after each step, against the locked delay for the step back and 0.9 of it for the step down.
+
+A failed measure read as a pass
+   When the run stopped at a fatal model check, the deck's if on a vector that did not exist was taken as false, and the bench went on to print zeros. Every check in lock_block now tests a value that is preset before the let that computes it.
+
 Down flip-flop set at trip_b's fall
    In rx_afe at tt the loop locked within three bits and then ran away to a sampling delay near the bit period, while lock_block held 250 ns. On every bit with trip_b ahead of the rxd edge, the down flip-flop was cleared with trip_b still high, and in the time step that held rxc's rising edge its four nodes took the set state at once. With the clock high both states solve that latch, and its nodes held only their gates' charge, so a step of 0.3 ns with large currents elsewhere was enough. The detector then kept a down pulse of 250 ns each bit. Every node of both flip-flops now holds about 60 fF, so a node cannot move without a drive that lasts about 1 ns, and the clear is stretched to about 10 ns. The same 12 us of rx_afe then locks at bit 5 and stays at 250 to 251 ns (tt).
 
