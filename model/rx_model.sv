@@ -76,6 +76,7 @@ module rx_model (
   real last_edge;
   real timeout_at;
   int edges_since_preset;
+  int first_corrected_edge;
 
   // Step coefficients, exact for a first-order section
   real cable_a;
@@ -222,14 +223,19 @@ module rx_model (
     rxc_fall_at = Never;
     rxc_rise_at = Never;
     discharge_from = Never;
-    preset();
+    preset(1'b0);
   endtask
 
-  // Preset: Cl held at the ratiometric point, so the timer runs at Rb*Ct/k and the detector is disarmed
-  task automatic preset();
+  // Preset: Cl held at the ratiometric point, so the timer runs at Rb*Ct/k and the detector is disarmed.
+  // The detector arms when trip_b falls at an rxc edge after the first rxd edge. After the timeout
+  // trip_b is still high from ramp B's last trip, so it falls at rxc of bit 1 and bit 2 is the first
+  // corrected one. With track or en low ramp B is held cleared, so trip_b first rises in bit 1, falls
+  // at rxc of bit 2, and bit 3 is the first corrected one.
+  task automatic preset(input bit replica_tripped);
     discharge = timer_discharge_s * 1.0e9;
     tau = fixed_delay() + discharge;
     edges_since_preset = 0;
+    first_corrected_edge = replica_tripped ? 2 : 3;
     timeout_at = Never;
   endtask
 
@@ -242,13 +248,12 @@ module rx_model (
   // detector compares that with the next edge at T_k, and the pump corrects
   //   tau_(k+1) = tau_k - K * (2*tau_k - T_k - 2*offset) / 2,
   // so 2*tau - T falls by (1 - K) a bit and tau settles at T/2 + offset. Only the discharge scales.
-  // Edges count from the preset: edge 1 releases Cl, edge 2 arms the detector, and edge 3 closes the
-  // first compared period (bit 2), so the first corrected delay is that of bit 3.
+  // Edges count from the preset, and edge 1 releases Cl.
   task automatic lock_edge(input real now);
     real period;
     require_lock();
     edges_since_preset++;
-    if (edges_since_preset >= 3) begin
+    if (edges_since_preset >= first_corrected_edge) begin
       period = now - last_edge;
       tau = tau - lock_gain * (2.0 * tau - period - 2.0 * lock_offset_s * 1.0e9) / 2.0;
       discharge = tau - fixed_delay();
@@ -370,6 +375,9 @@ module rx_model (
     slew_step = amp_slew_vps * Step * 1.0e-9;
     rest();
 
+    // Ramp B's latch may take either state at the operating point; the transistors' took the tripped one
+    preset(1'b1);
+
     // Steps sit half-way between whole nanoseconds, so that they never race a source update
     next_step = 0.5 * Step;
     forever begin
@@ -387,7 +395,8 @@ module rx_model (
       end
 
       // Preset while track is low, and once the line has idled past the timeout
-      if (!track || reached(now, timeout_at)) preset();
+      if (!track) preset(1'b0);
+      else if (reached(now, timeout_at)) preset(1'b1);
 
       if (reached(now, rxd_at)) rxd_edge(now);
       if (reached(now, pulse_rise_at)) pulse_starts(now);

@@ -181,15 +181,19 @@ def ratiometric_delay(values):
 
 
 def loop_delays(rises, values, presets=()):
-    """Delays that the loop's equation gives for the rxd edges, with a preset before every edge in presets
-    and after an idle gap past the timeout."""
+    """Delays that the loop's equation gives for the rxd edges, with a preset by track low before every
+    edge in presets and a preset by the timeout after an idle gap past it. The first corrected edge is
+    the third after track or en rises and the second after the timeout. Every run here raises track
+    after the start, so the first preset is one of track."""
     gain, offset, ratio = values["lock_gain"], 1e9 * values["lock_offset_s"], values["timeout_ratio"]
-    tau, count, last, delays = ratiometric_delay(values), 0, None, []
+    tau, count, last, delays, first = ratiometric_delay(values), 0, None, [], 3
     for index, rise in enumerate(rises):
-        if index in presets or (last is not None and rise - last >= ratio * tau):
-            tau, count = ratiometric_delay(values), 0
+        if index in presets:
+            tau, count, first = ratiometric_delay(values), 0, 3
+        elif last is not None and rise - last >= ratio * tau:
+            tau, count, first = ratiometric_delay(values), 0, 2
         count += 1
-        if count >= 3:
+        if count >= first:
             tau -= gain * (2 * tau - (rise - last) - 2 * offset) / 2
         last = rise
         delays.append(tau)
@@ -230,8 +234,9 @@ def test_gap_past_the_timeout_presets_and_a_shorter_one_does_not(tmp_path):
     rises, delays = sample_delays(edges)
     assert len(rises) == 30
     assert delays == pytest.approx(loop_delays(rises, values), abs=0.003)
-    # after three idle bits the loop starts again from the ratiometric delay
-    assert delays[20] == pytest.approx(tau0, abs=0.002) and delays[21] == pytest.approx(tau0, abs=0.002)
+    # after three idle bits the loop starts again from the ratiometric delay, and ramp B's last trip
+    # arms the detector at the first rxc edge
+    assert delays[20] == pytest.approx(tau0, abs=0.002) and abs(delays[21] - tau0) > 1
     # one idle bit is inside the timeout, so the next edge sees a period of two bits and lengthens tau
     assert delays[25] - delays[24] > 0.3 * 0.3 * 500
 
