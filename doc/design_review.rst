@@ -181,24 +181,24 @@ The plan was reviewed before any circuit was drawn, and again later from the spe
      - A single replica ramp of 2·Ct, reset only once it has tripped, settles at 2·τ = 1.5·T at the slow RC end, so rxc lands on the '1' falling edge.
      - high
      - Ramp B in rx_timer, reset by a one-shot on each rxc edge, and a tri-state phase-frequency detector.
-     - pending: the period-locked mode is not built yet (rx_lock in signoff/pending).
+     - lock_block (rows lock_block_delay and lock_gain) and lock (rows lock_bits and lock_delay) at every corner and both temperature ends, each from the ratiometric start. The fault of ramp B with half its units (tests/faults/ramp_b_half_units.patch) must fail lock_block_delay.
    * - R5-2
      - With the replica locked to T, the sampling delay is T/2 plus half the reset pulse and comparator delays, up to 265 ns against 260 ns.
      - medium
      - A two-stage replica counts both fixed delays twice, so they cancel down to stage mismatch.
-     - pending: the period-locked mode is not built yet.
+     - lock_block_delay and lock_delay (240 to 260 ns) at every corner and both temperature ends; the 30 mismatch samples at the RC ends are rows of benches/lock_spread.toml, run by make lock-spread outside CI and not run yet (lock-spread in signoff/pending).
    * - R5-3
      - After en the coupling recovers for 25 to 44 bits before '0' bits give rxd edges, and with en tied high nothing presets the loop capacitor.
      - medium
      - The loop capacitor is held at the ratiometric point while en, track or kick says so and after an idle timeout, and lock is counted from the first rxd edge.
-     - pending: the period-locked mode is not built yet.
+     - lock at every corner and both temperature ends: en raised after the supplies with track high, a frame, 20 us of idle line and a second frame, with lock_bits counted from the first rxd edge of each frame, and the second frame's start bit and 64 data bits read at the rxc edges (lock_frame_errors).
    * - R5-4
      - rx_lock carrying the timer's current in both modes would make the specification's rows run on a path that the chip does not have, and a replica of Ct in another cell cannot share Ct's centroid.
      - medium
      - Ramp B and its units live in rx_timer beside Ct, and rx_lock's transconductor is switched off in the ratiometric mode. Ct is now two units of 23.085 um, which leaves room for ramp B in one common-centroid array.
-     - pending: rx_lock and ramp B are not built yet; the assembly of nine leaves is not drawn yet.
+     - The specification's rows run with track low on rx_afe with rx_lock and ramp B in it, whose transconductor leaks 0.08 nA into ib at ff, 1.98 V, 125 °C with track low. pending: the assembly of nine leaves and sample_delay_lock with rx_lock extracted wait for the drawing.
    * - R5-5
      - Mismatch runs of the whole front end with the cable at three periods would add about 300 CPU-minutes to CI.
      - medium
-     - Mismatch runs go on block benches. The timer bench now takes about 2 s a sample.
-     - the CI wall and CPU time of each run, in the README.
+     - Mismatch runs go on block benches. Ramp B and rx_lock made every front-end bench about twice as slow, and a lock_block sample takes about 5 minutes, so the 30 samples at the RC ends run outside CI (make lock-spread).
+     - the CI wall and CPU time of each run, in the README; ci-time and lock-spread in signoff/pending.

@@ -178,8 +178,14 @@ def sampled_bits(time, rxc_rises, late, source_starts, vdd):
     return np.array(values)
 
 
+# The locked delay is judged from this rxd edge of each frame on, the budget's point, whatever lock_bits
+# reads, so that the band that defines lock_bits does not also pass the delay row.
+LOCKED_FROM = 25
+
+
 def lock_run(folder, vdd):
-    """lock_bits after en and after the gap, every locked delay, and the bit errors of the second frame."""
+    """lock_bits after en and after the gap, the delay of every bit from the 25th edge of each frame, and the bit
+    errors of the second frame."""
     case = stimuli.CASES["lock"]
     time, wave = measure.read_wrdata(Path(folder, "lock.dat"), ["probe", "rxd", "rxc", "rxd_late"])
     runs = frames(case["bits"], case["start_ns"])
@@ -198,9 +204,10 @@ def lock_run(folder, vdd):
             raise measure.MeasureError(f"no rxd edge in the frame {label}")
         delays = lock.bit_delays(edges, rxc_rises, period)
         first = lock.lock_bits(delays, period)
-        locked = lock.locked_delays(delays, first)
+        locked = lock.locked_delays(delays, LOCKED_FROM)
         print(f"lock: frame {label}: first rxd edge at {edges[0] / 1e-6:.2f} us, {edges.size} edges, "
-              f"locked from edge {first}, delays {np.nanmin(locked) / NS:.1f} to {np.nanmax(locked) / NS:.1f} ns")
+              f"within 10 ns of T/2 from edge {first}, delays from edge {LOCKED_FROM} "
+              f"{np.nanmin(locked) / NS:.1f} to {np.nanmax(locked) / NS:.1f} ns")
         print(f"lock_bits = {first}")
         for delay in locked:
             print(f"lock_delay_ns = {delay / NS:.3f}")
