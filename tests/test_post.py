@@ -210,3 +210,42 @@ def test_sampled_bits_read_the_late_data_at_each_clock():
     rxc = np.array([250, 1350]) * NS
     got = post.sampled_bits(time, rxc, late, [0.0, 500 * NS, 1000 * NS], 1.8)
     assert list(got) == [1, -1, 0]
+
+
+def write_lock_run(path, delays_ns, vdd=1.8):
+    """A lock.dat of the lock case: rxd 30 ns after each source edge for its high time, rxc from each rxd
+    edge plus the bit's delay to the next rxd edge, rxd_late 5 ns after rxd."""
+    case = stimuli.CASES["lock"]
+    step = 1.0
+    time = np.arange(0, 119000.0, step)
+    rxd = np.zeros_like(time)
+    rxc = np.zeros_like(time)
+    starts = [(case["start_ns"] + index * stimuli.BIT_NS, bit) for index, bit in enumerate(case["bits"])
+              if bit is not None]
+    for number, (start, bit) in enumerate(starts):
+        rise = start + 30
+        rxd[(time >= rise) & (time < rise + stimuli.HIGH_NS[bit])] = vdd
+        stop = starts[number + 1][0] + 30 if number + 1 < len(starts) else time[-1]
+        rxc[(time >= rise + delays_ns(number)) & (time < stop)] = vdd
+    late = np.interp(time - 5, time, rxd)
+    columns = [time * NS, np.zeros_like(time), time * NS, rxd, time * NS, rxc, time * NS, late]
+    columns[1] = np.full_like(time, 3.0)
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_lock_run_counts_lock_and_judges_from_the_25th_edge(tmp_path, capsys):
+    # the first six edges of each frame sit 30 ns late, then 251 ns
+    write_lock_run(tmp_path / "lock.dat", lambda n: 280.0 if n % 97 < 6 else 251.0)
+    post.lock_run(tmp_path, 1.8)
+    out = capsys.readouterr().out
+    assert re.findall(r"^lock_bits = (\d+)$", out, re.M) == ["7", "7"]
+    delays = [float(v) for v in re.findall(r"^lock_delay_ns = (\S+)$", out, re.M)]
+    assert len(delays) == 2 * (97 - 24) and min(delays) == pytest.approx(251.0, abs=1.5)
+    assert re.findall(r"^frame_bit_errors = (\d+)$", out, re.M) == ["0"]
+
+
+def test_lock_run_fails_when_a_frame_ends_out_of_lock(tmp_path, capsys):
+    # the second frame's delay jumps to 380 ns, so it ends out of the band
+    write_lock_run(tmp_path / "lock.dat", lambda n: 251.0 if n < 150 else 380.0)
+    with pytest.raises(measure.MeasureError):
+        post.lock_run(tmp_path, 1.8)

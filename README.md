@@ -142,6 +142,7 @@ Other targets:
 | `make layout` | Draws rx_amp and rx_slicer with gdstk into build/layout, with the fingers of every matched pair and their sa and sb for the diffusion-edge bench, and writes doc/rx_amp.png and doc/rx_slicer.png. |
 | `make ext` | Extracts the drawn core with Magic into build/extracted and reruns test mode at tt with it. |
 | `make crossed` | Runs each block's shortest bench at six crossed corners and the timer bench with 30 mismatch samples at the two crossed RC ends, outside CI, and writes its table into doc/crossed_corners_table.rst. |
+| `make lock-spread` | Runs lock_block with 30 mismatch samples at the two RC ends in the period-locked mode, outside CI, and writes doc/lock_spread.rst. It takes about 5 CPU-minutes a sample. |
 | `make flow` | Runs the PDK's stock OpenROAD flow on rx_logic (sky130hd) into build/flow and prints its violations, slacks at the slow and fast Liberty corners and area. |
 | `make model-ber` | Long bit-error records of the real-number model: 1e6 bits at 100 mVpp at every corner and temperature end, and an amplitude sweep at tt. The results go into doc/model_ber.rst, failed runs too. |
 | `make datasheet` | Writes doc/datasheet.md and its plots from the last `signoff run signoff/funrx.toml`. |
@@ -157,6 +158,7 @@ You need ngspice with XSPICE and its Icarus shim, Yosys, Icarus Verilog, Verilat
 | en | input | high to receive. Low powers the analog cells down and returns the framing to idle. cfg and valid are kept. |
 | rst_n | input | asynchronous reset of all logic, active low |
 | tm | input | high enables the PRBS-5 checker and holds the framing idle. Low holds the checker clear. |
+| track | input | high selects the period-locked sampling mode. Low keeps the ratiometric mode, in which every row of the specification is judged. |
 | cfg[63:0] | output | configuration word. Each bit enters cfg[0], so the first data bit of a frame ends in cfg[63]. |
 | valid | output | high once a whole frame has been taken. Only rst_n or the next start bit clears it. |
 | pass, err[3:0] | output | test-mode result and saturating error count |
