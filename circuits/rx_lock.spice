@@ -24,8 +24,12 @@ xmn_p2 preset_n kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 xmn_p3 preset_n timed_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfets of the nor3, top
 xmp_p1 preset_stack1 on_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties preset_stack1 while on_n is high, so that the node cannot float above vdd
+xmn_ep1 preset_stack1 on_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * middle of the stack
 xmp_p2 preset_stack2 kick preset_stack1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties preset_stack2 while kick is high, so that the node cannot float above vdd
+xmn_ep2 preset_stack2 kick vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * next to the output
 xmp_p3 preset_n timed_out preset_stack2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * drives the latches, the clear and the preset switch
@@ -273,10 +277,16 @@ xmn_r3c clr_n both_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 xmn_r3d clr_n both_h vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfets tripled against the stack; clr_n drives six flip-flop gates
 xmp_r3a clr_stack1 preset vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* empties clr_stack1 while preset is high, so that the node cannot float above vdd
+xmn_er3a clr_stack1 preset vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * middle of the stack
 xmp_r3b clr_stack2 armed_b clr_stack1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* empties clr_stack2 while armed_b is high, so that the node cannot float above vdd
+xmn_er3b clr_stack2 armed_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * third of the stack
 xmp_r3d clr_stack3 both_h clr_stack2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* empties clr_stack3 while both_h is high, so that the node cannot float above vdd
+xmn_er3d clr_stack3 both_h vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * next to the output
 xmp_r3c clr_n both_d clr_stack3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
@@ -294,6 +304,8 @@ xmn_a1a pending preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 xmn_a1b pending pending_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfet of the nor
 xmp_a1a pending_stack preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties pending_stack while preset is high, so that the node cannot float above vdd
+xmn_ea1a pending_stack preset vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet of the nor
 xmp_a1b pending pending_b pending_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * pending_b = nor(rst, pending)
@@ -302,6 +314,8 @@ xmn_a2a pending_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 xmn_a2b pending_b pending vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfet of the nor
 xmp_a2a pending_b_stack rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties pending_b_stack while rst is high, so that the node cannot float above vdd
+xmn_ea2a pending_b_stack rst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet of the nor
 xmp_a2b pending_b pending pending_b_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * set_seen = nor(pending_b, trip_b_n)
@@ -310,6 +324,8 @@ xmn_a3a set_seen pending_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad
 xmn_a3b set_seen trip_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfet of the nor
 xmp_a3a set_seen_stack pending_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties set_seen_stack while pending_b is high, so that the node cannot float above vdd
+xmn_ea3a set_seen_stack pending_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet of the nor
 xmp_a3b set_seen trip_b_n set_seen_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * seen = nor(preset, seen_b)
@@ -318,6 +334,8 @@ xmn_a4a seen preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 xmn_a4b seen seen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfet of the nor
 xmp_a4a seen_stack preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties seen_stack while preset is high, so that the node cannot float above vdd
+xmn_ea4a seen_stack preset vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet of the nor
 xmp_a4b seen seen_b seen_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * seen_b = nor(set_seen, seen)
@@ -326,6 +344,8 @@ xmn_a5a seen_b set_seen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.
 xmn_a5b seen_b seen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfet of the nor
 xmp_a5a seen_b_stack set_seen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties seen_b_stack while set_seen is high, so that the node cannot float above vdd
+xmn_ea5a seen_b_stack set_seen vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet of the nor
 xmp_a5b seen_b seen seen_b_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * set_armed = nor(seen_b, trip_b)
@@ -334,6 +354,8 @@ xmn_a6a set_armed seen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0
 xmn_a6b set_armed trip_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfet of the nor
 xmp_a6a set_armed_stack seen_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties set_armed_stack while seen_b is high, so that the node cannot float above vdd
+xmn_ea6a set_armed_stack seen_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet of the nor
 xmp_a6b set_armed trip_b set_armed_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * armed = nor(preset, armed_b)
@@ -342,6 +364,8 @@ xmn_a7a armed preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 xmn_a7b armed armed_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfet of the nor
 xmp_a7a armed_stack preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties armed_stack while preset is high, so that the node cannot float above vdd
+xmn_ea7a armed_stack preset vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet of the nor
 xmp_a7b armed armed_b armed_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * armed_b = nor(set_armed, armed)
@@ -350,6 +374,8 @@ xmn_a8a armed_b set_armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=
 xmn_a8b armed_b armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfet of the nor
 xmp_a8a armed_b_stack set_armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties armed_b_stack while set_armed is high, so that the node cannot float above vdd
+xmn_ea8a armed_b_stack set_armed vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet of the nor
 xmp_a8b armed_b armed armed_b_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -422,6 +448,8 @@ xmn_t1a timeout_reset_n rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 a
 xmn_t1b timeout_reset_n on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfet of the nor
 xmp_t1a timeout_reset_stack on_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties timeout_reset_stack while on_n is high, so that the node cannot float above vdd
+xmn_et1a timeout_reset_stack on_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet on rst, next to the output
 xmp_t1b timeout_reset_n rst timeout_reset_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * timeout_reset, minimum inverter
@@ -437,6 +465,8 @@ xmn_t7a ramp_reset_n timeout_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmn_t7b ramp_reset_n timed_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfet of the nor
 xmp_t7a ramp_reset_stack timed_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* empties ramp_reset_stack while timed_out is high, so that the node cannot float above vdd
+xmn_et7a ramp_reset_stack timed_out vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet on timeout_reset, next to the output
 xmp_t7b ramp_reset_n timeout_reset ramp_reset_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * ramp capacitor
@@ -474,6 +504,8 @@ xmn_t5a timed_out timeout_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf
 xmn_t5b timed_out timed_out_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfet of the nor
 xmp_t5a timed_out_stack timeout_reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties timed_out_stack while timeout_reset is high, so that the node cannot float above vdd
+xmn_et5a timed_out_stack timeout_reset vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet of the nor
 xmp_t5b timed_out timed_out_b timed_out_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * timed_out_b = nor(timeout_trip, timed_out)
@@ -482,6 +514,8 @@ xmn_t6a timed_out_b timeout_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 n
 xmn_t6b timed_out_b timed_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfet of the nor
 xmp_t6a timed_out_b_stack timeout_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* empties timed_out_b_stack while timeout_trip is high, so that the node cannot float above vdd
+xmn_et6a timed_out_b_stack timeout_trip vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * series pfet of the nor
 xmp_t6b timed_out_b timed_out timed_out_b_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
