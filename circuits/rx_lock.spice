@@ -238,6 +238,30 @@ xcn_dn4 dn4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcn_dn dn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcn_dn_b dn_b vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
+* gate stack node capacitance
+* About 60 fF on every inner node of the flip-flops' nand stacks and on preset_stack2. Left with their
+* junctions alone, these nodes were kicked up to 0.26 V below ground by the gate edges of the devices
+* around them once en rose after the supply ramps (stress bench, order 4).
+xcs_dn1_s dn1_s vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_dn2_s1 dn2_s1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_dn2_s2 dn2_s2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_dn3_s1 dn3_s1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_dn3_s2 dn3_s2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_dn4_s dn4_s vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_dn5_s dn5_s vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_dn6_s1 dn6_s1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_dn6_s2 dn6_s2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_up1_s up1_s vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_up2_s1 up2_s1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_up2_s2 up2_s2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_up3_s1 up3_s1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_up3_s2 up3_s2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_up4_s up4_s vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_up5_s up5_s vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_up6_s1 up6_s1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_up6_s2 up6_s2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_preset_stack2 preset_stack2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 * reset path
 * both_n = nand(up, dn)
 xmn_r1a both_n up both_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
