@@ -382,3 +382,6 @@ Period-locked mode in the model
 
 Cost of the track-mode devices in every front-end bench
    Ramp B and rx_lock add about 280 transistors to rx_afe, and ngspice evaluates them at every time step also with track low, where they are idle. The timing bench at tt went from 4.5 to 9.6 minutes, and a lock_block run takes several minutes, because its latches need reltol=1e-4. Device bypass would skip the idle devices, but it moved the timing bench's edges before (see the timing bench above), so it stays out. The mismatch samples of the locked delay moved to make lock-spread, and CI takes longer than before.
+
+Detector paired with the wrong trip after en at ff, 125 °C
+   At ff, 1.98 V, 125 °C the lock bench's frame after en never locked: from its 7th rxd edge the sampling delay sat at 87 ns, the loop's largest current, while the frame after the 20 us gap locked at 250 to 251 ns. The tri-state detector compares each event with the next event of the other input. While 2·τ < T, pairing each rxd edge with the trip_b of the same bit (an up pulse of 2·τ) sustains itself as well as the intended pairing of each trip_b with the next rxd edge (a down pulse of T - 2·τ), and the arming does not exclude the first. Emptying the floating stack nodes and adding node capacitance, which cured the stress bench, did not change it (eb542e7). Not fixed yet: the up flip-flop must only take an rxd edge that finds ramp B still running for the bit before it.

@@ -196,7 +196,7 @@ The plan was reviewed before any circuit was drawn, and again later from the spe
      - rx_lock carrying the timer's current in both modes would make the specification's rows run on a path that the chip does not have, and a replica of Ct in another cell cannot share Ct's centroid.
      - medium
      - Ramp B and its units live in rx_timer beside Ct, and rx_lock's transconductor is switched off in the ratiometric mode. Ct is now two units of 23.085 um, which leaves room for ramp B in one common-centroid array.
-     - The specification's rows run with track low on rx_afe with rx_lock and ramp B in it, whose transconductor leaks 0.08 nA into ib at ff, 1.98 V, 125 °C with track low. pending: the assembly of nine leaves and sample_delay_lock with rx_lock extracted wait for the drawing.
+     - The specification's rows run with track low on rx_afe with rx_lock and ramp B in it, whose transconductor leaked 0.08 nA into ib with track low in an open-loop deck at ff, 1.98 V, 125 °C, which is not committed. pending: the assembly of nine leaves and sample_delay_lock with rx_lock extracted wait for the drawing.
    * - R5-5
      - Mismatch runs of the whole front end with the cable at three periods would add about 300 CPU-minutes to CI.
      - medium

@@ -4,6 +4,8 @@ funrx is the configuration-data receiver of a single-cable intravascular ultraso
 
 The clock is recovered by a ratiometric timer. Each rising edge of the recovered data resets a MIM capacitor Ct to VDD, and a copy of the bias current VDD/(2 Rb) discharges it. A comparator raises the sampling clock when the ramp crosses VDD/2, so the sampling delay is Rb·Ct and holds no VDD. It lands near 240 ns after the data edge, where a '0' is already low and a '1' is still high.
 
+A second sampling mode, selected by the pin track, places the sampling edge at half the bit period instead. In it a delay-locked loop (rx_lock, with a second ramp in rx_timer) scales the timer's current until a replica of the sampling delay, started at each sampling edge, ends at the next data edge. It follows bit periods of 400 to 600 ns and the kit's whole RC spread. Every row of the specification is judged with track low.
+
 ```
              Cc     Rin                Rf || Cf
   cable ----||----/\/\/--+-------------/\/\/-----+
@@ -17,23 +19,25 @@ The clock is recovered by a ratiometric timer. Each rising edge of the recovered
 
 ## Results
 
-Every figure below comes from the CI run of commit ab9ac1b: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. funrx and core ended in SIGNOFF PASS, and frontend in SIGNOFF OPEN with only its undrawn cells pending. python/results_table.py wrote the first table from the funrx run's spec folder. In that run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. signoff itself labels every funrx figure "schematic", because some cells of each bench are. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The model rows come from the real-number model in model/, whose parameters come from block runs at the same corner, and the flow rows from the routed layout of the stock OpenROAD flow.
+The table below comes from the CI run of commit b861b56: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. That run did not pass. funrx ended in SIGNOFF FAIL, because soa_overvoltage read up to 406.1 mV in the stress bench's fourth order (en raised after the ramps), at nodes of rx_lock's latches that floated as en rose, and because the lock bench at ff, 1.98 V, 125 °C did not lock after en. core ended in SIGNOFF FAIL, because its configuration did not include rx_lock, which rx_afe now holds, so its offset bench could not run. frontend ended in SIGNOFF OPEN with only its undrawn cells pending. Commits 1727c76 and eb542e7 empty rx_lock's stacked pfet nodes, put about 60 fF on the inner nodes of its flip-flops, and include rx_lock in core.toml. With them, `signoff sim signoff/funrx.toml stress` at every corner reads at most 72.4 mV of overvoltage in the fourth order. No CI run of those commits was made, so the table keeps the failing figures of b861b56, and signoff/pending lists what is still open.
+
+python/results_table.py wrote the table from the funrx run's spec folder. In that run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The model rows come from the real-number model in model/, whose parameters come from block runs at the same corner, and the flow rows from the routed layout of the stock OpenROAD flow.
 
 | Row | Limit | tt | ss, 1.62 V | ff, 1.98 V | Netlist |
 | --- | --- | --- | --- | --- | --- |
 | decode_errors | at most 0 | 0 |  |  | core extracted, the rest schematic |
 | testmode_errors | at most 0 | 0 | 0 | 0 | core extracted, the rest schematic |
 | testmode_pass | at least 1 | 1 | 1 | 1 | core extracted, the rest schematic |
-| sample_delay | 165 to 335 ns | 231.4 to 231.8 at -40 °C / 253.9 to 254.5 at 125 °C | 296.8 to 297.2 at -40 °C / 320.4 to 320.9 at 125 °C | 177.1 to 177.6 at -40 °C / 194.5 to 195.7 at 125 °C | core extracted, the rest schematic |
-| sample_delay_stretch (stretch) | 200 to 300 ns | 231.4 to 231.8 at -40 °C / 253.9 to 254.5 at 125 °C | 296.8 to 297.2 at -40 °C / 320.4 to 320.9 at 125 °C | 177.1 to 177.6 at -40 °C / 194.5 to 195.7 at 125 °C | core extracted, the rest schematic |
+| sample_delay | 165 to 335 ns | 231.4 to 231.8 at -40 °C / 253.6 to 254.5 at 125 °C | 296.8 to 297.2 at -40 °C / 320.3 to 320.9 at 125 °C | 177.3 to 177.6 at -40 °C / 194.6 to 195.7 at 125 °C | core extracted, the rest schematic |
+| sample_delay_stretch (stretch) | 200 to 300 ns | 231.4 to 231.8 at -40 °C / 253.6 to 254.5 at 125 °C | 296.8 to 297.2 at -40 °C / 320.3 to 320.9 at 125 °C | 177.3 to 177.6 at -40 °C / 194.6 to 195.7 at 125 °C | core extracted, the rest schematic |
 | amp_phase_margin | at least 55 deg | 70.09 at -40 °C / 67.42 at 125 °C | 74.32 at -40 °C / 71.62 at 125 °C | 63.63 at -40 °C / 62.01 at 125 °C | core extracted, the rest schematic |
-| bias_phase_margin | at least 50 deg | 63.72 at -40 °C / 72.82 at 125 °C | 66.96 at -40 °C / 75.09 at 125 °C | 60.56 at -40 °C / 70.59 at 125 °C | schematic |
+| bias_phase_margin | at least 50 deg | 65.59 at -40 °C / 74.05 at 125 °C | 68.49 at -40 °C / 76.09 at 125 °C | 62.77 at -40 °C / 72.06 at 125 °C | schematic |
 | startup_first_bit | at least 1 | 1 | 1 | 1 | core extracted, the rest schematic |
-| bias_startup | at most 50 us | 5.982 to 9.41 at -40 °C / 6.511 to 9.613 at 125 °C | 7.59 to 9.103 at -40 °C / 8.236 to 9.616 at 125 °C | 4.537 to 9.49 at -40 °C / 4.933 to 9.598 at 125 °C | schematic |
-| offset | -20 to 20 mV | -5.899 to 6.301 (mean ± 3 sigma) |  |  | core extracted, the rest schematic |
-| hysteresis | at most 8 mV | 3.831 to 6.059 (30 samples) |  |  | core extracted, the rest schematic |
-| supply_current | at most 600 uA | 157 |  |  | core extracted, the rest schematic |
-| model_delay | -15 to 15 ns | 10.78 | -9.999 | -10.02 | model against transistors, core extracted, the rest schematic |
+| bias_startup | at most 50 us | 5.987 to 9.416 at -40 °C / 6.522 to 9.627 at 125 °C | 7.596 to 9.116 at -40 °C / 8.25 to 9.633 at 125 °C | 4.541 to 9.496 at -40 °C / 4.942 to 9.609 at 125 °C | schematic |
+| offset | -20 to 20 mV | -7.118 to 6.204 (mean ± 3 sigma) |  |  | core extracted, the rest schematic |
+| hysteresis | at most 8 mV | 4.037 to 6.481 (30 samples) |  |  | core extracted, the rest schematic |
+| supply_current | at most 600 uA | 157.2 |  |  | core extracted, the rest schematic |
+| model_delay | -15 to 15 ns | 10.68 | -10.1 | -10.17 | model against transistors, core extracted, the rest schematic |
 | model_ber (stretch) | at most 0.0001 | 0 | 0 | 0 | model |
 | model_ber_bits (stretch) | at least 100000 | 1e+05 | 1e+05 | 1e+05 | model |
 | logic_bench | at most 0 | 0 |  |  | model with the RTL, and the synthesised netlist, in Icarus |
@@ -42,17 +46,30 @@ Every figure below comes from the CI run of commit ab9ac1b: one `signoff run` of
 | flow_setup_slack | at least 0 ns | 17.63 |  |  | routed layout of the stock flow |
 | flow_hold_slack | at least 0 ns | 0.206 |  |  | routed layout of the stock flow |
 | flow_derate | at least 5 % | 5 |  |  | routed layout of the stock flow |
-| coupling_tau | at least 4 us | 6.224 at -40 °C / 6.732 at 125 °C | 7.849 at -40 °C / 8.98 at 125 °C | 4.865 at -40 °C / 5.273 at 125 °C | core extracted, the rest schematic |
-| coupling_droop | at most 10 % | 6.308 at -40 °C / 6.059 at 125 °C | 4.399 at -40 °C / 2.38 at 125 °C | 7.916 at -40 °C / 7.514 at 125 °C | core extracted, the rest schematic |
-| cable_rxd_delay | 0 to 60 ns | 5.57 to 37.56 at -40 °C / 20.63 to 43.72 at 125 °C | 20.14 to 47.04 at -40 °C / 23.32 to 53.66 at 125 °C | 6.14 to 30.39 at -40 °C / 17.67 to 35.56 at 125 °C | core extracted, the rest schematic |
-| sample_guard | at least 20 ns | 73.26 to 161.1 at -40 °C / 86.29 to 143.7 at 125 °C | 70.52 to 179.2 at -40 °C / 45.95 to 203.5 at 125 °C | 28.7 to 211 at -40 °C / 40.5 to 196.7 at 125 °C | core extracted, the rest schematic |
-| timer_sample_delay | 165 to 335 ns | 229.3 to 234.2 (30 samples) at -40 °C / 251.7 to 256.9 (30 samples) at 125 °C | 293.9 to 300.2 (30 samples) at -40 °C / 317.1 to 324.3 (30 samples) at 125 °C | 175.8 to 179.4 (30 samples) at -40 °C / 193.4 to 197.5 (30 samples) at 125 °C | schematic |
-| timer_sample_sigma | at most 0.008 | 0.005622 (sigma/mean) at -40 °C / 0.005036 (sigma/mean) at 125 °C | 0.005674 (sigma/mean) at -40 °C / 0.005505 (sigma/mean) at 125 °C | 0.005104 (sigma/mean) at -40 °C / 0.004459 (sigma/mean) at 125 °C | schematic |
+| coupling_tau | at least 4 us | 6.226 at -40 °C / 6.732 at 125 °C | 7.849 at -40 °C / 8.98 at 125 °C | 4.867 at -40 °C / 5.273 at 125 °C | core extracted, the rest schematic |
+| coupling_droop | at most 10 % | 6.287 at -40 °C / 6.065 at 125 °C | 4.401 at -40 °C / 2.385 at 125 °C | 7.912 at -40 °C / 7.518 at 125 °C | core extracted, the rest schematic |
+| cable_rxd_delay | 0 to 60 ns | 5.56 to 37.55 at -40 °C / 20.64 to 43.71 at 125 °C | 20.14 to 47.04 at -40 °C / 23.32 to 53.66 at 125 °C | 6.14 to 30.37 at -40 °C / 17.66 to 35.52 at 125 °C | core extracted, the rest schematic |
+| sample_guard | at least 20 ns | 73.25 to 161.1 at -40 °C / 86.28 to 143.6 at 125 °C | 70.46 to 179.2 at -40 °C / 46.02 to 203.7 at 125 °C | 28.73 to 210.5 at -40 °C / 40.78 to 196.8 at 125 °C | core extracted, the rest schematic |
+| timer_sample_delay | 165 to 335 ns | 229.6 to 235.1 (30 samples) at -40 °C / 252 to 257.7 (30 samples) at 125 °C | 294.2 to 301.4 (30 samples) at -40 °C / 318.2 to 325.4 (30 samples) at 125 °C | 176.2 to 179.9 (30 samples) at -40 °C / 193.8 to 198 (30 samples) at 125 °C | schematic |
+| timer_sample_sigma | at most 0.008 | 0.005359 (sigma/mean) at -40 °C / 0.004627 (sigma/mean) at 125 °C | 0.005567 (sigma/mean) at -40 °C / 0.005107 (sigma/mean) at 125 °C | 0.004798 (sigma/mean) at -40 °C / 0.003905 (sigma/mean) at 125 °C | schematic |
 | hysteresis_static | 0 to 8 mV | 0.01559 |  |  | schematic |
 | startup_en_first_bit | at least 1 | 1 | 1 | 1 | core extracted, the rest schematic |
-| soa_overvoltage | at most 100 mV | 0 to 49.8 at -40 °C / 0 to 46.3 at 125 °C | 0 to 59.8 at -40 °C / 0 to 45.8 at 125 °C | 0 to 65.6 at -40 °C / 0 to 67.3 at 125 °C | core extracted, the rest schematic |
-| soa_forward | at most 300 mV | 0 to 49.7 at -40 °C / 0 to 43.8 at 125 °C | 0 to 59.8 at -40 °C / 0 to 45.8 at 125 °C | 0 to 65.6 at -40 °C / 0 to 48.5 at 125 °C | core extracted, the rest schematic |
-| soa_forward_ramp | at most 600 mV | 404.4 to 500.8 at -40 °C / 256.4 to 433.2 at 125 °C | 450.7 to 519.3 at -40 °C / 308.1 to 450 at 125 °C | 325 to 481.8 at -40 °C / 199.5 to 414.9 at 125 °C | core extracted, the rest schematic |
+| soa_overvoltage | at most 100 mV | 8.6 to 406.1 at -40 °C / 0 to 259.3 at 125 °C | 9.6 to 367.8 at -40 °C / 0 to 202 at 125 °C | 0.1 to 200.2 at -40 °C / 0.1 to 248 at 125 °C | core extracted, the rest schematic |
+| soa_forward | at most 300 mV | 8.7 to 406.4 at -40 °C / 0 to 262.9 at 125 °C | 9.6 to 367.8 at -40 °C / 0 to 203.2 at 125 °C | 3.4 to 200.6 at -40 °C / 0 to 254.4 at 125 °C | core extracted, the rest schematic |
+| soa_forward_ramp | at most 600 mV | 404.6 to 500.8 at -40 °C / 256.3 to 433.2 at 125 °C | 450.8 to 519.3 at -40 °C / 308.1 to 450 at 125 °C | 325.4 to 481.8 at -40 °C / 199.5 to 414.9 at 125 °C | core extracted, the rest schematic |
+| lock_bits | at most 24 | no figure | | | |
+| lock_delay | 240 to 260 ns | no figure | | | |
+| lock_frame_errors | at most 0 | no figure | | | |
+| sample_delay_stretch_track | 200 to 300 ns | no figure | | | |
+| testmode_track_errors | at most 0 | 0 | 0 | 0 | core extracted, the rest schematic |
+| testmode_track_pass | at least 1 | 1 | 1 | 1 | core extracted, the rest schematic |
+| mode_change_errors | at most 0 | 0 |  |  | core extracted, the rest schematic |
+| mode_change_pass | at least 1 | 1 |  |  | core extracted, the rest schematic |
+| mode_change_stray_rxc | at most 0 | 0 |  |  | core extracted, the rest schematic |
+| mode_change_double_rxc | at most 0 | 0 |  |  | core extracted, the rest schematic |
+| lock_block_delay | 240 to 260 ns | 250.6 to 250.7 at -40 °C / 250.7 to 250.8 at 125 °C | 251.2 to 251.4 at -40 °C / 251.3 to 251.3 at 125 °C | 250.2 to 250.3 at -40 °C / 250.2 at 125 °C | schematic |
+| lock_gain | 0.15 to 0.6 | 0.3012 to 0.308 at -40 °C / 0.3461 to 0.3464 at 125 °C | 0.2077 to 0.212 at -40 °C / 0.2405 to 0.2435 at 125 °C | 0.3992 to 0.4053 at -40 °C / 0.4908 to 0.5097 at 125 °C | schematic |
+| lock_period | 0.95 to 1.05 | 1.002 to 1.004 | 1.005 to 1.011 | 1 to 1.002 | schematic |
 | rtl_logic_failures | at most 0 | 0 |  |  | RTL in Icarus |
 | rtl_logic_checks | at least 16 | 16 |  |  | RTL in Icarus |
 | testmode_errors_ss_125C | at most 0 |  | 0 |  | core extracted, the rest schematic |
@@ -61,12 +78,18 @@ Every figure below comes from the CI run of commit ab9ac1b: one `signoff run` of
 | testmode_pass_ff_n40C | at least 1 |  |  | 1 | core extracted, the rest schematic |
 | startup_first_bit_ss_125C | at least 1 |  | 1 |  | core extracted, the rest schematic |
 | startup_en_first_bit_ss_125C | at least 1 |  | 1 |  | core extracted, the rest schematic |
+| model_lock_bits | -2 to 2 | 1 | -1 | -1 | core extracted, the rest schematic |
+| model_lock_delay | -5 to 5 ns | -3.641 | -3.566 | 3.337 | core extracted, the rest schematic |
+
+lock_bits, lock_delay, lock_frame_errors and sample_delay_stretch_track hold no figure, because one of their six runs (ff, 1.98 V, 125 °C) gave none; the section on the period-locked mode gives the other five.
 
 Where a cell holds two figures, they are at -40 °C and at 125 °C. A range gives the least and the greatest figure of the run, over the bits, the samples or the four ramp orders of the stress bench. The locked testmode and startup rows run at each corner's own temperature, and the rows ending in _ss_125C and _ff_n40C run the whole receiver at the other end. bias_startup gives the settling time from en rising and from the start of the 10 us supply ramp. sample_delay_stretch is a stretch row and gates nothing: the RC spread of the PDK alone is wider than its window, so it stays unmet at ss and ff. model_ber and model_ber_bits are stretch rows too, and are met. hysteresis_static is rx_slicer's width on a 0.02 mV/us ramp, recorded beside the offset bench's hysteresis, which also holds the slicer's delay on its triangle.
 
-The supply current at tt is 157.0 uA. Of this, 153.6 uA is the analog front end, from ngspice's supply current over the frame in the co-simulated run, and 3.4 uA is the logic, from a run of the synthesised netlist on the PDK's transistor-level cells driven by the same run's own rxc, rxd_late and control waveforms over its busiest 10 us.
+The supply current at tt was 157.0 uA in the CI run of commit ab9ac1b, before ramp B and rx_lock, and is 157.2 uA in that of b861b56 with track low. In the earlier run, 153.6 uA was the analog front end, from ngspice's supply current over the frame in the co-simulated run, and 3.4 uA is the logic, from a run of the synthesised netlist on the PDK's transistor-level cells driven by the same run's own rxc, rxd_late and control waveforms over its busiest 10 us.
 
 ### Sampling clock
+
+The figures of this section and of the sections on the model and on the drawn core come from the CI run of commit ab9ac1b, before ramp B and rx_lock were added. The table above and the next section hold those of b861b56.
 
 The timer bench (rx_edge and rx_timer with the reference and bias, rxd from a kit buffer) runs 30 mismatch samples at every corner and both temperature ends. Each sample's figure below is the mean delay of its four bits, and timer_sample_delay holds every bit of every sample.
 
@@ -82,6 +105,42 @@ The timer bench (rx_edge and rx_timer with the reference and bias, rxd from a ki
 The timer's sigma is 0.45 to 0.57% of the delay, against the 0.8% of the timing budget. Its 3-sigma ends lie 9.0 ns inside 335 ns (ss, 125 °C) and 9.9 ns inside 165 ns (ff, -40 °C). At the crossed RC ends, `make crossed` reads 318.7 ns mean and 1.53 ns sigma (ff transistors with res and cap high, 1.98 V, 125 °C) and 185.5 ns mean and 0.94 ns sigma (ss transistors with res and cap low, 1.62 V, -40 °C), from 30 samples each (doc/crossed_corners.rst).
 
 The timing bench sends 32 '0' bits, 32 mixed bits, 32 '1' bits and 32 '0' bits through the cable at 200 mVpp. Over the locked corners and both temperature ends it reads a sampling delay of 177.1 ns (ff, -40 °C) to 320.9 ns (ss, 125 °C), and from the probe-end edge of the cable the sampling edge lies 183.7 to 374.3 ns into the bit. The guard from each sampling edge to the nearest falling edge of rxd_late, the logic's own input, is at least 28.7 ns (ff, -40 °C, on a '0'). To rxd it is at least 33.5 ns there and 35.6 ns at ss, 125 °C, at the end of the run of '1' bits.
+
+### Period-locked mode
+
+With track high, a delay-locked loop sets the timer's discharge current so that the sampling edge lands at half the bit period. Ramp B in rx_timer, a copy of the timer's ramp reset by a copy of rx_edge's one-shot on each rxc edge, trips two sampling delays after the data edge. rx_lock's phase-frequency detector compares that trip with the next rxd edge, its charge pump moves the loop capacitor, and a degenerated transconductor adds to or takes from the timer's current. The loop capacitor is held at vref, the ratiometric point, while track or en is low, while the bias starts and after an idle timeout of about 4.6 to 5.6 sampling delays, so every frame starts from the ratiometric delay. With track low the transconductor carries no current.
+
+lock_block (rx_edge, rx_timer and rx_lock with the reference and bias, rxd from a kit buffer) in the CI run of commit b861b56 (schematic):
+
+| Corner | Temperature | Locked delay at 500 ns | K, step to 450 ns and back | Delay over T/2 at 400 and 600 ns |
+| --- | --- | --- | --- | --- |
+| tt, 1.8 V | -40 °C | 250.6 to 250.7 ns | 0.301, 0.308 | 1.004 and 1.002 (27 °C) |
+| tt, 1.8 V | 125 °C | 250.7 to 250.8 ns | 0.346, 0.346 | |
+| ss, 1.62 V | -40 °C | 251.2 to 251.4 ns | 0.208, 0.212 | 1.007 to 1.011 and 1.005 (-40 °C) |
+| ss, 1.62 V | 125 °C | 251.3 ns | 0.241, 0.244 | |
+| ff, 1.98 V | -40 °C | 250.2 to 250.3 ns | 0.399, 0.405 | 1.002 and 1.000 (125 °C) |
+| ff, 1.98 V | 125 °C | 250.2 ns | 0.491, 0.510 | |
+
+The lock bench runs rx_afe through the cable at 200 mVpp with track high: en raised after the supplies, a frame, 20 us of idle line and a second frame. lock_bits counts rxd edges from the first of each frame to the first bit from which every delay stays within 250 ± 10 ns, and the delay is judged on every bit from the 25th edge of each frame. In the same CI run:
+
+| Corner | Temperature | lock_bits after en, after the gap | Delay from the 25th edge | Second frame's bits wrong | Supply current of rx_afe |
+| --- | --- | --- | --- | --- | --- |
+| tt, 1.8 V | -40 °C | 2, 1 | 250.5 to 251.0 ns | 0 | 206.4 uA |
+| tt, 1.8 V | 125 °C | 1, 1 | 250.1 to 251.4 ns | 0 | 197.1 uA |
+| ss, 1.62 V | -40 °C | 11, 10 | 250.9 to 251.5 ns | 0 | 172.9 uA |
+| ss, 1.62 V | 125 °C | 9, 8 | 251.4 to 251.9 ns | 0 | 163.4 uA |
+| ff, 1.98 V | -40 °C | 7, 5 | 250.1 to 250.7 ns | 0 | 251.6 uA |
+| ff, 1.98 V | 125 °C | no lock after en (87 ns from the 7th edge on); 8 after the gap | 250 to 251 ns in the second frame | | |
+
+At ff, 1.98 V, 125 °C the loop ran to its largest current after en and held the sampling edge at 87 ns, while the second frame, which starts from the timeout's preset, locked. Its stress runs with en raised after the ramps also showed nodes of rx_lock's latches kicked past the rails (below), which points at the same cause: latch nodes that float while en rises. The supply current in the track mode is that of rx_afe alone over the locked part of the second frame; in the ratiometric mode the whole receiver draws 157.2 uA at tt (supply_current).
+
+With track high from the start, the tester's run passes at every corner (testmode_track_errors 0, testmode_track_pass 1). With track raised at 24.1 us and lowered at 36.3 us, inside PRBS bits, it passes at tt with no rxc edge that no rxd edge explains and no rxd edge with two rxc edges. model_lock compares the model with rx_afe on transistors on a frame from a settled front end: the lock bits differ by 1, -1 and -1 and the locked delays by at most -3.6, -3.6 and +3.3 ns at tt, ss and ff. The stretch window of 200 to 300 ns, which the ratiometric mode misses at ss and ff, is met by every locked bit of the lock bench where it locked (sample_delay_stretch_track, a stretch row).
+
+Sampling delay of every rxd edge of the frame after en and of the frame after the 20 us gap, track high, at the two RC ends (lock bench, schematic with the core extracted, CI run of commit b861b56; python/datasheet.py drew it):
+
+![Lock at the RC ends](doc/datasheet_lock.png)
+
+doc/datasheet.md was not rewritten from this run, because its table of both modes needs the lock bench at every corner and temperature end. It still holds the run of commit ab9ac1b, before the period-locked mode.
 
 ### Model, logic and flow
 
@@ -128,7 +187,7 @@ On a fresh machine two commands do all the set-up. Each installs the Python pack
 | `make sim` | Synthesises the logic and runs the whole receiver on transistors in ngspice: a 64-bit frame through the cable model. `CORNER` (tt, ss or ff, default tt), `VDD` and `T` select the corner. |
 | `make test` | Runs the tests (pytest) and `signoff run` on each configuration in signoff/, the tests and the short configurations beside signoff/funrx.toml, then prints their logs and signoff/pending. |
 
-On 8 cores `make test` takes 20 to 30 minutes, depending on how fast the machine runs that day. The CI run of commit ab9ac1b took 20 min 4 s, with 130 CPU-minutes in all (128.8 user and 1.4 system). That of commit bf4c4b8, whose figures were the same, took 22 min 0 s and 144 CPU-minutes.
+On 8 cores `make test` now takes about an hour. The CI run of commit b861b56 took 65 min 19 s, with 445 CPU-minutes in all (443.5 user and 1.9 system), against 20 min 4 s and 130 CPU-minutes for that of commit ab9ac1b, before the period-locked mode. Ramp B and rx_lock add about 280 transistors that ngspice evaluates at every time step of every front-end bench, also with track low, and the new benches (lock, lock_block, model_lock and test mode with track high) add their own runs.
 
 Other targets:
 
