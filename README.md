@@ -19,7 +19,7 @@ A second sampling mode, selected by the pin track, places the sampling edge at h
 
 ## Results
 
-The table below comes from the CI run of commit b861b56: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. That run did not pass. funrx ended in SIGNOFF FAIL, because soa_overvoltage read up to 406.1 mV in the stress bench's fourth order (en raised after the ramps), at nodes of rx_lock's latches that floated as en rose, and because the lock bench at ff, 1.98 V, 125 °C did not lock after en. core ended in SIGNOFF FAIL, because its configuration did not include rx_lock, which rx_afe now holds, so its offset bench could not run. frontend ended in SIGNOFF OPEN with only its undrawn cells pending. Commits 1727c76 and eb542e7 empty rx_lock's stacked pfet nodes, put about 60 fF on the inner nodes of its flip-flops, and include rx_lock in core.toml. With them, `signoff sim signoff/funrx.toml stress` at every corner reads at most 72.4 mV of overvoltage in the fourth order. No CI run of those commits was made, so the table keeps the failing figures of b861b56, and signoff/pending lists what is still open.
+The table below comes from the CI run of commit b861b56: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. That run did not pass. funrx ended in SIGNOFF FAIL, because soa_overvoltage read up to 406.1 mV in the stress bench's fourth order (en raised after the ramps), at nodes of rx_lock's latches that floated as en rose, and because the lock bench at ff, 1.98 V, 125 °C did not lock after en. core ended in SIGNOFF FAIL, because its configuration did not include rx_lock, which rx_afe now holds, so its offset bench could not run. frontend ended in SIGNOFF OPEN with only its undrawn cells pending. Commits 1727c76 and eb542e7 empty rx_lock's stacked pfet nodes, put about 60 fF on the inner nodes of its flip-flops, and include rx_lock in core.toml. With them, `signoff sim signoff/funrx.toml stress` at every corner reads at most 72.4 mV of overvoltage in the fourth order. The lock bench at ff, 1.98 V, 125 °C still does not lock after en on eb542e7. No CI run of those commits was made, so the table keeps the figures of b861b56, and signoff/pending lists what is still open.
 
 python/results_table.py wrote the table from the funrx run's spec folder. In that run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The model rows come from the real-number model in model/, whose parameters come from block runs at the same corner, and the flow rows from the routed layout of the stock OpenROAD flow.
 
@@ -132,7 +132,7 @@ The lock bench runs rx_afe through the cable at 200 mVpp with track high: en rai
 | ff, 1.98 V | -40 °C | 7, 5 | 250.1 to 250.7 ns | 0 | 251.6 uA |
 | ff, 1.98 V | 125 °C | no lock after en (87 ns from the 7th edge on); 8 after the gap | 250 to 251 ns in the second frame | | |
 
-At ff, 1.98 V, 125 °C the loop ran to its largest current after en and held the sampling edge at 87 ns, while the second frame, which starts from the timeout's preset, locked. Its stress runs with en raised after the ramps also showed nodes of rx_lock's latches kicked past the rails (below), which points at the same cause: latch nodes that float while en rises. The supply current in the track mode is that of rx_afe alone over the locked part of the second frame; in the ratiometric mode the whole receiver draws 157.2 uA at tt (supply_current).
+At ff, 1.98 V, 125 °C the loop ran to its largest current after en and held the sampling edge at 87 ns, while the second frame, which starts from the timeout's preset, locked. The same run on commit eb542e7, whose latch nodes no longer float, still does not lock there. While 2·τ < T the detector can pair each rxd edge with the trip_b of the same bit, an up state that sustains itself, and the arming does not yet exclude it (design notes). lock_bits, lock_delay and lock_frame_errors are in signoff/pending for it. The supply current in the track mode is that of rx_afe alone over the locked part of the second frame; in the ratiometric mode the whole receiver draws 157.2 uA at tt (supply_current).
 
 With track high from the start, the tester's run passes at every corner (testmode_track_errors 0, testmode_track_pass 1). With track raised at 24.1 us and lowered at 36.3 us, inside PRBS bits, it passes at tt with no rxc edge that no rxd edge explains and no rxd edge with two rxc edges. model_lock compares the model with rx_afe on transistors on a frame from a settled front end: the lock bits differ by 1, -1 and -1 and the locked delays by at most -3.6, -3.6 and +3.3 ns at tt, ss and ff. The stretch window of 200 to 300 ns, which the ratiometric mode misses at ss and ff, is met by every locked bit of the lock bench where it locked (sample_delay_stretch_track, a stretch row).
 
