@@ -331,7 +331,7 @@ xmp_q1 up_n up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 xmn_q2 dn_n dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet of the down inverter
 xmp_q2 dn_n dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* pump reference, alpha*(I + c*I_net/2), alpha 0.08 and c about 1.3
+* pump reference, alpha*(I + c*I_net/2), alpha 0.08 and c about 1.5
 * A pump current of alpha*I gives a loop gain K = T*Gm*alpha/Cl that follows 1/(1 + x), so it spans the
 * whole T/RC spread of 2.7 and more. Adding part of I_net = 2*(I_1 - I_t) flattens it over x from
 * -0.41 to 0.64. The sum stays positive down to x = -0.6, beyond the range the loop needs.
