@@ -335,8 +335,8 @@ xmp_q2 dn_n dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 * A pump current of alpha*I gives a loop gain K = T*Gm*alpha/Cl that follows 1/(1 + x), so it spans the
 * whole T/RC spread of 2.7 and more. Adding part of I_net = 2*(I_1 - I_t) flattens it over x from
 * -0.41 to 0.64. The sum stays positive down to x = -0.6, beyond the range the loop needs.
-* alpha*I: copy of xmn_d at its L. W 1 keeps alpha within 3% of typical at both RC ends (W 0.5 moved
-* by 8%), and it adds little to ib's capacitance.
+* alpha*I: copy of xmn_d at its L. W 1 keeps alpha within 3% of typical at both RC ends and 10% at
+* the others (W 0.5: 15%), and it adds little to ib's capacitance.
 xmn_pic pump_i ib pump_i_foot vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * enable of the copy, because ib is live in the ratiometric mode
 xmn_pie pump_i_foot on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -381,7 +381,7 @@ xmn_usp up_source up_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 
 * idle timeout
 * The ramp is reset to vdd by every rst pulse and discharged by 1/40 of rx_bias's copy, so it crosses
-* vref about 4.5 ratiometric delays after the last edge at every corner.
+* vref 4.5 to 5.5 ratiometric delays after the last edge at every corner.
 * latch clear = rst or off; timeout_reset_n = nor(rst, on_n), minimum logic
 xmn_t1a timeout_reset_n rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor pull-down on on_n
