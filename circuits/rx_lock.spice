@@ -64,7 +64,7 @@ xmn_lp2 drain2 vref source2 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 nf=1 ad=4.3
 xrdeg1 source1 source_mid vss sky130_fd_pr__res_high_po_0p35 l=45
 xrdeg2 source_mid source2 vss sky130_fd_pr__res_high_po_0p35 l=45
 * Diode of I_a, lvt at L 1 for a low VSG, so that xmn_lp1 stays saturated with ctl 0.3 V under vdd
-* at ss, 1.62 V, 125 C. At L 2 the pair entered triode there, and the loop gain fell by a fifth.
+* at ss, 1.62 V, 125 C. At L 2 the pair entered triode there, and Gm fell by 13%.
 xmp_ld drain1 drain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * ties the mirror gates to vdd while off
 xmp_ldo drain1 on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -76,9 +76,9 @@ xmp_las ib on_n source_a vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.5
 xmn_lbs ib on drain2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feed-forward from ctl to ib
-* ib's own pole (its gate capacitance over xmn_d's gm, 50 to 100 ns) held back each correction by
-* up to half a bit, which lowered the loop gain at the slow RC end and raised it at the fast end. A
-* capacitor of about Gm/gm of xmn_d times ib's capacitance steps ib at once by its final change.
+* ib's own pole (its gate capacitance over xmn_d's gm, 50 to 100 ns) delays each correction by a good
+* part of a bit. A capacitor of about Gm/gm of xmn_d times ib's capacitance steps ib at once by most
+* of its final change.
 xcff1 feed ctl sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xcff2 feed ctl sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * Joins it to ib in the track mode, lvt on both sides, so that it passes ib's 0.9 to 1.1 V at 1.62 V
