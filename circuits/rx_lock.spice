@@ -68,7 +68,7 @@ xmn_lp2 drain2 vref source2 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 nf=1 ad=4.3
 xrdeg1 source1 source_mid vss sky130_fd_pr__res_high_po_0p35 l=45
 xrdeg2 source_mid source2 vss sky130_fd_pr__res_high_po_0p35 l=45
 * Diode of I_a, lvt at L 1 for a low VSG, so that xmn_lp1 stays saturated with ctl 0.3 V under vdd
-* at ss, 1.62 V, 125 C. At L 2 the pair entered triode there, and the loop gain fell by a fifth.
+* at ss, 1.62 V, 125 C. At L 2 the pair entered triode there, and Gm fell by 13%.
 xmp_ld drain1 drain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * ties the mirror gates to vdd while off
 xmp_ldo drain1 on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -80,9 +80,9 @@ xmp_las ib on_n source_a vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.5
 xmn_lbs ib on drain2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feed-forward from ctl to ib
-* ib's own pole (its gate capacitance over xmn_d's gm, 50 to 100 ns) held back each correction by
-* up to half a bit, which lowered the loop gain at the slow RC end and raised it at the fast end. A
-* capacitor of about Gm/gm of xmn_d times ib's capacitance steps ib at once by its final change.
+* ib's own pole (its gate capacitance over xmn_d's gm, 50 to 100 ns) delays each correction by a good
+* part of a bit. A capacitor of about Gm/gm of xmn_d times ib's capacitance steps ib at once by most
+* of its final change.
 xcff1 feed ctl sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xcff2 feed ctl sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * Joins it to ib in the track mode, lvt on both sides, so that it passes ib's 0.9 to 1.1 V at 1.62 V
@@ -415,12 +415,12 @@ xmp_q1 up_n up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 xmn_q2 dn_n dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet of the down inverter
 xmp_q2 dn_n dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* pump reference, alpha*(I + c*I_net/2), alpha 0.08 and c about 1.3
+* pump reference, alpha*(I + c*I_net/2), alpha 0.08 and c about 1.5
 * A pump current of alpha*I gives a loop gain K = T*Gm*alpha/Cl that follows 1/(1 + x), so it spans the
 * whole T/RC spread of 2.7 and more. Adding part of I_net = 2*(I_1 - I_t) flattens it over x from
 * -0.41 to 0.64. The sum stays positive down to x = -0.6, beyond the range the loop needs.
-* alpha*I: copy of xmn_d at its L. W 1 keeps alpha within 3% of typical at both RC ends (W 0.5 moved
-* by 8%), and it adds little to ib's capacitance.
+* alpha*I: copy of xmn_d at its L. W 1 keeps alpha within 3% of typical at both RC ends and 10% at
+* the others (W 0.5: 15%), and it adds little to ib's capacitance.
 xmn_pic pump_i ib pump_i_foot vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * enable of the copy, because ib is live in the ratiometric mode
 xmn_pie pump_i_foot on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -465,7 +465,7 @@ xmn_usp up_source up_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 
 * idle timeout
 * The ramp is reset to vdd by every rst pulse and discharged by 1/40 of rx_bias's copy, so it crosses
-* vref about 4.5 ratiometric delays after the last edge at every corner.
+* vref 4.5 to 5.5 ratiometric delays after the last edge at every corner.
 * latch clear = rst or off; timeout_reset_n = nor(rst, on_n), minimum logic
 xmn_t1a timeout_reset_n rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor pull-down on on_n
