@@ -280,8 +280,8 @@ xmn_r2 both_d both_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 * pfet of the inverter
 xmp_r2 both_d both_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * Stretch the clear by about 8 ns after both_d falls, with a fast pull-down and a slow poly and MIM
-* pull-up. A clear of 1.5 ns that ended while trip_b was still high left the down flip-flop to set
-* on trip_b's fall (tt, in rx_afe), and the loop ran away to a sampling delay near the bit period.
+* pull-up, so that every node of both flip-flops, slowed by its node capacitance, settles inside it.
+* The clear alone was 1.5 ns.
 xmn_h1 hold_n both_d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * about 110 kOhm; draws 16 uA only while both_d is high, a few ns a bit
 xrhold vdd hold_n vss sky130_fd_pr__res_high_po_0p35 l=120
