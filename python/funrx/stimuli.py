@@ -71,6 +71,10 @@ def write_source(path, name, bits, amplitude, start_ns, note):
 LOCK_WORD = 0x3A6C9E51B2D4870F
 LOCK_GAP_BITS = 40
 
+IDLE_WORD = 0x9D0D9D0D9D0D9D0D
+IDLE_ARM_BITS = 12
+IDLE_GAP_BITS = 40
+
 CASES = {
     "decode": dict(bits=frame_bits(word_bits(DECODE_WORD, 64)), amplitude=0.5, start_ns=1000.0,
                    note="Frame for the decode bench: 32 zeros, start bit, 64-bit word with 32 ones"),
@@ -88,4 +92,7 @@ CASES = {
                  note="Period-locked mode: a frame from 0.5 us after en, an idle gap of 20 us, a second frame"),
     "lock_frame": dict(bits=frame_bits(word_bits(LOCK_WORD >> 32, 32)), amplitude=0.2, start_ns=2000.0,
                        note="Period-locked mode from a settled front end: 32 zeros, start bit, 32 mixed bits"),
+    "idle_frame": dict(bits=[0] * IDLE_ARM_BITS + [None] * IDLE_GAP_BITS + frame_bits(word_bits(IDLE_WORD, 64)) + [0],
+                       amplitude=0.2, start_ns=1000.0,
+                       note="Frame after an idle line: 12 zeros that arm the framing, 20 us idle, a frame, one zero"),
 }
