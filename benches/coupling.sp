@@ -12,7 +12,8 @@ xcable system probe 0 cable
 
 ven en_in 0 {vdd}
 xben en_in 0 0 vb vb en sky130_fd_sc_hd__buf_2
-xdut vdd 0 en 0 probe rxd rxc rxd_late rx_afe
+xdut vdd 0 en 0 probe rxd rxc rxd_late line_idle rx_afe
+clidle line_idle 0 5f
 xlrxc rxc 0 0 vb vb rxc_b sky130_fd_sc_hd__clkbuf_4
 xlrxd rxd 0 0 vb vb rxd_b sky130_fd_sc_hd__buf_1
 

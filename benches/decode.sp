@@ -55,7 +55,7 @@ set outputs = ( valid pass err0 err1 err2 err3
 + cfg16 cfg17 cfg18 cfg19 cfg20 cfg21 cfg22 cfg23 cfg24 cfg25 cfg26 cfg27 cfg28 cfg29 cfg30 cfg31
 + cfg32 cfg33 cfg34 cfg35 cfg36 cfg37 cfg38 cfg39 cfg40 cfg41 cfg42 cfg43 cfg44 cfg45 cfg46 cfg47
 + cfg48 cfg49 cfg50 cfg51 cfg52 cfg53 cfg54 cfg55 cfg56 cfg57 cfg58 cfg59 cfg60 cfg61 cfg62 cfg63 )
-save half rxc xdut.rxd_late rst_n en tm i(vdd) $outputs
+save half rxc xdut.rxd_late xdut.line_idle rst_n en tm i(vdd) $outputs
 tran 10n 54u
 
 * average supply current of the analog blocks over the frame
@@ -84,7 +84,7 @@ let bit_errors = wrong
 print bit_errors
 
 * write the logic's inputs at full resolution and its outputs on a 10 ns grid for the current run
-wrdata decode_inputs.dat rxc xdut.rxd_late rst_n en tm
+wrdata decode_inputs.dat rxc xdut.rxd_late rst_n en tm xdut.line_idle
 linearize $outputs
 wrdata decode_outputs.dat $outputs
 .endc

@@ -91,12 +91,13 @@ xdrive data 0 0 vb vb rxd sky130_fd_sc_hd__buf_2
 
 * clock recovery and its loop, loaded as in rx_top
 xedge vdd 0 rxd rst rxd_late rx_edge
-xtmr vdd 0 en track rst vref ib_tmr rxc trip_b rx_timer
+xtmr vdd 0 en track rst vref ib_tmr rxc trip_b line_idle rx_timer
 xlock vdd 0 en track kick rst trip_b vref ib_tmr ib_lck rx_lock
 xlrxc rxc 0 0 vb vb rxc_b sky130_fd_sc_hd__clkbuf_4
 xllate rxd_late 0 0 vb vb late_b sky130_fd_sc_hd__buf_1
 clrxc rxc 0 80f
 cllate rxd_late 0 20f
+clidle line_idle 0 5f
 
 * logic threshold and bit period for the measures
 bhalf half 0 v={vdd/2}

@@ -13,7 +13,7 @@ logic_current: synthesised logic on kit cells, driven by the decode run's own wa
 vlogic vlogic 0 {vdd}
 vbench vb 0 {vdd}
 
-xlogic vlogic 0 rxc rxd_late rst_n en tm
+xlogic vlogic 0 rxc rxd_late rst_n en tm line_idle
 + cfg0 cfg1 cfg2 cfg3 cfg4 cfg5 cfg6 cfg7 cfg8 cfg9 cfg10 cfg11 cfg12 cfg13 cfg14 cfg15
 + cfg16 cfg17 cfg18 cfg19 cfg20 cfg21 cfg22 cfg23 cfg24 cfg25 cfg26 cfg27 cfg28 cfg29 cfg30 cfg31
 + cfg32 cfg33 cfg34 cfg35 cfg36 cfg37 cfg38 cfg39 cfg40 cfg41 cfg42 cfg43 cfg44 cfg45 cfg46 cfg47

@@ -23,11 +23,12 @@ xdrive data 0 0 vb vb rxd sky130_fd_sc_hd__buf_2
 
 * clock recovery, loaded as in rx_top
 xedge vdd 0 rxd rst rxd_late rx_edge
-xtmr vdd 0 en 0 rst vref ib_tmr rxc trip_b rx_timer
+xtmr vdd 0 en 0 rst vref ib_tmr rxc trip_b line_idle rx_timer
 xlrxc rxc 0 0 vb vb rxc_b sky130_fd_sc_hd__clkbuf_4
 xllate rxd_late 0 0 vb vb late_b sky130_fd_sc_hd__buf_1
 clrxc rxc 0 80f
 cllate rxd_late 0 20f
+clidle line_idle 0 5f
 
 * logic threshold for the edge times
 bhalf half 0 v={vdd/2}
@@ -46,8 +47,8 @@ cw_kick kick 0 5f
 
 .control
 set num_threads=1
-save rxd rst rxc xtmr.ramp vref half
-tran 0.1n 2.9u 0 1n
+save rxd rst rxc xtmr.ramp vref half line_idle
+tran 0.1n 5.5u 0 1n
 
 * average over the last three bits; rxc is high before each of them
 let threshold = v(half)[0]
@@ -117,5 +118,11 @@ else
   echo "an edge or a ramp level of the timer was not found"
   quit 1
 end
+
+* line_idle rises once the line has been quiet after the last bit
+meas tran t_last when v(rxd)=$&threshold rise=4
+meas tran t_idle when v(line_idle)=$&threshold rise=1 from=2.6u
+let line_idle_s = t_idle - t_last
+print line_idle_s
 .endc
 .end

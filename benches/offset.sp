@@ -12,7 +12,8 @@ vcable cable_src 0 ac 1 pwl(0 {vcable} 2.5u {vcable+0.04} 7.5u {vcable-0.04} 10u
 rsource cable_src cable 50
 
 * receiver and its output loads
-xdut vdd 0 en 0 cable rxd rxc rxd_late rx_afe
+xdut vdd 0 en 0 cable rxd rxc rxd_late line_idle rx_afe
+clidle line_idle 0 5f
 xrxdload rxd 0 0 vdd vdd rxd_b sky130_fd_sc_hd__inv_1
 xlateload rxd_late 0 0 vdd vdd late_b sky130_fd_sc_hd__buf_1
 xrxcload rxc 0 0 vdd vdd rxc_b sky130_fd_sc_hd__inv_1

@@ -30,12 +30,13 @@ xdrive data 0 0 vb vb rxd sky130_fd_sc_hd__buf_2
 
 * clock recovery, loaded as in rx_top; trip_b drives a kit inverter in place of the phase detector
 xedge vdd 0 rxd rst rxd_late rx_edge
-xtmr vdd 0 en track rst vref ib_tmr rxc trip_b rx_timer
+xtmr vdd 0 en track rst vref ib_tmr rxc trip_b line_idle rx_timer
 xlrxc rxc 0 0 vb vb rxc_b sky130_fd_sc_hd__clkbuf_4
 xllate rxd_late 0 0 vb vb late_b sky130_fd_sc_hd__buf_1
 xltrip trip_b 0 0 vb vb trip_b_n sky130_fd_sc_hd__inv_1
 clrxc rxc 0 80f
 cllate rxd_late 0 20f
+clidle line_idle 0 5f
 
 * logic threshold for the edge times
 bhalf half 0 v={vdd/2}

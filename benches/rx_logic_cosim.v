@@ -1,7 +1,7 @@
 // rx_logic with scalar ports for d_cosim
 // ngspice hangs on a d_cosim port wider than 32 bits, so every bus is split into single bits.
 module rx_logic_cosim (
-    input  rxc, rxd_late, rst_n, en, tm,
+    input  rxc, rxd_late, rst_n, en, tm, line_idle,
     output cfg0, cfg1, cfg2, cfg3, cfg4, cfg5, cfg6, cfg7, cfg8, cfg9, cfg10, cfg11, cfg12, cfg13, cfg14, cfg15,
     output cfg16, cfg17, cfg18, cfg19, cfg20, cfg21, cfg22, cfg23, cfg24, cfg25, cfg26, cfg27, cfg28, cfg29, cfg30, cfg31,
     output cfg32, cfg33, cfg34, cfg35, cfg36, cfg37, cfg38, cfg39, cfg40, cfg41, cfg42, cfg43, cfg44, cfg45, cfg46, cfg47,
@@ -13,7 +13,7 @@ module rx_logic_cosim (
   wire [3:0] err;
 
   rx_logic core (
-      .rxc(rxc), .rxd(rxd_late), .rst_n(rst_n), .en(en), .tm(tm),
+      .rxc(rxc), .rxd(rxd_late), .rst_n(rst_n), .en(en), .tm(tm), .line_idle(line_idle),
       .cfg(cfg), .valid(valid), .pass(pass), .err(err)
   );
 

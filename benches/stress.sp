@@ -26,12 +26,13 @@ ven en_in 0 pwl(0 0 {en_start} 0 {en_start + en_ramp} {en_level})
 xben en_in 0 0 vb vb en sky130_fd_sc_hd__buf_2
 
 * front end, loaded as in rx_top
-xdut vdd 0 en 0 probe rxd rxc rxd_late rx_afe
+xdut vdd 0 en 0 probe rxd rxc rxd_late line_idle rx_afe
 xlrxc rxc 0 0 vb vb rxc_b sky130_fd_sc_hd__clkbuf_4
 xlrxd rxd 0 0 vb vb rxd_b sky130_fd_sc_hd__inv_1
 xllate rxd_late 0 0 vb vb late_b sky130_fd_sc_hd__buf_1
 clrxc rxc 0 80f
 cllate rxd_late 0 20f
+clidle line_idle 0 5f
 
 * Gear integration: trapezoidal ringing after fast edges would read as overvoltage
 .options method=gear

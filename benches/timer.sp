@@ -23,11 +23,12 @@ xdrive data 0 0 vb vb rxd sky130_fd_sc_hd__buf_2
 
 * clock recovery, loaded as in rx_top
 xedge vdd 0 rxd rst rxd_late rx_edge
-xtmr vdd 0 en 0 rst vref ib_tmr rxc trip_b rx_timer
+xtmr vdd 0 en 0 rst vref ib_tmr rxc trip_b line_idle rx_timer
 xlrxc rxc 0 0 vb vb rxc_b sky130_fd_sc_hd__clkbuf_4
 xllate rxd_late 0 0 vb vb late_b sky130_fd_sc_hd__buf_1
 clrxc rxc 0 80f
 cllate rxd_late 0 20f
+clidle line_idle 0 5f
 
 * logic threshold for the edge times
 bhalf half 0 v={vdd/2}
@@ -45,8 +46,8 @@ cw_fb fb 0 3f
 
 .control
 set num_threads=1
-save rxd rxc half
-tran 1n 2.9u
+save rxd rxc line_idle half
+tran 1n 5.5u
 
 * delay of every bit to the first rxc edge after its rxd edge; a preset shows a failed measure
 let threshold = v(half)[0]
@@ -77,5 +78,14 @@ else
   echo "an rxc edge of the timer was not found"
   quit 1
 end
+
+* line_idle stays low through the bits and rises once the line has been quiet long enough
+meas tran idle_high_bits max v(line_idle) from=1.05u to=2.95u
+let idle_during_bits = idle_high_bits gt threshold
+print idle_during_bits
+meas tran t_last when v(rxd)=$&threshold rise=4
+meas tran t_idle when v(line_idle)=$&threshold rise=1 from=2.95u
+let idle_delay_ns = (t_idle - t_last) * 1e9
+print idle_delay_ns
 .endc
 .end

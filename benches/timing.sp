@@ -20,12 +20,13 @@ ven en_in 0 {vdd}
 xben en_in 0 0 vb vb en sky130_fd_sc_hd__buf_2
 
 * front end, loaded as in rx_top by the logic's clock and data pins and an output inverter
-xdut vdd 0 en 0 probe rxd rxc rxd_late rx_afe
+xdut vdd 0 en 0 probe rxd rxc rxd_late line_idle rx_afe
 xlrxc rxc 0 0 vb vb rxc_b sky130_fd_sc_hd__clkbuf_4
 xlrxd rxd 0 0 vb vb rxd_b sky130_fd_sc_hd__inv_1
 xllate rxd_late 0 0 vb vb late_b sky130_fd_sc_hd__buf_1
 clrxc rxc 0 80f
 cllate rxd_late 0 20f
+clidle line_idle 0 5f
 
 * A latch that a short pulse clears can flip inside one long step at the default trtol of 7
 * Leave device bypass out: at ff, 1.98 V, -40 C it dropped opening rxd edges and read the guard 11 ns high.

@@ -1,5 +1,5 @@
 * rx_timer
-.subckt rx_timer vdd vss en track rst vref ib out trip_b
+.subckt rx_timer vdd vss en track rst vref ib out trip_b line_idle
 
 * decode enable and clear
 * minimum inverter, logic only
@@ -363,6 +363,34 @@ xmn_bo2 trip_b trip_n_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 
 * pfet of the final stage
 xmp_bo2 trip_b trip_n_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* line idle detector
+* A third ramp, reset with Ct and run down by a twentieth of the timer's current, crosses the inverter's
+* threshold about six sampling delays after the last rxd edge, beyond any bit period. line_idle then
+* returns the framing to its idle state, because after a long gap the coupling has settled at the line's
+* low level and the first '0' bits come out wide enough to be sampled as '1'.
+* inverts clear for the switch, minimum
+xmn_ci clear_c_n clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet of the clear inverter
+xmp_ci clear_c_n clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* recharges the ramp from vss within the shortest rst pulse, about 5 ns at ff, -40 C
+xmp_csw ramp_c clear_c_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.5 uA from the 10 uA diode; one twentieth of xmn_d's width at its length
+xmn_cdis ramp_c ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* about 0.49 pF; sets the idle time to about six sampling delays
+xcc ramp_c vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* threshold inverter on the slow ramp; L 1 keeps its crowbar current to a few uA
+xmn_cq1 idle_slow ramp_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet of the threshold inverter
+xmp_cq1 idle_slow ramp_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* squares up the slow edge, minimum
+xmn_cq2 line_idle_n idle_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet of the squaring inverter
+xmp_cq2 line_idle_n idle_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* output, about 10 fF of logic input and wire
+xmn_cq3 line_idle line_idle_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet of the output inverter
+xmp_cq3 line_idle line_idle_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * wire estimates
 cw_ramp ramp vss 5f
 cw_ib ib vss 5f
@@ -384,4 +412,6 @@ cw_stage2_b stage2_b vss 2f
 cw_switch_b switch_n_b vss 5f
 cw_clear_b clear_b vss 3f
 cw_trip_b trip_b vss 10f
+cw_ramp_c ramp_c vss 3f
+cw_idle_slow idle_slow vss 2f
 .ends rx_timer

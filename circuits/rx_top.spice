@@ -6,16 +6,16 @@
 + cfg48 cfg49 cfg50 cfg51 cfg52 cfg53 cfg54 cfg55 cfg56 cfg57 cfg58 cfg59 cfg60 cfg61 cfg62 cfg63
 
 * analog front end
-xafe vdd vss en track cable rxd rxc rxd_late rx_afe
+xafe vdd vss en track cable rxd rxc rxd_late line_idle rx_afe
 
 * logic inputs, read at half the supply so that no input is ever unknown
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-abridge_in [rxc rxd_late rst_n en tm] [d_rxc d_rxd d_rst_n d_en d_tm] logic_in
+abridge_in [rxc rxd_late rst_n en tm line_idle] [d_rxc d_rxd d_rst_n d_en d_tm d_line_idle] logic_in
 
 * synthesised logic in Icarus, fed the delayed copy of rxd
 * The d_cosim model logic_vvp is defined in each deck, not here. ngspice takes sim_args literally,
 * with no $ROOT, and only a deck's own lines get $ROOT expanded (by signoff or python/decode_bench.py).
-alogic [d_rxc d_rxd d_rst_n d_en d_tm]
+alogic [d_rxc d_rxd d_rst_n d_en d_tm d_line_idle]
 + [
 + d_cfg0 d_cfg1 d_cfg2 d_cfg3 d_cfg4 d_cfg5 d_cfg6 d_cfg7 d_cfg8 d_cfg9 d_cfg10 d_cfg11 d_cfg12 d_cfg13 d_cfg14 d_cfg15
 + d_cfg16 d_cfg17 d_cfg18 d_cfg19 d_cfg20 d_cfg21 d_cfg22 d_cfg23 d_cfg24 d_cfg25 d_cfg26 d_cfg27 d_cfg28 d_cfg29 d_cfg30 d_cfg31
@@ -44,10 +44,11 @@ abridge_out [
 * input pins of the logic, from the tt Liberty of sky130_fd_sc_hd
 * rxc: 37 dfrtp_1 CLK and the and2 ahead of the dlclkp_4; rst_n: 65 dfrtp_1 RESET_B and three gates
 cpin_rxc rxc vss 67.79f
-cpin_rxd rxd_late vss 30.86f
+cpin_rxd rxd_late vss 38.99f
 cpin_rst rst_n vss 239.13f
 cpin_en en vss 3.84f
-cpin_tm tm vss 6.37f
+cpin_tm tm vss 4.0f
+cpin_line_idle line_idle vss 2.38f
 
 * wire estimates
 cw_rxc rxc vss 30f

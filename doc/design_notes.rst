@@ -385,3 +385,14 @@ Cost of the track-mode devices in every front-end bench
 
 Detector paired with the wrong trip after en at ff, 125 °C
    At ff, 1.98 V, 125 °C the lock bench's frame after en never locked: from its 7th rxd edge the sampling delay sat at 87 ns, the loop's largest current, while the frame after the 20 us gap locked at 250 to 251 ns. The tri-state detector compares each event with the next event of the other input. While 2·τ < T, pairing each rxd edge with the trip_b of the same bit (an up pulse of 2·τ) sustains itself as well as the intended pairing of each trip_b with the next rxd edge (a down pulse of T - 2·τ), and the arming does not exclude the first. Emptying the floating stack nodes and adding node capacitance, which cured the stress bench, did not change it (eb542e7). Not fixed yet: the up flip-flop must only take an rxd edge that finds ramp B still running for the bit before it.
+
+Framing after an idle line
+--------------------------
+
+Frame taken from a false start bit after an idle line
+   A frame sent after 20 us of idle line was loaded from a false start bit whenever twelve '0' bits before the gap had armed the framing (idle_frame bench, rx_top with the core extracted and the logic co-simulated, 200 mVpp). Over the gap the AC-coupled input settles at the line's low level, so the first '0' bits after it are sliced near their foot. At tt the first one left rxd 234 ns wide and rxd_late was still high at the rxc edge, and at ff, 1.98 V, -40 °C the first two were read as '1'. rx_shift counts only on rxc edges, so it stayed armed through the gap and took the first such '1' as its start bit. valid rose 38 bits early and 15 register bits were wrong at tt, 14 at ff, -40 °C. The earlier benches never armed the framing before an idle line: every gap followed a whole frame, or the opening idle line came before the first '0' bit.
+
+   rx_timer now holds a third ramp, reset with Ct by clear and run down by 0.5 uA, a twentieth of the timer's current. A threshold inverter and two buffers raise line_idle once the line has carried no rising edge for about six sampling delays, and line_idle holds rx_shift's framing idle, as tm and en do, until the next edge. cfg, valid and the test-mode checker are not touched. Because the ramp runs on the timer's current, the idle time follows the sampling delay, so it is shortest where the sampling delay is shortest and a wide '0' is most likely to be read as '1'. With the fix the same bench reads 0 wrong bits and no early valid at tt and at ff, -40 °C. The false '1' bits after the gap (one at tt, two at ff, -40 °C) now only restart the count of eight '0' bits.
+
+Idle time of the first cut
+   The first idle ramp, 0.66 pF against 0.5 uA, raised line_idle 1904 ns after the last rxd edge at tt, eight sampling delays, because the inverter's threshold sits below vdd/2. A 0.49 pF plate (15.5 um) gives 1430 ns at tt, 1004 and 1067 ns at ff, 1.98 V, -40 and 125 °C, and 2202 and 2004 ns at ss, 1.62 V, -40 and 125 °C, on the timer bench without mismatch. The shortest is twice the bit period. While the ramp runs down to vss its mirror device enters triode, and its channel charge kicks ib at the next reset. The device is a twentieth of xmn_dis, and the first bit after the 20 us gap came 0.8 ns (tt) and 0.6 ns (ff, -40 °C) before the others, from rxd_late's rising edge to rxc's.

@@ -202,3 +202,8 @@ The plan was reviewed before any circuit was drawn, and again later from the spe
      - medium
      - Mismatch runs go on block benches. Ramp B and rx_lock made every front-end bench about twice as slow, and a lock_block sample takes about 5 minutes, so the 30 samples at the RC ends run outside CI (make lock-spread).
      - the CI wall and CPU time of each run, in the README; ci-time and lock-spread in signoff/pending.
+   * - R6-1
+     - '0' bits armed the framing before a 20 us gap, and the first '0' after it, sampled as '1', started a frame.
+     - high
+     - rx_timer's line_idle holds the framing idle after six quiet sampling delays.
+     - idle_frame rows and idle_delay.

@@ -12,6 +12,11 @@ set_input_delay -clock rxc -min 20 [get_ports rxd]
 set_input_delay -clock rxc 0 [get_ports {rst_n en tm}]
 set_false_path -hold -from [get_ports {rst_n en tm}]
 
+# line_idle rises only on a quiet line and falls with an rxd edge, at least 165 ns, the shortest sampling
+# delay, ahead of the next rxc edge
+set_input_delay -clock rxc -max 335 [get_ports line_idle]
+set_false_path -hold -from [get_ports line_idle]
+
 # Leave half of each bit to the logic that reads the outputs
 set_output_delay -clock rxc -max 250 [get_ports {cfg[*] valid pass err[*]}]
 set_output_delay -clock rxc -min 0 [get_ports {cfg[*] valid pass err[*]}]

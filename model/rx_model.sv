@@ -6,7 +6,8 @@ module rx_model (
     input  logic en,
     input  logic track,
     output logic rxd,
-    output logic rxc
+    output logic rxc,
+    output logic line_idle
 );
 
   localparam real Step = 1.0;
@@ -35,6 +36,7 @@ module rx_model (
   real timer_start_s = Unset;
   real timer_discharge_s = Unset;
   real timer_compare_s = Unset;
+  real line_idle_s = Unset;
   real noise_rms_v = Unset;
 
   // Loop parameters, needed only while track is high
@@ -70,6 +72,7 @@ module rx_model (
   real rxc_rise_at;
   real discharge_from;
   real discharge;
+  real idle_at;
 
   // Delay-locked loop state, ns
   real tau;
@@ -126,6 +129,7 @@ module rx_model (
     else if (name == "timer_start_s") timer_start_s = value;
     else if (name == "timer_discharge_s") timer_discharge_s = value;
     else if (name == "timer_compare_s") timer_compare_s = value;
+    else if (name == "line_idle_s") line_idle_s = value;
     else if (name == "noise_rms_v") noise_rms_v = value;
     else if (name == "lock_gain") lock_gain = value;
     else if (name == "lock_offset_s") lock_offset_s = value;
@@ -175,6 +179,7 @@ module rx_model (
     require("timer_start_s", timer_start_s);
     require("timer_discharge_s", timer_discharge_s);
     require("timer_compare_s", timer_compare_s);
+    require("line_idle_s", line_idle_s);
     require("noise_rms_v", noise_rms_v);
     if (cable_delay_s * 1.0e9 > History - 2) $fatal(1, "rx_model: cable_delay_s is longer than the history");
   endtask
@@ -217,6 +222,8 @@ module rx_model (
     ramp = vdd_v;
     rxd = 1'b0;
     rxc = 1'b0;
+    line_idle = 1'b0;
+    idle_at = Never;
     rxd_at = Never;
     pulse_rise_at = Never;
     pulse_fall_at = Never;
@@ -339,11 +346,19 @@ module rx_model (
     end
   endtask
 
+  // The reset pulse also recharges the idle ramp, which runs on a share of the timer's current, so
+  // its time scales with the discharge time
+  task automatic idle_ramp_starts(input real now);
+    line_idle = 1'b0;
+    idle_at = on_grid(now + line_idle_s * 1.0e9 * discharge / (timer_discharge_s * 1.0e9));
+  endtask
+
   // The reset pulse recharges Ct and clears rxc. Once it ends, Ct discharges and crosses
   // vref = vdd/2 after Rb*Ct/k, or after the loop's discharge time in track mode, and the comparator
   // raises rxc.
   task automatic pulse_starts(input real now);
     pulse_rise_at = Never;
+    idle_ramp_starts(now);
     rxc_fall_at = on_grid(now + timer_clear_s * 1.0e9);
     rxc_rise_at = Never;
     discharge_from = Never;
@@ -381,7 +396,7 @@ module rx_model (
     // Steps sit half-way between whole nanoseconds, so that they never race a source update
     next_step = 0.5 * Step;
     forever begin
-      wake = earliest(earliest(earliest(next_step, rxd_at), timeout_at),
+      wake = earliest(earliest(earliest(next_step, rxd_at), earliest(timeout_at, idle_at)),
                       earliest(earliest(pulse_rise_at, pulse_fall_at), earliest(rxc_fall_at, rxc_rise_at)));
       #(wake - $realtime);
       now = $realtime;
@@ -408,6 +423,10 @@ module rx_model (
       if (reached(now, rxc_rise_at)) begin
         rxc = 1'b1;
         rxc_rise_at = Never;
+      end
+      if (reached(now, idle_at)) begin
+        line_idle = 1'b1;
+        idle_at = Never;
       end
       if (reached(now, next_step)) begin
         step(now);

@@ -322,7 +322,7 @@ def operation():
 
 ## Using the receiver
 
-You send a frame as at least 32 '0' bits, a '1' start bit and 64 data bits. The framing arms after eight consecutive '0' bits, takes exactly the 64 bits after the start bit and then raises valid. It ignores the line until it is armed again, so a stray edge on an idle line never reaches cfg. After en rises, send the start bit at least 50 us later, with '0' bits before it, so that the coupling network has recovered.
+You send a frame as at least 32 '0' bits, a '1' start bit and 64 data bits. The framing arms after eight consecutive '0' bits, takes exactly the 64 bits after the start bit and then raises valid. Between frames the line may carry anything or nothing, and every frame needs its own 32 '0' bits. Once the line has carried no rising edge for about six sampling delays (row idle_delay), the framing returns to its idle state until the next edge. '0' bits sent before a gap therefore never arm it for the bits after the gap, where the coupling network has settled at the line's low level and the first '0' bits can be read as '1'. A frame cut short by a gap leaves valid low, and the next whole frame is taken. After en rises, send the start bit at least 50 us later, with '0' bits before it, so that the coupling network has recovered.
 
 To test a die, raise tm, send 32 '0' bits and then 62 bits of PRBS-5 (x^5 + x^3 + 1, seed 11111, first bits 11111000110111) at 200 mVpp. The checker arms after eight '0' bits, locks on the five '1' bits that open the sequence, counts mismatches up to 15 and raises pass once 62 bits have been checked with no error. cfg is not changed by a test run.
 """

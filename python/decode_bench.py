@@ -25,7 +25,7 @@ LOW_MARGIN = 50 * NS
 SLAVE_CELL = "sky130_fd_sc_hd__dfrtp_1"
 SLAVE_NODES = ("a_1108_47#", "a_1283_21#")
 
-INPUTS = ["rxc", "rxd_late", "rst_n", "en", "tm"]
+INPUTS = ["rxc", "rxd_late", "rst_n", "en", "tm", "line_idle"]
 OUTPUTS = ["valid", "pass", "err0", "err1", "err2", "err3"] + [f"cfg{i}" for i in range(64)]
 
 

@@ -14,7 +14,7 @@ from funrx.bench import BenchError, figure, run_deck  # noqa: E402
 NAMES = ["vdd_v", "cable_gain", "cable_delay_s", "cable_tau_s", "coupling_tau_s", "amp_gain", "amp_bw_hz",
          "amp_slew_vps", "amp_rest_v", "slicer_rise_v", "slicer_fall_v", "slicer_delay_rise_s", "slicer_delay_fall_s",
          "edge_delay_s", "edge_width_s", "timer_clear_s", "timer_start_s", "timer_discharge_s", "timer_compare_s",
-         "noise_rms_v"]
+         "line_idle_s", "noise_rms_v"]
 
 # Loop parameters, from the lock block run, for runs in track mode
 LOCK_NAMES = ["lock_gain", "lock_offset_s", "timeout_ratio"]
@@ -27,7 +27,7 @@ PRINTED = {
     "model_cable": ["cable_gain", "coupling_tau_s"],
     "model_amp": ["amp_gain", "amp_bw_hz", "amp_slew_vps", "amp_rest_v", "noise_rms_v"],
     "model_slicer": ["slicer_rise_v", "slicer_fall_v", "slicer_delay_rise_s", "slicer_delay_fall_s"],
-    "model_timer": ["edge_delay_s", "edge_width_s", "timer_clear_s", "timer_compare_s"],
+    "model_timer": ["edge_delay_s", "edge_width_s", "timer_clear_s", "timer_compare_s", "line_idle_s"],
 }
 
 # The slicer's ramps take aout's slopes from the cable run

@@ -5,6 +5,7 @@ module rx_logic (
     input  logic        rst_n,
     input  logic        en,
     input  logic        tm,
+    input  logic        line_idle,
     output logic [63:0] cfg,
     output logic        valid,
     output logic        pass,
@@ -12,23 +13,24 @@ module rx_logic (
 );
 
   rx_shift shift (
-      .clk  (rxc),
-      .rxd  (rxd),
-      .rst_n(rst_n),
-      .en   (en),
-      .tm   (tm),
-      .cfg  (cfg),
-      .valid(valid)
+      .clk      (rxc),
+      .rxd      (rxd),
+      .rst_n    (rst_n),
+      .en       (en),
+      .tm       (tm),
+      .line_idle(line_idle),
+      .cfg      (cfg),
+      .valid    (valid)
   );
 
   rx_prbs_check check (
-      .clk  (rxc),
-      .rxd  (rxd),
-      .rst_n(rst_n),
-      .en   (en),
-      .tm   (tm),
-      .pass (pass),
-      .err  (err)
+      .clk      (rxc),
+      .rxd      (rxd),
+      .rst_n    (rst_n),
+      .en       (en),
+      .tm       (tm),
+      .pass     (pass),
+      .err      (err)
   );
 
 endmodule

@@ -5,14 +5,16 @@ module rx_shift (
     input  logic        rst_n,
     input  logic        en,
     input  logic        tm,
+    input  logic        line_idle,
     output logic [63:0] cfg,
     output logic        valid
 );
 
-  // Hold the framing idle while powered down or in test mode, so a test run can never
-  // complete a frame; cfg and valid keep their values
+  // Hold the framing idle while powered down, in test mode, or while the line is idle; cfg and valid
+  // keep their values. After a long idle line the first '0' bits can be sampled as '1', so eight
+  // '0' bits seen before the gap must not arm the framing for them.
   logic frame_rst_n;
-  assign frame_rst_n = rst_n & en & ~tm;
+  assign frame_rst_n = rst_n & en & ~tm & ~line_idle;
 
   logic [2:0] zeros;
   logic       armed;

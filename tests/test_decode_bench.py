@@ -181,7 +181,7 @@ def test_input_events_in_time_order():
 
 
 def clocked_inputs(bits, period=500 * NS):
-    """Inputs of the logic for a run of bits: reset released at 100 ns, en high, one rxc edge a bit."""
+    """Inputs of the logic for a run of bits: reset released at 100 ns, en high, line_idle low, one rxc edge a bit."""
     stop = 200 * NS + len(bits) * period + 100 * NS
     time, rst_n = ramp_wave([(100 * NS, 1 * NS, 1)], stop)
     edges = []
@@ -193,7 +193,8 @@ def clocked_inputs(bits, period=500 * NS):
         if bit:
             data += [(200 * NS + index * period - 100 * NS, 1 * NS, 1), (200 * NS + index * period + 100 * NS, 1 * NS, -1)]
     _, rxd = ramp_wave(data, stop)
-    waves = {"rxc": rxc, "rxd_late": rxd, "rst_n": rst_n, "en": np.full_like(time, VDD), "tm": np.zeros_like(time)}
+    waves = {"rxc": rxc, "rxd_late": rxd, "rst_n": rst_n, "en": np.full_like(time, VDD), "tm": np.zeros_like(time),
+             "line_idle": np.zeros_like(time)}
     return time, waves, stop
 
 

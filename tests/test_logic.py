@@ -41,9 +41,9 @@ def kit_order(cell):
 
 def test_netlist_ports(netlist):
     header = re.search(r"^\.subckt rx_logic (.*)$", netlist, re.MULTILINE).group(1).split()
-    assert header[:7] == ["vdd", "vss", "rxc", "rxd", "rst_n", "en", "tm"]
-    assert header[7:71] == [f"cfg{i}" for i in range(64)]
-    assert header[71:] == ["valid", "pass", "err0", "err1", "err2", "err3"]
+    assert header[:8] == ["vdd", "vss", "rxc", "rxd", "rst_n", "en", "tm", "line_idle"]
+    assert header[8:72] == [f"cfg{i}" for i in range(64)]
+    assert header[72:] == ["valid", "pass", "err0", "err1", "err2", "err3"]
 
 
 def test_netlist_flops_wired_by_name(netlist):
@@ -153,6 +153,7 @@ vrxd rxd_late 0 pwl({pwl(rxd)})
 vrst rst_n 0 pwl(0 0 500n 0 505n 1.8)
 ven en 0 1.8
 vtm tm 0 0
+vidle line_idle 0 0
 .model logic_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 .model logic_vvp d_cosim simulation="ivlng" sim_args=["{cosim_image}"]
 .model logic_out dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p)

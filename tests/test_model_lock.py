@@ -132,7 +132,7 @@ def test_pattern_and_deck_agree():
     assert start_ns == 2000.0 and rises[0] == pytest.approx(2002.5 * NS)
     deck = model_lock.DECK.read_text()
     assert model_lock.deck_amplitude(model_lock.DECK) == 0.2
-    assert re.search(r"^xdut vdd 0 en track probe rxd rxc rxd_late rx_afe$", deck, re.MULTILINE)
+    assert re.search(r"^xdut vdd 0 en track probe rxd rxc rxd_late line_idle rx_afe$", deck, re.MULTILINE)
     stops = re.findall(r"^tran \S+ ([\d.]+)u$", deck, re.MULTILINE)
     assert len(stops) == 1
     assert rises[-1] + T <= float(stops[0]) * 1e-6 < rises[-1] + 2 * T

@@ -9,6 +9,7 @@ module tb_model_logic;
   logic        tm;
   logic        rxd;
   logic        rxc;
+  logic        line_idle;
   logic [63:0] cfg;
   logic        valid;
   logic        pass;
@@ -19,7 +20,7 @@ module tb_model_logic;
   real         last_delay = 0.0;
 
   rx_line line (.source(source));
-  rx_model model (.source(source), .en(en), .track(track), .rxd(rxd), .rxc(rxc));
+  rx_model model (.source(source), .en(en), .track(track), .rxd(rxd), .rxc(rxc), .line_idle(line_idle));
   rx_logic dut (.*);
 
   always @(posedge rxc) begin
@@ -163,6 +164,18 @@ module tb_model_logic;
     check("R2-1: leaving test mode leaves cfg and valid", cfg == WordE && valid);
     send_frame(WordF);
     check("R2-1: frame after a test run", cfg == WordF && valid);
+
+    // Twelve zeros arm the framing, the line idles for 20 us, then a whole frame and one zero
+    zeros(12);
+    line.idle(20_000.0);
+    zeros(32);
+    line.send_bit(1'b1);
+    for (int i = 63; i >= 1; i--) line.send_bit(WordA[i]);
+    check("frame after an idle line: no valid before the last bit", !valid);
+    line.send_bit(WordA[0]);
+    zeros(1);
+    check("frame after an idle line", cfg == WordA && valid);
+    send_frame(WordF);
 
     // DR3: a false one early in the preamble, before and after the checker arms
     enter_test_mode();

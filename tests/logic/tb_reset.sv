@@ -2,12 +2,13 @@
 `timescale 1ns / 1ps
 module tb_reset;
 
-  // Case index: rxc during reset in bits 4:3 (held low, held high, rising, falling), then en, tm and rxd
-  localparam int Cases = 32;
+  // Case index: rxc during reset in bits 5:4 (held low, held high, rising, falling), then line_idle, en,
+  // tm and rxd
+  localparam int Cases = 64;
   localparam int Width = 70;
   localparam int HeldHigh = 1, Rising = 2, Falling = 3;
 
-  logic [Cases-1:0] rxc, rxd, en, tm;
+  logic [Cases-1:0] rxc, rxd, en, tm, line_idle;
   logic             rst_n;
   wire  [Cases*Width-1:0] outputs;
   int               unknowns = 0;
@@ -15,25 +16,27 @@ module tb_reset;
 
   for (genvar i = 0; i < Cases; i++) begin : copy
     rx_logic dut (
-        .rxc  (rxc[i]),
-        .rxd  (rxd[i]),
-        .rst_n(rst_n),
-        .en   (en[i]),
-        .tm   (tm[i]),
-        .cfg  (outputs[i*Width+:64]),
-        .valid(outputs[i*Width+64]),
-        .pass (outputs[i*Width+65]),
-        .err  (outputs[i*Width+66+:4])
+        .rxc      (rxc[i]),
+        .rxd      (rxd[i]),
+        .rst_n    (rst_n),
+        .en       (en[i]),
+        .tm       (tm[i]),
+        .line_idle(line_idle[i]),
+        .cfg      (outputs[i*Width+:64]),
+        .valid    (outputs[i*Width+64]),
+        .pass     (outputs[i*Width+65]),
+        .err      (outputs[i*Width+66+:4])
     );
   end
 
   function automatic int pattern(input int index);
-    return index >> 3;
+    return index >> 4;
   endfunction
 
   function automatic string describe(input int index);
     string names[4] = '{"held low", "held high", "rising", "falling"};
-    return $sformatf("rxc %s, en %0d, tm %0d, rxd %0d", names[pattern(index)], index[2], index[1], index[0]);
+    return $sformatf("rxc %s, line_idle %0d, en %0d, tm %0d, rxd %0d", names[pattern(index)], index[3], index[2],
+                     index[1], index[0]);
   endfunction
 
   function automatic string bit_name(input int position);
@@ -69,6 +72,7 @@ module tb_reset;
   // Set the case's levels, reset with rxc as the case holds it, and check after release and later events
   task automatic reset_and_check(input string phase);
     for (int i = 0; i < Cases; i++) begin
+      line_idle[i] = i[3];
       en[i]  = i[2];
       tm[i]  = i[1];
       rxd[i] = i[0];
@@ -113,6 +117,7 @@ module tb_reset;
     // Reset in the middle of a frame or a test run, rxc stopped after a rising edge or a falling one
     $display("reset after clock edges");
     en = '1;
+    line_idle = '0;
     repeat (12) send(1'b0);
     send(1'b1);
     for (int i = 61; i > 40; i--) send(sequence_bits[i]);

@@ -7,6 +7,7 @@ module tb_rx_logic;
   logic        rst_n = 1'b1;
   logic        en = 1'b1;
   logic        tm = 1'b0;
+  logic        line_idle = 1'b0;
   logic [63:0] cfg;
   logic        valid;
   logic        pass;
@@ -147,6 +148,33 @@ module tb_rx_logic;
       send_prbs(bad);
     end
     check("one error counted", !pass && err == 4'd1);
+
+    // Zeros sent before an idle line must not arm the framing for the false ones after it
+    tm = 1'b0;
+    send_zeros(12);
+    line_idle = 1'b1;
+    #2000 check("idle line keeps cfg and valid", cfg == Other && valid);
+    line_idle = 1'b0;
+    send(1'b1);
+    send(1'b1);
+    send_zeros(30);
+    check("false ones after an idle line start no frame", cfg == Other && valid);
+    send(1'b1);
+    send_word(Word);
+    check("frame after an idle line", cfg == Word && valid);
+
+    // A frame cut short by an idle line, then a whole one
+    send_zeros(32);
+    send(1'b1);
+    for (int i = 63; i >= 44; i--) send(Other[i]);
+    line_idle = 1'b1;
+    #2000 line_idle = 1'b0;
+    send(1'b1);
+    send_zeros(31);
+    check("cut frame raises no valid", !valid);
+    send(1'b1);
+    send_word(Other);
+    check("frame after a cut frame", cfg == Other && valid);
 
     // Asynchronous reset
     rst_n = 1'b0;

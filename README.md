@@ -10,7 +10,7 @@ A second sampling mode, selected by the pin track, places the sampling edge at h
              Cc     Rin                Rf || Cf
   cable ----||----/\/\/--+-------------/\/\/-----+
                          |                       |
-                         +--(-) rx_amp --------- +-- aout --(-) rx_slicer -- rxd --+-- rx_edge -- rx_timer -- rxc
+                         +--(-) rx_amp --------- +-- aout --(-) rx_slicer -- rxd --+-- rx_edge -- rx_timer -- rxc, line_idle
                   vref --(+)                       vref ----(+)                     |                            |
                                                                                     +------> rx_logic <----------+
                                                                                               cfg[63:0], valid, pass, err[3:0]
@@ -223,7 +223,7 @@ You need ngspice with XSPICE and its Icarus shim, Yosys, Icarus Verilog, Verilat
 | pass, err[3:0] | output | test-mode result and saturating error count |
 | rxd, rxc | output | recovered data and sampling clock |
 
-A frame is at least 32 '0' bits, a '1' start bit and 64 data bits. The framing arms after eight consecutive '0' bits, takes exactly the 64 bits after the start bit and then raises valid. After en rises, the start bit must come at least 50 us later, with '0' bits before it, so that the coupling network has recovered. In test mode the tester raises tm, sends 32 '0' bits and then 62 bits of PRBS-5 (x^5 + x^3 + 1, seed 11111) at 200 mVpp. The checker arms after eight '0' bits, locks on the five '1' bits that open the sequence, counts mismatches up to 15 and raises pass once 62 bits have been checked with no error.
+A frame is at least 32 '0' bits, a '1' start bit and 64 data bits. The framing arms after eight consecutive '0' bits, takes exactly the 64 bits after the start bit and then raises valid. Between frames the line may carry anything or nothing. Once the line has carried no rising edge for about six sampling delays, rx_timer raises line_idle, which holds the framing idle until the next edge. After a long gap the coupling network has settled at the line's low level and the first '0' bits can be read as '1', and line_idle keeps '0' bits sent before the gap from arming the framing for them. After en rises, the start bit must come at least 50 us later, with '0' bits before it, so that the coupling network has recovered. In test mode the tester raises tm, sends 32 '0' bits and then 62 bits of PRBS-5 (x^5 + x^3 + 1, seed 11111) at 200 mVpp. The checker arms after eight '0' bits, locks on the five '1' bits that open the sequence, counts mismatches up to 15 and raises pass once 62 bits have been checked with no error.
 
 The cable may reach its 3 V before vdd is up, and en may be low while it does. While en is low and vdd is up, a switch holds the amplifier's summing node to vss, and while vdd is down a clamp that needs no supply takes the coupling capacitor's ramp current into vdd. The stress bench covers four power-up orders at every corner and both temperature ends: vdd, cable and en together, the cable 20 us ahead with en following vdd, the cable 20 us ahead with en held low, and en raised 5 us after both ramps.
 
