@@ -9,15 +9,16 @@ module tb_model_delay;
   logic        tm = 1'b0;
   logic        rxd;
   logic        rxc;
+  logic        line_idle;
   logic [63:0] cfg;
   logic        valid;
   logic        pass;
   logic [3:0]  err;
 
   rx_line line (.source(source));
-  rx_model model (.source(source), .en(en), .track(track), .rxd(rxd), .rxc(rxc));
-  rx_logic logic_block (.rxc(rxc), .rxd(rxd), .rst_n(rst_n), .en(en), .tm(tm), .cfg(cfg), .valid(valid),
-                        .pass(pass), .err(err));
+  rx_model model (.source(source), .en(en), .track(track), .rxd(rxd), .rxc(rxc), .line_idle(line_idle));
+  rx_logic logic_block (.rxc(rxc), .rxd(rxd), .rst_n(rst_n), .en(en), .tm(tm), .line_idle(line_idle), .cfg(cfg),
+                        .valid(valid), .pass(pass), .err(err));
 
   // Print every edge of the recovered data and clock
   always @(posedge rxd) $display("rxd rise %.3f", $realtime);

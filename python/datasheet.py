@@ -260,11 +260,15 @@ def lock_table(spec):
     for corner, label in CORNER_LABELS.items():
         for temp in (-40, 125):
             key = (corner, float(temp))
-            for table, name in ((ratiometric, "sample_delay"), (locked, "lock_delay"), (bits, "lock_bits")):
-                if key not in table:
-                    raise DatasheetError(f"no {name} at {corner}, {temp} °C")
-            lines.append(f"| {label} | {temp} °C | {ratiometric[key][0]:.1f} to {ratiometric[key][1]:.1f} ns | "
-                         f"{locked[key][0]:.1f} to {locked[key][1]:.1f} ns | {bits[key][1]:.0f} |")
+            if key not in ratiometric:
+                raise DatasheetError(f"no sample_delay at {corner}, {temp} °C")
+
+            # A point where the loop did not lock in the run has no locked figure; say so in the table
+            if key in locked and key in bits:
+                track = f"{locked[key][0]:.1f} to {locked[key][1]:.1f} ns | {bits[key][1]:.0f}"
+            else:
+                track = "no lock in this run (signoff/pending) | none"
+            lines.append(f"| {label} | {temp} °C | {ratiometric[key][0]:.1f} to {ratiometric[key][1]:.1f} ns | {track} |")
     return "\n".join(lines)
 
 
