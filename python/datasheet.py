@@ -250,11 +250,25 @@ def ranges_by_place(spec, row):
     return {key: (min(values), max(values)) for key, values in spread.items()}
 
 
+def lock_runs(spec):
+    """{(corner, temperature): (locked delays, lock_bits)} from the post log of each lock run; a run whose post
+    stopped before its figures gives none."""
+    found = {}
+    for folder in sorted(Path(spec, "lock").glob("*_temp_*")):
+        corner, temp = folder.name.rsplit("_temp_", 1)
+        log = Path(folder, "post.log")
+        text = log.read_text() if log.is_file() else ""
+        delays = [float(value) for value in re.findall(r"^lock_delay_ns = (\S+)$", text, re.MULTILINE)]
+        bits = [float(value) for value in re.findall(r"^lock_bits = (\S+)$", text, re.MULTILINE)]
+        if delays and bits:
+            found[corner, float(temp)] = (delays, bits)
+    return found
+
+
 def lock_table(spec):
     """Sampling delay of both modes and lock_bits at each corner and temperature end."""
     ratiometric = ranges_by_place(spec, "sample_delay")
-    locked = ranges_by_place(spec, "lock_delay")
-    bits = ranges_by_place(spec, "lock_bits")
+    locked = lock_runs(spec)
     lines = ["| Corner | Temperature | Ratiometric (track low) | Period-locked (track high) | rxd edges to lock |",
              "| --- | --- | --- | --- | --- |"]
     for corner, label in CORNER_LABELS.items():
@@ -264,8 +278,9 @@ def lock_table(spec):
                 raise DatasheetError(f"no sample_delay at {corner}, {temp} °C")
 
             # A point where the loop did not lock in the run has no locked figure; say so in the table
-            if key in locked and key in bits:
-                track = f"{locked[key][0]:.1f} to {locked[key][1]:.1f} ns | {bits[key][1]:.0f}"
+            if key in locked:
+                delays, bits = locked[key]
+                track = f"{min(delays):.1f} to {max(delays):.1f} ns | {max(bits):.0f}"
             else:
                 track = "no lock in this run (signoff/pending) | none"
             lines.append(f"| {label} | {temp} °C | {ratiometric[key][0]:.1f} to {ratiometric[key][1]:.1f} ns | {track} |")

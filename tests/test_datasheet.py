@@ -121,3 +121,26 @@ def test_timer_spread_missing_place_fails(tmp_path):
     assert datasheet.sample_figures(tmp_path, "timer", "mean_delay_ns", "tt_temp_-40") == [230.0, 231.0]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.timer_spread(tmp_path)
+
+
+def test_lock_table_from_the_post_logs(tmp_path):
+    print("test_datasheet: the table of both modes, with one point that did not lock")
+    (tmp_path / "values.csv").write_text(VALUES)
+    figures = {"tt_temp_-40": "lock_bits = 2\nlock_bits = 1\nlock_delay_ns = 250.4\nlock_delay_ns = 251.0\n",
+               "tt_temp_125": "lock_bits = 1\nlock_bits = 3\nlock_delay_ns = 251.5\nlock_delay_ns = 250.3\n",
+               "ff_125C_1v98_temp_125": "post: not locked at the last of 77 bits (delay 86.7 ns)\n"}
+    for name, text in figures.items():
+        folder = tmp_path / "lock" / name
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(text)
+    lines = datasheet.lock_table(tmp_path).splitlines()
+    assert "| tt, 1.8 V | -40 °C | 230.0 to 231.0 ns | 250.4 to 251.0 ns | 2 |" in lines
+    assert "| tt, 1.8 V | 125 °C | 251.0 to 251.0 ns | 250.3 to 251.5 ns | 3 |" in lines
+    assert "| ff, 1.98 V | 125 °C | 192.0 to 192.0 ns | no lock in this run (signoff/pending) | none |" in lines
+    assert "| ss, 1.62 V | -40 °C | 295.0 to 295.0 ns | no lock in this run (signoff/pending) | none |" in lines
+
+
+def test_lock_table_needs_the_ratiometric_delay(tmp_path):
+    (tmp_path / "values.csv").write_text(VALUES.replace("sample_delay,tt temp=125,251.0,ns,schematic\n", ""))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.lock_table(tmp_path)

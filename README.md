@@ -19,7 +19,7 @@ A second sampling mode, selected by the pin track, places the sampling edge at h
 
 ## Results
 
-The table below comes from the CI run of commit b861b56: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. That run did not pass. funrx ended in SIGNOFF FAIL, because soa_overvoltage read up to 406.1 mV in the stress bench's fourth order (en raised after the ramps), at nodes of rx_lock's latches that floated as en rose, and because the lock bench at ff, 1.98 V, 125 °C did not lock after en. core ended in SIGNOFF FAIL, because its configuration did not include rx_lock, which rx_afe now holds, so its offset bench could not run. frontend ended in SIGNOFF OPEN with only its undrawn cells pending. Commits 1727c76 and eb542e7 empty rx_lock's stacked pfet nodes, put about 60 fF on the inner nodes of its flip-flops, and include rx_lock in core.toml. With them, `signoff sim signoff/funrx.toml stress` at every corner reads at most 72.4 mV of overvoltage in the fourth order. The lock bench at ff, 1.98 V, 125 °C still does not lock after en on eb542e7. No CI run of those commits was made, so the table keeps the figures of b861b56, and signoff/pending lists what is still open.
+The table below comes from the CI run of commit e50fa3a: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. The run passed. funrx ended in SIGNOFF OPEN: 54 of its 57 spec items were met, its three planted faults were caught, and the three items that failed, lock_bits, lock_delay and lock_frame_errors at ff, 1.98 V, 125 °C, are in signoff/pending. core ended in SIGNOFF PASS, and frontend in SIGNOFF OPEN with only its undrawn cells pending. pytest passed its 270 tests. The run took 161 min 42 s of wall time and 1151 CPU-minutes of user time, against about 30 minutes and 200 CPU-minutes (ci-time in signoff/pending).
 
 python/results_table.py wrote the table from the funrx run's spec folder. In that run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The model rows come from the real-number model in model/, whose parameters come from block runs at the same corner, and the flow rows from the routed layout of the stock OpenROAD flow.
 
@@ -28,34 +28,40 @@ python/results_table.py wrote the table from the funrx run's spec folder. In tha
 | decode_errors | at most 0 | 0 |  |  | core extracted, the rest schematic |
 | testmode_errors | at most 0 | 0 | 0 | 0 | core extracted, the rest schematic |
 | testmode_pass | at least 1 | 1 | 1 | 1 | core extracted, the rest schematic |
-| sample_delay | 165 to 335 ns | 231.4 to 231.8 at -40 °C / 253.6 to 254.5 at 125 °C | 296.8 to 297.2 at -40 °C / 320.3 to 320.9 at 125 °C | 177.3 to 177.6 at -40 °C / 194.6 to 195.7 at 125 °C | core extracted, the rest schematic |
-| sample_delay_stretch (stretch) | 200 to 300 ns | 231.4 to 231.8 at -40 °C / 253.6 to 254.5 at 125 °C | 296.8 to 297.2 at -40 °C / 320.3 to 320.9 at 125 °C | 177.3 to 177.6 at -40 °C / 194.6 to 195.7 at 125 °C | core extracted, the rest schematic |
+| sample_delay | 165 to 335 ns | 231 to 231.8 at -40 °C / 253.3 to 254.4 at 125 °C | 296.1 to 297.2 at -40 °C / 319.4 to 320.9 at 125 °C | 177 to 177.6 at -40 °C / 194.6 to 195.6 at 125 °C | core extracted, the rest schematic |
+| sample_delay_stretch (stretch) | 200 to 300 ns | 231 to 231.8 at -40 °C / 253.3 to 254.4 at 125 °C | 296.1 to 297.2 at -40 °C / 319.4 to 320.9 at 125 °C | 177 to 177.6 at -40 °C / 194.6 to 195.6 at 125 °C | core extracted, the rest schematic |
 | amp_phase_margin | at least 55 deg | 70.09 at -40 °C / 67.42 at 125 °C | 74.32 at -40 °C / 71.62 at 125 °C | 63.63 at -40 °C / 62.01 at 125 °C | core extracted, the rest schematic |
 | bias_phase_margin | at least 50 deg | 65.59 at -40 °C / 74.05 at 125 °C | 68.49 at -40 °C / 76.09 at 125 °C | 62.77 at -40 °C / 72.06 at 125 °C | schematic |
 | startup_first_bit | at least 1 | 1 | 1 | 1 | core extracted, the rest schematic |
 | bias_startup | at most 50 us | 5.987 to 9.416 at -40 °C / 6.522 to 9.627 at 125 °C | 7.596 to 9.116 at -40 °C / 8.25 to 9.633 at 125 °C | 4.541 to 9.496 at -40 °C / 4.942 to 9.609 at 125 °C | schematic |
-| offset | -20 to 20 mV | -7.118 to 6.204 (mean ± 3 sigma) |  |  | core extracted, the rest schematic |
-| hysteresis | at most 8 mV | 4.037 to 6.481 (30 samples) |  |  | core extracted, the rest schematic |
-| supply_current | at most 600 uA | 157.2 |  |  | core extracted, the rest schematic |
-| model_delay | -15 to 15 ns | 10.68 | -10.1 | -10.17 | model against transistors, core extracted, the rest schematic |
+| offset | -20 to 20 mV | -7.118 to 6.205 (mean ± 3 sigma) |  |  | core extracted, the rest schematic |
+| hysteresis | at most 8 mV | 4.039 to 6.482 (30 samples) |  |  | core extracted, the rest schematic |
+| supply_current | at most 600 uA | 157.8 |  |  | core extracted, the rest schematic |
+| model_delay | -15 to 15 ns | 11.7 | -10.12 | -10.49 | model against transistors, core extracted, the rest schematic |
 | model_ber (stretch) | at most 0.0001 | 0 | 0 | 0 | model |
 | model_ber_bits (stretch) | at least 100000 | 1e+05 | 1e+05 | 1e+05 | model |
 | logic_bench | at most 0 | 0 |  |  | model with the RTL, and the synthesised netlist, in Icarus |
 | logic_reset | at most 0 | 0 |  |  | model with the RTL, and the synthesised netlist, in Icarus |
 | flow_violations | at most 0 | 0 |  |  | routed layout of the stock flow |
-| flow_setup_slack | at least 0 ns | 17.63 |  |  | routed layout of the stock flow |
-| flow_hold_slack | at least 0 ns | 0.206 |  |  | routed layout of the stock flow |
+| flow_setup_slack | at least 0 ns | 17.79 |  |  | routed layout of the stock flow |
+| flow_hold_slack | at least 0 ns | 0.2068 |  |  | routed layout of the stock flow |
 | flow_derate | at least 5 % | 5 |  |  | routed layout of the stock flow |
-| coupling_tau | at least 4 us | 6.226 at -40 °C / 6.732 at 125 °C | 7.849 at -40 °C / 8.98 at 125 °C | 4.867 at -40 °C / 5.273 at 125 °C | core extracted, the rest schematic |
-| coupling_droop | at most 10 % | 6.287 at -40 °C / 6.065 at 125 °C | 4.401 at -40 °C / 2.385 at 125 °C | 7.912 at -40 °C / 7.518 at 125 °C | core extracted, the rest schematic |
-| cable_rxd_delay | 0 to 60 ns | 5.56 to 37.55 at -40 °C / 20.64 to 43.71 at 125 °C | 20.14 to 47.04 at -40 °C / 23.32 to 53.66 at 125 °C | 6.14 to 30.37 at -40 °C / 17.66 to 35.52 at 125 °C | core extracted, the rest schematic |
-| sample_guard | at least 20 ns | 73.25 to 161.1 at -40 °C / 86.28 to 143.6 at 125 °C | 70.46 to 179.2 at -40 °C / 46.02 to 203.7 at 125 °C | 28.73 to 210.5 at -40 °C / 40.78 to 196.8 at 125 °C | core extracted, the rest schematic |
-| timer_sample_delay | 165 to 335 ns | 229.6 to 235.1 (30 samples) at -40 °C / 252 to 257.7 (30 samples) at 125 °C | 294.2 to 301.4 (30 samples) at -40 °C / 318.2 to 325.4 (30 samples) at 125 °C | 176.2 to 179.9 (30 samples) at -40 °C / 193.8 to 198 (30 samples) at 125 °C | schematic |
-| timer_sample_sigma | at most 0.008 | 0.005359 (sigma/mean) at -40 °C / 0.004627 (sigma/mean) at 125 °C | 0.005567 (sigma/mean) at -40 °C / 0.005107 (sigma/mean) at 125 °C | 0.004798 (sigma/mean) at -40 °C / 0.003905 (sigma/mean) at 125 °C | schematic |
+| coupling_tau | at least 4 us | 6.231 at -40 °C / 6.732 at 125 °C | 7.849 at -40 °C / 8.98 at 125 °C | 4.866 at -40 °C / 5.273 at 125 °C | core extracted, the rest schematic |
+| coupling_droop | at most 10 % | 6.273 at -40 °C / 6.065 at 125 °C | 4.401 at -40 °C / 2.385 at 125 °C | 7.909 at -40 °C / 7.518 at 125 °C | core extracted, the rest schematic |
+| cable_rxd_delay | 0 to 60 ns | 5.56 to 37.56 at -40 °C / 20.64 to 43.7 at 125 °C | 20.14 to 47.04 at -40 °C / 23.32 to 53.66 at 125 °C | 6.14 to 30.37 at -40 °C / 17.66 to 35.53 at 125 °C | core extracted, the rest schematic |
+| sample_guard | at least 20 ns | 73.31 to 161.2 at -40 °C / 86.28 to 144.3 at 125 °C | 70.46 to 179.3 at -40 °C / 45.98 to 203.7 at 125 °C | 28.73 to 211 at -40 °C / 40 to 196.7 at 125 °C | core extracted, the rest schematic |
+| timer_sample_delay | 165 to 335 ns | 229 to 235.1 (30 samples) at -40 °C / 251.7 to 257.7 (30 samples) at 125 °C | 293.4 to 301.4 (30 samples) at -40 °C / 316.9 to 325.3 (30 samples) at 125 °C | 175.7 to 179.9 (30 samples) at -40 °C / 193.7 to 197.9 (30 samples) at 125 °C | schematic |
+| timer_sample_sigma | at most 0.008 | 0.005338 (sigma/mean) at -40 °C / 0.004539 (sigma/mean) at 125 °C | 0.005536 (sigma/mean) at -40 °C / 0.005094 (sigma/mean) at 125 °C | 0.004704 (sigma/mean) at -40 °C / 0.004125 (sigma/mean) at 125 °C | schematic |
+| idle_delay | 750 to 2500 ns | 1468 to 1531 (30 samples) at -40 °C / 1413 to 1477 (30 samples) at 125 °C | 2163 to 2275 (30 samples) at -40 °C / 1971 to 2059 (30 samples) at 125 °C | 989 to 1026 (30 samples) at -40 °C / 1045 to 1108 (30 samples) at 125 °C | schematic |
+| idle_during_bits | at most 0 | 0 (30 samples) at -40 °C / 0 (30 samples) at 125 °C | 0 (30 samples) at -40 °C / 0 (30 samples) at 125 °C | 0 (30 samples) at -40 °C / 0 (30 samples) at 125 °C | schematic |
+| idle_frame_errors | at most 0 | 0 |  |  | core extracted, the rest schematic |
+| idle_frame_valid_early | at most 0 | 0 |  |  | core extracted, the rest schematic |
+| idle_frame_errors_ends | at most 0 | 0 at -40 °C / 0 at 125 °C | 0 at -40 °C / 0 at 125 °C | 0 at -40 °C / 0 at 125 °C | core extracted, the rest schematic |
+| idle_frame_valid_early_ends | at most 0 | 0 at -40 °C / 0 at 125 °C | 0 at -40 °C / 0 at 125 °C | 0 at -40 °C / 0 at 125 °C | core extracted, the rest schematic |
 | hysteresis_static | 0 to 8 mV | 0.01559 |  |  | schematic |
 | startup_en_first_bit | at least 1 | 1 | 1 | 1 | core extracted, the rest schematic |
-| soa_overvoltage | at most 100 mV | 8.6 to 406.1 at -40 °C / 0 to 259.3 at 125 °C | 9.6 to 367.8 at -40 °C / 0 to 202 at 125 °C | 0.1 to 200.2 at -40 °C / 0.1 to 248 at 125 °C | core extracted, the rest schematic |
-| soa_forward | at most 300 mV | 8.7 to 406.4 at -40 °C / 0 to 262.9 at 125 °C | 9.6 to 367.8 at -40 °C / 0 to 203.2 at 125 °C | 3.4 to 200.6 at -40 °C / 0 to 254.4 at 125 °C | core extracted, the rest schematic |
+| soa_overvoltage | at most 100 mV | 0.1 to 59.4 at -40 °C / 0 to 46.3 at 125 °C | 1.2 to 72.4 at -40 °C / 0 to 48.7 at 125 °C | 0 to 59.8 at -40 °C / 0.1 to 62.9 at 125 °C | core extracted, the rest schematic |
+| soa_forward | at most 300 mV | 0.1 to 85.3 at -40 °C / 0 to 71.5 at 125 °C | 1.3 to 72.4 at -40 °C / 0 to 51 at 125 °C | 0 to 109.1 at -40 °C / 0 to 93.8 at 125 °C | core extracted, the rest schematic |
 | soa_forward_ramp | at most 600 mV | 404.6 to 500.8 at -40 °C / 256.3 to 433.2 at 125 °C | 450.8 to 519.3 at -40 °C / 308.1 to 450 at 125 °C | 325.4 to 481.8 at -40 °C / 199.5 to 414.9 at 125 °C | core extracted, the rest schematic |
 | lock_bits | at most 24 | no figure | | | |
 | lock_delay | 240 to 260 ns | no figure | | | |
@@ -67,11 +73,11 @@ python/results_table.py wrote the table from the funrx run's spec folder. In tha
 | mode_change_pass | at least 1 | 1 |  |  | core extracted, the rest schematic |
 | mode_change_stray_rxc | at most 0 | 0 |  |  | core extracted, the rest schematic |
 | mode_change_double_rxc | at most 0 | 0 |  |  | core extracted, the rest schematic |
-| lock_block_delay | 240 to 260 ns | 250.6 to 250.7 at -40 °C / 250.7 to 250.8 at 125 °C | 251.2 to 251.4 at -40 °C / 251.3 to 251.3 at 125 °C | 250.2 to 250.3 at -40 °C / 250.2 at 125 °C | schematic |
-| lock_gain | 0.15 to 0.6 | 0.3012 to 0.308 at -40 °C / 0.3461 to 0.3464 at 125 °C | 0.2077 to 0.212 at -40 °C / 0.2405 to 0.2435 at 125 °C | 0.3992 to 0.4053 at -40 °C / 0.4908 to 0.5097 at 125 °C | schematic |
-| lock_period | 0.95 to 1.05 | 1.002 to 1.004 | 1.005 to 1.011 | 1 to 1.002 | schematic |
+| lock_block_delay | 240 to 260 ns | 250.7 to 250.7 at -40 °C / 251 to 251 at 125 °C | 251.4 to 251.6 at -40 °C / 251.5 to 251.5 at 125 °C | 250.2 to 250.3 at -40 °C / 250.2 to 250.2 at 125 °C | schematic |
+| lock_gain | 0.15 to 0.6 | 0.3052 to 0.3083 at -40 °C / 0.3418 to 0.3537 at 125 °C | 0.2093 to 0.2129 at -40 °C / 0.2411 to 0.2457 at 125 °C | 0.3994 to 0.4092 at -40 °C / 0.4927 to 0.5153 at 125 °C | schematic |
+| lock_period | 0.95 to 1.05 | 1.002 to 1.004 | 1.006 to 1.011 | 1 to 1.002 | schematic |
 | rtl_logic_failures | at most 0 | 0 |  |  | RTL in Icarus |
-| rtl_logic_checks | at least 16 | 16 |  |  | RTL in Icarus |
+| rtl_logic_checks | at least 16 | 21 |  |  | RTL in Icarus |
 | testmode_errors_ss_125C | at most 0 |  | 0 |  | core extracted, the rest schematic |
 | testmode_pass_ss_125C | at least 1 |  | 1 |  | core extracted, the rest schematic |
 | testmode_errors_ff_n40C | at most 0 |  |  | 0 | core extracted, the rest schematic |
@@ -79,17 +85,17 @@ python/results_table.py wrote the table from the funrx run's spec folder. In tha
 | startup_first_bit_ss_125C | at least 1 |  | 1 |  | core extracted, the rest schematic |
 | startup_en_first_bit_ss_125C | at least 1 |  | 1 |  | core extracted, the rest schematic |
 | model_lock_bits | -2 to 2 | 1 | -1 | -1 | core extracted, the rest schematic |
-| model_lock_delay | -5 to 5 ns | -3.641 | -3.566 | 3.337 | core extracted, the rest schematic |
+| model_lock_delay | -5 to 5 ns | -3.844 | -3.44 | 3.428 | core extracted, the rest schematic |
 
 lock_bits, lock_delay, lock_frame_errors and sample_delay_stretch_track hold no figure, because one of their six runs (ff, 1.98 V, 125 °C) gave none; the section on the period-locked mode gives the other five.
 
 Where a cell holds two figures, they are at -40 °C and at 125 °C. A range gives the least and the greatest figure of the run, over the bits, the samples or the four ramp orders of the stress bench. The locked testmode and startup rows run at each corner's own temperature, and the rows ending in _ss_125C and _ff_n40C run the whole receiver at the other end. bias_startup gives the settling time from en rising and from the start of the 10 us supply ramp. sample_delay_stretch is a stretch row and gates nothing: the RC spread of the PDK alone is wider than its window, so it stays unmet at ss and ff. model_ber and model_ber_bits are stretch rows too, and are met. hysteresis_static is rx_slicer's width on a 0.02 mV/us ramp, recorded beside the offset bench's hysteresis, which also holds the slicer's delay on its triangle.
 
-The supply current at tt was 157.0 uA in the CI run of commit ab9ac1b, before ramp B and rx_lock, and is 157.2 uA in that of b861b56 with track low. In the earlier run, 153.6 uA was the analog front end, from ngspice's supply current over the frame in the co-simulated run, and 3.4 uA is the logic, from a run of the synthesised netlist on the PDK's transistor-level cells driven by the same run's own rxc, rxd_late and control waveforms over its busiest 10 us.
+The supply current at tt was 157.0 uA in the CI run of commit ab9ac1b, before ramp B and rx_lock, 157.2 uA in that of b861b56 with track low, and is 157.8 uA in that of e50fa3a, with the line idle detector. In the earlier run, 153.6 uA was the analog front end, from ngspice's supply current over the frame in the co-simulated run, and 3.4 uA is the logic, from a run of the synthesised netlist on the PDK's transistor-level cells driven by the same run's own rxc, rxd_late and control waveforms over its busiest 10 us.
 
 ### Sampling clock
 
-The figures of this section and of the sections on the model and on the drawn core come from the CI run of commit ab9ac1b, before ramp B and rx_lock were added. The table above and the next section hold those of b861b56.
+The figures of this section and of the sections on the model and on the drawn core come from the CI run of commit ab9ac1b, before ramp B, rx_lock and the line idle detector were added, except where a run is named. The table above and the next two sections hold those of e50fa3a.
 
 The timer bench (rx_edge and rx_timer with the reference and bias, rxd from a kit buffer) runs 30 mismatch samples at every corner and both temperature ends. Each sample's figure below is the mean delay of its four bits, and timer_sample_delay holds every bit of every sample.
 
@@ -106,53 +112,57 @@ The timer's sigma is 0.45 to 0.57% of the delay, against the 0.8% of the timing 
 
 The timing bench sends 32 '0' bits, 32 mixed bits, 32 '1' bits and 32 '0' bits through the cable at 200 mVpp. Over the locked corners and both temperature ends it reads a sampling delay of 177.1 ns (ff, -40 °C) to 320.9 ns (ss, 125 °C), and from the probe-end edge of the cable the sampling edge lies 183.7 to 374.3 ns into the bit. The guard from each sampling edge to the nearest falling edge of rxd_late, the logic's own input, is at least 28.7 ns (ff, -40 °C, on a '0'). To rxd it is at least 33.5 ns there and 35.6 ns at ss, 125 °C, at the end of the run of '1' bits.
 
+### Frame after an idle line
+
+The idle_frame bench runs rx_top through the cable at 200 mVpp: twelve '0' bits, which arm the framing, 20 us of idle line, a frame of 32 '0' bits, a start bit and 64 data bits, and one more '0' bit. Over the gap the coupling network settles at the line's low level, so the first '0' bits after it are read as '1' (one at tt, two at ff, 1.98 V, -40 °C). rx_timer raises line_idle once the line has carried no rising edge for 989 to 2275 ns over the corners, both temperature ends and 30 mismatch samples (idle_delay), and line_idle holds the framing idle, so those bits only restart the count of eight '0' bits. In the CI run of commit e50fa3a the frame is taken with no wrong bit, and valid does not rise before its last bit, at tt and at both temperature ends of every corner. Before line_idle the same bench read 15 wrong register bits at tt and 14 at ff, -40 °C, with valid raised 38 bits early (`signoff sim` on commit edf7441). Single `signoff sim` runs on a copy of commit bc34290, with the gap cut to three idle bit periods at ss, 1.62 V, -40 °C, two at tt and one at ff, 1.98 V, -40 °C, where line_idle may not rise before the frame, also read no wrong bit and no early valid. Their decks are not committed.
+
 ### Period-locked mode
 
 With track high, a delay-locked loop sets the timer's discharge current so that the sampling edge lands at half the bit period. Ramp B in rx_timer, a copy of the timer's ramp reset by a copy of rx_edge's one-shot on each rxc edge, trips two sampling delays after the data edge. rx_lock's phase-frequency detector compares that trip with the next rxd edge, its charge pump moves the loop capacitor, and a degenerated transconductor adds to or takes from the timer's current. The loop capacitor is held at vref, the ratiometric point, while track or en is low, while the bias starts and after an idle timeout of about 4.6 to 5.6 sampling delays, so every frame starts from the ratiometric delay. With track low the transconductor carries no current.
 
-lock_block (rx_edge, rx_timer and rx_lock with the reference and bias, rxd from a kit buffer) in the CI run of commit b861b56 (schematic):
+lock_block (rx_edge, rx_timer and rx_lock with the reference and bias, rxd from a kit buffer) in the CI run of commit e50fa3a (schematic):
 
 | Corner | Temperature | Locked delay at 500 ns | K, step to 450 ns and back | Delay over T/2 at 400 and 600 ns |
 | --- | --- | --- | --- | --- |
-| tt, 1.8 V | -40 °C | 250.6 to 250.7 ns | 0.301, 0.308 | 1.004 and 1.002 (27 °C) |
-| tt, 1.8 V | 125 °C | 250.7 to 250.8 ns | 0.346, 0.346 | |
-| ss, 1.62 V | -40 °C | 251.2 to 251.4 ns | 0.208, 0.212 | 1.007 to 1.011 and 1.005 (-40 °C) |
-| ss, 1.62 V | 125 °C | 251.3 ns | 0.241, 0.244 | |
-| ff, 1.98 V | -40 °C | 250.2 to 250.3 ns | 0.399, 0.405 | 1.002 and 1.000 (125 °C) |
-| ff, 1.98 V | 125 °C | 250.2 ns | 0.491, 0.510 | |
+| tt, 1.8 V | -40 °C | 250.7 ns | 0.305, 0.308 | 1.004 and 1.002 (27 °C) |
+| tt, 1.8 V | 125 °C | 251.0 ns | 0.354, 0.342 | |
+| ss, 1.62 V | -40 °C | 251.4 to 251.6 ns | 0.213, 0.209 | 1.008 to 1.011 and 1.006 (-40 °C) |
+| ss, 1.62 V | 125 °C | 251.5 ns | 0.246, 0.241 | |
+| ff, 1.98 V | -40 °C | 250.3 ns | 0.409, 0.399 | 1.002 and 1.000 (125 °C) |
+| ff, 1.98 V | 125 °C | 250.2 ns | 0.515, 0.493 | |
 
 The lock bench runs rx_afe through the cable at 200 mVpp with track high: en raised after the supplies, a frame, 20 us of idle line and a second frame. lock_bits counts rxd edges from the first of each frame to the first bit from which every delay stays within 250 ± 10 ns, and the delay is judged on every bit from the 25th edge of each frame. In the same CI run:
 
 | Corner | Temperature | lock_bits after en, after the gap | Delay from the 25th edge | Second frame's bits wrong | Supply current of rx_afe |
 | --- | --- | --- | --- | --- | --- |
-| tt, 1.8 V | -40 °C | 2, 1 | 250.5 to 251.0 ns | 0 | 206.4 uA |
-| tt, 1.8 V | 125 °C | 1, 1 | 250.1 to 251.4 ns | 0 | 197.1 uA |
-| ss, 1.62 V | -40 °C | 11, 10 | 250.9 to 251.5 ns | 0 | 172.9 uA |
-| ss, 1.62 V | 125 °C | 9, 8 | 251.4 to 251.9 ns | 0 | 163.4 uA |
-| ff, 1.98 V | -40 °C | 7, 5 | 250.1 to 250.7 ns | 0 | 251.6 uA |
-| ff, 1.98 V | 125 °C | no lock after en (87 ns from the 7th edge on); 8 after the gap | 250 to 251 ns in the second frame | | |
+| tt, 1.8 V | -40 °C | 2, 1 | 250.4 to 250.9 ns | 0 | 207.9 uA |
+| tt, 1.8 V | 125 °C | 1, 1 | 250.3 to 251.5 ns | 0 | 198.7 uA |
+| ss, 1.62 V | -40 °C | 11, 10 | 251.3 to 251.8 ns | 0 | 174.2 uA |
+| ss, 1.62 V | 125 °C | 9, 8 | 251.2 to 252.0 ns | 0 | 164.9 uA |
+| ff, 1.98 V | -40 °C | 7, 5 | 250.2 to 250.7 ns | 0 | 253.3 uA |
+| ff, 1.98 V | 125 °C | no lock after en (86.7 ns at the last bit) | no figure | no figure | 253.2 uA |
 
-At ff, 1.98 V, 125 °C the loop ran to its largest current after en and held the sampling edge at 87 ns, while the second frame, which starts from the timeout's preset, locked. The same run on commit eb542e7, whose latch nodes no longer float, still does not lock there. While 2·τ < T the detector can pair each rxd edge with the trip_b of the same bit, an up state that sustains itself, and the arming does not yet exclude it (design notes). lock_bits, lock_delay and lock_frame_errors are in signoff/pending for it. The supply current in the track mode is that of rx_afe alone over the locked part of the second frame; in the ratiometric mode the whole receiver draws 157.2 uA at tt (supply_current).
+At ff, 1.98 V, 125 °C the loop runs to its largest current after en and holds the sampling edge at 87 ns. In the CI run of b861b56 the second frame, which starts from the timeout's preset, locked there at 250 to 251 ns, and in that of e50fa3a the bench's post stopped at the first frame, so it gives no figure for the second. While 2·τ < T the detector can pair each rxd edge with the trip_b of the same bit, an up state that sustains itself, and the arming does not yet exclude it (design notes). lock_bits, lock_delay and lock_frame_errors are in signoff/pending for it. The supply current in the track mode is that of rx_afe alone over the locked part of the second frame; in the ratiometric mode the whole receiver draws 157.8 uA at tt (supply_current).
 
-With track high from the start, the tester's run passes at every corner (testmode_track_errors 0, testmode_track_pass 1). With track raised at 24.1 us and lowered at 36.3 us, inside PRBS bits, it passes at tt with no rxc edge that no rxd edge explains and no rxd edge with two rxc edges. model_lock compares the model with rx_afe on transistors on a frame from a settled front end: the lock bits differ by 1, -1 and -1 and the locked delays by at most -3.6, -3.6 and +3.3 ns at tt, ss and ff. The stretch window of 200 to 300 ns, which the ratiometric mode misses at ss and ff, is met by every locked bit of the lock bench where it locked (sample_delay_stretch_track, a stretch row).
+With track high from the start, the tester's run passes at every corner (testmode_track_errors 0, testmode_track_pass 1). With track raised at 24.1 us and lowered at 36.3 us, inside PRBS bits, it passes at tt with no rxc edge that no rxd edge explains and no rxd edge with two rxc edges. model_lock compares the model with rx_afe on transistors on a frame from a settled front end: the lock bits differ by 1, -1 and -1 and the locked delays by at most -3.8, -3.4 and +3.4 ns at tt, ss and ff. The stretch window of 200 to 300 ns, which the ratiometric mode misses at ss and ff, is met by every locked bit of the lock bench where it locked (sample_delay_stretch_track, a stretch row).
 
-Sampling delay of every rxd edge of the frame after en and of the frame after the 20 us gap, track high, at the two RC ends (lock bench, schematic with the core extracted, CI run of commit b861b56; python/datasheet.py drew it):
+Sampling delay of every rxd edge of the frame after en and of the frame after the 20 us gap, track high, at the two RC ends (lock bench, schematic with the core extracted, CI run of commit e50fa3a; python/datasheet.py drew it):
 
 ![Lock at the RC ends](doc/datasheet_lock.png)
 
-doc/datasheet.md was not rewritten from this run, because its table of both modes needs the lock bench at every corner and temperature end. It still holds the run of commit ab9ac1b, before the period-locked mode.
+python/datasheet.py rewrote doc/datasheet.md from the same run. Its table of both modes gives no locked figure at ff, 1.98 V, 125 °C.
 
 ### Model, logic and flow
 
-The real-number model (model/rx_model.sv) runs the chain on a 1 ns step: the cable as a dead time and one pole, the coupling as the probe voltage less its running mean over Rin·Cc, the amplifier as one pole with a slew limit and the rails, the slicer with its two trip points and delays, the one-shot, and the timer as Rb·Ct/k plus its fixed delays. python/model_params.py takes every parameter from block runs of the cells at the corner (benches/model_*.sp), never from the timing bench. model_delay then runs the model in Icarus on the timing bench's pattern, with its rxd and rxc driving the RTL, and the timing deck on transistors, and compares the delay from the source edge and from the rxd edge to the rxc edge on every bit. The largest difference is +10.8 ns at tt, on the opening bit, and -10.0 ns at ss and ff, at the end of the run of '1' bits. The rxd-to-rxc delays alone agree within 0.65 ns, so the rest lies in the path from the cable to rxd (doc/design_notes.rst).
+The real-number model (model/rx_model.sv) runs the chain on a 1 ns step: the cable as a dead time and one pole, the coupling as the probe voltage less its running mean over Rin·Cc, the amplifier as one pole with a slew limit and the rails, the slicer with its two trip points and delays, the one-shot, and the timer as Rb·Ct/k plus its fixed delays. python/model_params.py takes every parameter from block runs of the cells at the corner (benches/model_*.sp), never from the timing bench. model_delay then runs the model in Icarus on the timing bench's pattern, with its rxd and rxc driving the RTL, and the timing deck on transistors, and compares the delay from the source edge and from the rxd edge to the rxc edge on every bit. The largest difference is +10.8 ns at tt, on the opening bit, and -10.0 ns at ss and ff, at the end of the run of '1' bits. In the CI run of commit e50fa3a it is +11.7 ns at tt, -10.1 ns at ss and -10.5 ns at ff. The rxd-to-rxc delays alone agree within 0.65 ns, so the rest lies in the path from the cable to rxd (doc/design_notes.rst).
 
 model_ber sends 1e5 bits of PRBS-15 at 100 mVpp through the model at each corner, once with the input-referred offset at +20 mV and once at -20 mV, the largest 3-sigma offset that the offset row lets through. The input-referred noise, 582 uV rms at tt, 498 uV at ss and 683 uV at ff, is estimated from .noise of the front end at the corner, integrated from 20 kHz to 500 MHz, and applied as a seeded Gaussian at every step. No record has an error. `make model-ber` runs 1e6 bits at every corner and temperature end and an amplitude sweep at tt. Its last record (doc/model_ber.rst) was made on commit 1df8b2d, before the timer and bias changes of this commit.
 
-The logic bench (tests/logic/tb_model_logic.sv) drives the RTL from the model with the tt parameters. Its 31 checks cover frames at 500 and 200 mVpp, test runs, and every logic case of the design review: stray edges after a frame at +20, -20 and -5 mV of offset with an en cycle, false '1' bits in the preamble and the idle line, a corrupted opening run, a test run followed by a frame, and valid kept through en low. The reset test (tests/logic/tb_reset.sv) runs 32 copies of the synthesised netlist in Icarus with the PDK's cell models, with rxc low, high, rising or falling through reset and every state of en, tm and rxd, and finds no unknown output.
+The logic bench (tests/logic/tb_model_logic.sv) drives the RTL from the model with the tt parameters. Its 37 checks cover frames at 500 and 200 mVpp, test runs, and every logic case of the design review: stray edges after a frame at +20, -20 and -5 mV of offset with an en cycle, false '1' bits in the preamble and the idle line, a corrupted opening run, a test run followed by a frame, valid kept through en low, a frame after twelve '0' bits and 20 us of idle line, and the period-locked mode. The RTL testbench (tests/logic/tb_rx_logic.sv, 21 checks) adds false '1' bits after an idle line and a frame cut short by one. The reset test (tests/logic/tb_reset.sv) runs 64 copies of the synthesised netlist in Icarus with the PDK's cell models, with rxc low, high, rising or falling through reset and every state of line_idle, en, tm and rxd, and finds no unknown output.
 
-The stock OpenROAD flow (python/flow_bench.py, flow/rx_logic.sdc) places and routes rx_logic on sky130hd with rxc at 500 ns and rxd stable 20 ns either side of each rxc edge. It ends with no routing, DRC, antenna, slew, capacitance or fanout violation, and a worst setup slack of 17.63 ns (slow corner) and a worst hold slack of 0.206 ns (fast corner), with a 5% derate. The fanout count holds no information, because neither the Liberty nor the constraints set a fanout limit.
+The stock OpenROAD flow (python/flow_bench.py, flow/rx_logic.sdc) places and routes rx_logic on sky130hd with rxc at 500 ns and rxd stable 20 ns either side of each rxc edge. line_idle is timed as an input that falls at least 165 ns ahead of an rxc edge. In the CI run of commit e50fa3a it ends with no routing, DRC, antenna, slew, capacitance or fanout violation, and a worst setup slack of 17.79 ns (slow corner) and a worst hold slack of 0.207 ns (fast corner), with a 5% derate. The fanout count holds no information, because neither the Liberty nor the constraints set a fanout limit.
 
-The funrx run caught both of its planted faults. A wrong tap of the test-mode checker's generator (tests/faults/prbs_tap_wrong.patch) fails logic_bench. rx_timer's discharge mirror drawn at a ratio of 2 (tests/faults/timer_mirror_ratio.patch) fails timer_sample_delay, with bits from 93.5 to 172.5 ns over the corners. It also moves a figure of the model: `signoff sim signoff/funrx.toml model_delay --corner tt` on a copy with the patch reads the model's timer_discharge_s at 107.8 ns, against 216.0 ns in the CI run (the copy was made of commit bf4c4b8, whose circuits are those of ab9ac1b). doc/datasheet.md gives the same results as a user guide, with the main curves.
+The CI run of commit e50fa3a caught all three planted faults of funrx. A wrong tap of the test-mode checker's generator (tests/faults/prbs_tap_wrong.patch) fails logic_bench. rx_timer's discharge mirror drawn at a ratio of 2 (tests/faults/timer_mirror_ratio.patch) fails timer_sample_delay, with bits from 93.2 to 172.8 ns over the corners. Ramp B with one of its two Ct units (tests/faults/ramp_b_half_units.patch) fails lock_block_delay at 316.0 to 319.2 ns. It also moves a figure of the model: `signoff sim signoff/funrx.toml model_delay --corner tt` on a copy with the patch reads the model's timer_discharge_s at 107.8 ns, against 216.0 ns in the CI run (the copy was made of commit bf4c4b8, whose circuits are those of ab9ac1b). doc/datasheet.md gives the same results as a user guide, with the main curves.
 
 ### Drawn core
 
@@ -187,7 +197,7 @@ On a fresh machine two commands do all the set-up. Each installs the Python pack
 | `make sim` | Synthesises the logic and runs the whole receiver on transistors in ngspice: a 64-bit frame through the cable model. `CORNER` (tt, ss or ff, default tt), `VDD` and `T` select the corner. |
 | `make test` | Runs the tests (pytest) and `signoff run` on each configuration in signoff/, the tests and the short configurations beside signoff/funrx.toml, then prints their logs and signoff/pending. |
 
-On 8 cores `make test` now takes about an hour. The CI run of commit b861b56 took 65 min 19 s, with 445 CPU-minutes in all (443.5 user and 1.9 system), against 20 min 4 s and 130 CPU-minutes for that of commit ab9ac1b, before the period-locked mode. Ramp B and rx_lock add about 280 transistors that ngspice evaluates at every time step of every front-end bench, also with track low, and the new benches (lock, lock_block, model_lock and test mode with track high) add their own runs.
+On 8 cores `make test` now takes well over two hours. The CI run of commit e50fa3a took 161 min 42 s, with 1151 CPU-minutes of user time and 5 of system time, against 65 min 19 s and 445 CPU-minutes for that of commit b861b56 and 20 min 4 s and 130 CPU-minutes for that of commit ab9ac1b, before the period-locked mode. Ramp B and rx_lock add about 280 transistors that ngspice evaluates at every time step of every front-end bench, also with track low, the new benches (lock, lock_block, model_lock, idle_frame and test mode with track high) add their own runs, and in the run of e50fa3a the testmode, timing and lock runs took 20 to 40 minutes each.
 
 Other targets:
 
