@@ -197,7 +197,7 @@ On a fresh machine two commands do all the set-up. Each installs the Python pack
 | `make sim` | Synthesises the logic and runs the whole receiver on transistors in ngspice: a 64-bit frame through the cable model. `CORNER` (tt, ss or ff, default tt), `VDD` and `T` select the corner. |
 | `make test` | Runs the tests (pytest) and `signoff run` on each configuration in signoff/, the tests and the short configurations beside signoff/funrx.toml, then prints their logs and signoff/pending. |
 
-On 8 cores `make test` now takes well over two hours. The CI run of commit e50fa3a took 161 min 42 s, with 1151 CPU-minutes of user time and 5 of system time, against 65 min 19 s and 445 CPU-minutes for that of commit b861b56 and 20 min 4 s and 130 CPU-minutes for that of commit ab9ac1b, before the period-locked mode. Ramp B and rx_lock add about 280 transistors that ngspice evaluates at every time step of every front-end bench, also with track low, the new benches (lock, lock_block, model_lock, idle_frame and test mode with track high) add their own runs, and in the run of e50fa3a the testmode, timing and lock runs took 20 to 40 minutes each.
+On 8 cores `make test` now takes well over two hours. The CI run of commit e50fa3a took 161 min 42 s, with 1151 CPU-minutes of user time and 5 of system time, against 65 min 19 s and 445 CPU-minutes for that of commit b861b56 and 20 min 4 s and 130 CPU-minutes for that of commit ab9ac1b, before the period-locked mode. Ramp B and rx_lock add about 280 transistors that ngspice evaluates at every time step of every front-end bench, also with track low, the new benches (lock, lock_block, model_lock, idle_frame and test mode with track high) add their own runs, and in the run of e50fa3a the testmode, timing and lock runs took 20 to 40 minutes each. The line idle detector adds little: run side by side on the same machine, testmode at tt took 739 s on commit fea37aa, before it, and 782 s on e50fa3a.
 
 Other targets:
 
