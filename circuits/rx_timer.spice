@@ -372,7 +372,7 @@ xmp_bo2 trip_b trip_n_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 
 xmn_ci clear_c_n clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet of the clear inverter
 xmp_ci clear_c_n clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* recharges the ramp from vss within the shortest rst pulse, about 5 ns at ff, -40 C
+* wide, so that one rst pulse recharges the ramp from vss after a long gap
 xmp_csw ramp_c clear_c_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.5 uA from the 10 uA diode; one twentieth of xmn_d's width at its length
 xmn_cdis ramp_c ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -386,7 +386,7 @@ xmp_cq1 idle_slow ramp_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.24
 xmn_cq2 line_idle_n idle_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet of the squaring inverter
 xmp_cq2 line_idle_n idle_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* output, about 10 fF of logic input and wire
+* output, about 7 fF of logic input and wire
 xmn_cq3 line_idle line_idle_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet of the output inverter
 xmp_cq3 line_idle line_idle_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -396,3 +396,9 @@ Frame taken from a false start bit after an idle line
 
 Idle time of the first cut
    The first idle ramp, 0.66 pF against 0.5 uA, raised line_idle 1904 ns after the last rxd edge at tt, eight sampling delays, because the inverter's threshold sits below vdd/2. A 0.49 pF plate (15.5 um) gives 1430 ns at tt, 1004 and 1067 ns at ff, 1.98 V, -40 and 125 °C, and 2202 and 2004 ns at ss, 1.62 V, -40 and 125 °C, on the timer bench without mismatch. The shortest is twice the bit period. While the ramp runs down to vss its mirror device enters triode, and its channel charge kicks ib at the next reset. The device is a twentieth of xmn_dis, and the first bit after the 20 us gap came 0.8 ns (tt) and 0.6 ns (ff, -40 °C) before the others, from rxd_late's rising edge to rxc's.
+
+Logic left floating in the model delay bench
+   tb_model_delay connects rx_logic by name, and after line_idle was added it left that input unconnected, so the framing's reset read an unknown level in Icarus. The delays that model_delay and model_lock compare come from the model's rxd and rxc and were not affected. The bench now connects the model's line_idle to the logic (commit e50fa3a).
+
+Lock table with one point unlocked
+   signoff records no value of a row when one of its runs gives none, so after the lock bench failed at ff, 1.98 V, 125 °C, values.csv held no lock_delay or lock_bits at all, and python/datasheet.py stopped. The datasheet's table of both modes now reads each lock run's post log and prints a point whose post stopped as not locked.
