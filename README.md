@@ -19,7 +19,7 @@ A second sampling mode, selected by the pin track, places the sampling edge at h
 
 ## Results
 
-The table below comes from the CI run of commit e50fa3a: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. The run passed. funrx ended in SIGNOFF OPEN: 54 of its 57 spec items were met, its three planted faults were caught, and the three items that failed, lock_bits, lock_delay and lock_frame_errors at ff, 1.98 V, 125 °C, are in signoff/pending. core ended in SIGNOFF PASS, and frontend in SIGNOFF OPEN with only its undrawn cells pending. pytest passed its 270 tests. The run took 161 min 42 s of wall time and 1151 CPU-minutes of user time, against about 30 minutes and 200 CPU-minutes (ci-time in signoff/pending). The commits after e50fa3a change only the datasheet generator, its tests and documents, and no CI run of them was made.
+The table below comes from the CI run of commit e50fa3a: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. The run passed. funrx ended in SIGNOFF OPEN: 54 of its 57 spec items were met, its three planted faults were caught, and the three items that failed, lock_bits, lock_delay and lock_frame_errors at ff, 1.98 V, 125 °C, are in signoff/pending. core ended in SIGNOFF PASS, and frontend in SIGNOFF OPEN with only its undrawn cells pending. pytest passed its 270 tests. The run took 161 min 42 s of wall time and 1151 CPU-minutes of user time, against about 30 minutes and 200 CPU-minutes (ci-time in signoff/pending). The commits after e50fa3a change only the datasheet generator, its tests, documents, signoff/pending and two comments of rx_timer with their sizing reasons, and no CI run of them was made.
 
 python/results_table.py wrote the table from the funrx run's spec folder. In that run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The model rows come from the real-number model in model/, whose parameters come from block runs at the same corner, and the flow rows from the routed layout of the stock OpenROAD flow.
 
