@@ -216,6 +216,45 @@ Guard at rxd_late
 Time step of the decision benches
    Finding R3-6 of the design review: at reltol=1e-3 and ngspice's default trtol of 7, rx_timer's clear latch flipped inside one 1 ns step in three of 36 front-end runs at the cold corners, so rxc rose 5 to 11 ns after an rxd edge and a '0' read as '1'. Every bench that judges bits or edges (timing, timer, offset, startup_en) now runs with ``.options trtol=1``, and the co-simulated rx_top benches get trtol=1 from XSPICE. The timing bench at ss, 1.62 V, -40 °C was run once at reltol=1e-3 and once at reltol=1e-4, both at trtol=1. Over all 63 bits the largest change was 0.12 ns in the sampling delay, 0.07 ns from cable to rxd, 0.12 ns in the guard and 0.18 ns from the probe-end edge, so reltol stays at 1e-3.
 
+Simulator settings against CI time
+   The CI run of commit e50fa3a took 161 minutes, and the CI run after the session, on the same circuits and benches, was stopped at 120. To look for a cheaper setting, the testmode deck of that run at tt was cut to 12 us and run on its own. At the bench's settings (reltol=1e-4, klu, and trtol=1, which XSPICE sets for the d_cosim instance) it took 95,380 Newton iterations. A run with a 0.25 ns step limit moved no edge of rxc or rxd_late by more than 0.05 ns, so these settings are converged. Each looser setting moved rxc, and none that kept the edges saved much:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Iterations
+        - Largest move of an rxc rising edge
+      * - trtol=7 (set xtrtol=7)
+        - 51,072
+        - 7.6 ns early, 5 to 8 ns on 21 of 22 bits
+      * - reltol=1e-3
+        - 44,279
+        - 11.1 ns early, 4 ns or more on every bit
+      * - reltol=1e-3 and trtol=7
+        - 20,052
+        - 11.1 ns early
+      * - method=gear and trtol=7
+        - 74,036
+        - 0.4 ns
+      * - method=gear, reltol=1e-3
+        - 64,182
+        - 4.1 ns early on one bit
+      * - method=gear, reltol=2e-4 and trtol=7
+        - 54,946
+        - 8.0 ns early
+      * - chgtol=1e-16, reltol=1e-3
+        - 86,288
+        - 0.2 ns
+      * - chgtol=1e-16 and trtol=7
+        - 101,896
+        - 0.1 ns
+      * - chgtol=1e-16, reltol=1e-3 and trtol=7
+        - 25,201
+        - 11.1 ns early
+
+   Where rxc came early, rx_timer's clear latch took the set state inside one step. In the trtol=7 run, held_n fell from 1.8 V to 0.03 V between two time points 0.87 ns apart, while trip stayed within 6 mV of ground and stage2 above 1.79 V. This is the flip of the entry above, which no setting that also saves time avoids, so every bench keeps its settings. With rx_lock taken out of the same deck the run took 93,738 iterations at about half the time per iteration, so rx_lock adds to the cost of each time point and not to their number.
+
 Layout
 ------
 
