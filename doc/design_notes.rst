@@ -257,6 +257,8 @@ Simulator settings against CI time
 
    The timing bench's settings (reltol=1e-3, trtol=1 and a 1 ns step limit) were also tried on the co-simulated benches. On the same 12 us deck they took 60,934 iterations and moved no edge by more than 0.16 ns. Whole testmode runs with them read no error and pass high at tt, 125 °C and at both temperature ends of ss and ff, and decode at tt read no bit error and 157.83 uA, but the testmode run at tt, -40 °C stopped with "Timestep too small" at 30.9 us. The co-simulated benches therefore keep reltol=1e-4 and their 10 ns limit.
 
+   What changed instead is the faults stage, which runs after every spec row and took 1383 s in the CI run of commit e50fa3a, most of it re-running lock_block at six points. Each planted fault now names a short row that catches it (the RTL testbench for the logic fault, and a new row on the difference between ramp A and ramp B for both timer faults). In the CI run of commit d731ad5 the faults stage took 64 s and the whole run 77 minutes. The same testmode run at tt took 1488 s in the run of e50fa3a and 788 s in that of d731ad5, so the load of the machine moved the CI time by more than this change did.
+
 Layout
 ------
 

@@ -19,7 +19,7 @@ A second sampling mode, selected by the pin track, places the sampling edge at h
 
 ## Results
 
-The table below comes from the CI run of commit e50fa3a: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. The run passed. funrx ended in SIGNOFF OPEN: 54 of its 57 spec items were met, its three planted faults were caught, and the three items that failed, lock_bits, lock_delay and lock_frame_errors at ff, 1.98 V, 125 °C, are in signoff/pending. core ended in SIGNOFF PASS, and frontend in SIGNOFF OPEN with only its undrawn cells pending. pytest passed its 270 tests. The run took 161 min 42 s of wall time and 1151 CPU-minutes of user time, against about 30 minutes and 200 CPU-minutes (ci-time in signoff/pending). The commits after e50fa3a change only the datasheet generator, its tests, documents, signoff/pending and two comments of rx_timer with their sizing reasons, and no CI run of them was made.
+The table below comes from the CI run of commit d731ad5: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. The run passed. funrx ended in SIGNOFF OPEN: 55 of its 58 spec items were met, its three planted faults were caught, and the three items that failed, lock_bits, lock_delay and lock_frame_errors at ff, 1.98 V, 125 °C, are in signoff/pending. core ended in SIGNOFF PASS, and frontend in SIGNOFF OPEN with only its undrawn cells pending. pytest passed its 272 tests. The run took 77 minutes of wall time and 606 CPU-minutes of user time, against about 30 minutes and 200 CPU-minutes (ci-time in signoff/pending). Its values.csv holds every figure of the CI run of commit e50fa3a unchanged, row for row, and adds ramp_b_stage_mismatch. The commits after d731ad5 change only README.md and doc/datasheet.md with its plots.
 
 python/results_table.py wrote the table from the funrx run's spec folder. In that run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The model rows come from the real-number model in model/, whose parameters come from block runs at the same corner, and the flow rows from the routed layout of the stock OpenROAD flow.
 
@@ -76,6 +76,7 @@ python/results_table.py wrote the table from the funrx run's spec folder. In tha
 | lock_block_delay | 240 to 260 ns | 250.7 to 250.7 at -40 °C / 251 to 251 at 125 °C | 251.4 to 251.6 at -40 °C / 251.5 to 251.5 at 125 °C | 250.2 to 250.3 at -40 °C / 250.2 to 250.2 at 125 °C | schematic |
 | lock_gain | 0.15 to 0.6 | 0.3052 to 0.3083 at -40 °C / 0.3418 to 0.3537 at 125 °C | 0.2093 to 0.2129 at -40 °C / 0.2411 to 0.2457 at 125 °C | 0.3994 to 0.4092 at -40 °C / 0.4927 to 0.5153 at 125 °C | schematic |
 | lock_period | 0.95 to 1.05 | 1.002 to 1.004 | 1.006 to 1.011 | 1 to 1.002 | schematic |
+| ramp_b_stage_mismatch | -10 to 10 ns | 0.396 to 1.172 at -40 °C / 0.417 to 1.21 at 125 °C | 1.093 to 1.932 at -40 °C / 0.363 to 1.729 at 125 °C | 0.166 to 0.845 at -40 °C / -0.299 to 0.624 at 125 °C | schematic |
 | rtl_logic_failures | at most 0 | 0 |  |  | RTL in Icarus |
 | rtl_logic_checks | at least 16 | 21 |  |  | RTL in Icarus |
 | testmode_errors_ss_125C | at most 0 |  | 0 |  | core extracted, the rest schematic |
@@ -91,11 +92,11 @@ lock_bits, lock_delay, lock_frame_errors and sample_delay_stretch_track hold no 
 
 Where a cell holds two figures, they are at -40 °C and at 125 °C. A range gives the least and the greatest figure of the run, over the bits, the samples or the four ramp orders of the stress bench. The locked testmode and startup rows run at each corner's own temperature, and the rows ending in _ss_125C and _ff_n40C run the whole receiver at the other end. bias_startup gives the settling time from en rising and from the start of the 10 us supply ramp. sample_delay_stretch is a stretch row and gates nothing: the RC spread of the PDK alone is wider than its window, so it stays unmet at ss and ff. model_ber and model_ber_bits are stretch rows too, and are met. hysteresis_static is rx_slicer's width on a 0.02 mV/us ramp, recorded beside the offset bench's hysteresis, which also holds the slicer's delay on its triangle.
 
-The supply current at tt was 157.0 uA in the CI run of commit ab9ac1b, before ramp B and rx_lock, 157.2 uA in that of b861b56 with track low, and is 157.8 uA in that of e50fa3a, with the line idle detector. In the earlier run, 153.6 uA was the analog front end, from ngspice's supply current over the frame in the co-simulated run, and 3.4 uA is the logic, from a run of the synthesised netlist on the PDK's transistor-level cells driven by the same run's own rxc, rxd_late and control waveforms over its busiest 10 us.
+The supply current at tt was 157.0 uA in the CI run of commit ab9ac1b, before ramp B and rx_lock, 157.2 uA in that of b861b56 with track low, and is 157.8 uA in that of d731ad5, with the line idle detector. In the earlier run, 153.6 uA was the analog front end, from ngspice's supply current over the frame in the co-simulated run, and 3.4 uA is the logic, from a run of the synthesised netlist on the PDK's transistor-level cells driven by the same run's own rxc, rxd_late and control waveforms over its busiest 10 us.
 
 ### Sampling clock
 
-The figures of this section and of the sections on the model and on the drawn core come from the CI run of commit ab9ac1b, before ramp B, rx_lock and the line idle detector were added, except where a run is named. The table above and the next two sections hold those of e50fa3a.
+The figures of this section and of the sections on the model and on the drawn core come from the CI run of commit ab9ac1b, before ramp B, rx_lock and the line idle detector were added, except where a run is named. The table above and the next two sections hold those of d731ad5.
 
 The timer bench (rx_edge and rx_timer with the reference and bias, rxd from a kit buffer) runs 30 mismatch samples at every corner and both temperature ends. Each sample's figure below is the mean delay of its four bits, and timer_sample_delay holds every bit of every sample.
 
@@ -114,13 +115,13 @@ The timing bench sends 32 '0' bits, 32 mixed bits, 32 '1' bits and 32 '0' bits t
 
 ### Frame after an idle line
 
-The idle_frame bench runs rx_top through the cable at 200 mVpp: twelve '0' bits, which arm the framing, 20 us of idle line, a frame of 32 '0' bits, a start bit and 64 data bits, and one more '0' bit. Over the gap the coupling network settles at the line's low level, so the first '0' bits after it are read as '1' (one at tt, two at ff, 1.98 V, -40 °C). rx_timer raises line_idle once the line has carried no rising edge for 989 to 2275 ns over the corners, both temperature ends and 30 mismatch samples (idle_delay), and line_idle holds the framing idle, so those bits only restart the count of eight '0' bits. In the CI run of commit e50fa3a the frame is taken with no wrong bit, and valid does not rise before its last bit, at tt and at both temperature ends of every corner. Before line_idle the same bench read 15 wrong register bits at tt and 14 at ff, -40 °C, with valid raised 38 bits early (`signoff sim` on commit edf7441). Single `signoff sim` runs on a copy of commit bc34290, with the gap cut to three idle bit periods at ss, 1.62 V, -40 °C, two at tt and one at ff, 1.98 V, -40 °C, where line_idle may not rise before the frame, also read no wrong bit and no early valid. Their decks are not committed.
+The idle_frame bench runs rx_top through the cable at 200 mVpp: twelve '0' bits, which arm the framing, 20 us of idle line, a frame of 32 '0' bits, a start bit and 64 data bits, and one more '0' bit. Over the gap the coupling network settles at the line's low level, so the first '0' bits after it are read as '1' (one at tt, two at ff, 1.98 V, -40 °C). rx_timer raises line_idle once the line has carried no rising edge for 989 to 2275 ns over the corners, both temperature ends and 30 mismatch samples (idle_delay), and line_idle holds the framing idle, so those bits only restart the count of eight '0' bits. In the CI run of commit d731ad5 the frame is taken with no wrong bit, and valid does not rise before its last bit, at tt and at both temperature ends of every corner. Before line_idle the same bench read 15 wrong register bits at tt and 14 at ff, -40 °C, with valid raised 38 bits early (`signoff sim` on commit edf7441). Single `signoff sim` runs on a copy of commit bc34290, with the gap cut to three idle bit periods at ss, 1.62 V, -40 °C, two at tt and one at ff, 1.98 V, -40 °C, where line_idle may not rise before the frame, also read no wrong bit and no early valid. Their decks are not committed.
 
 ### Period-locked mode
 
 With track high, a delay-locked loop sets the timer's discharge current so that the sampling edge lands at half the bit period. Ramp B in rx_timer, a copy of the timer's ramp reset by a copy of rx_edge's one-shot on each rxc edge, trips two sampling delays after the data edge. rx_lock's phase-frequency detector compares that trip with the next rxd edge, its charge pump moves the loop capacitor, and a degenerated transconductor adds to or takes from the timer's current. The loop capacitor is held at vref, the ratiometric point, while track or en is low, while the bias starts and after an idle timeout of about 4.6 to 5.6 sampling delays, so every frame starts from the ratiometric delay. With track low the transconductor carries no current.
 
-lock_block (rx_edge, rx_timer and rx_lock with the reference and bias, rxd from a kit buffer) in the CI run of commit e50fa3a (schematic):
+lock_block (rx_edge, rx_timer and rx_lock with the reference and bias, rxd from a kit buffer) in the CI run of commit d731ad5 (schematic):
 
 | Corner | Temperature | Locked delay at 500 ns | K, step to 450 ns and back | Delay over T/2 at 400 and 600 ns |
 | --- | --- | --- | --- | --- |
@@ -130,6 +131,8 @@ lock_block (rx_edge, rx_timer and rx_lock with the reference and bias, rxd from 
 | ss, 1.62 V | 125 °C | 251.5 ns | 0.246, 0.241 | |
 | ff, 1.98 V | -40 °C | 250.3 ns | 0.409, 0.399 | 1.002 and 1.000 (125 °C) |
 | ff, 1.98 V | 125 °C | 250.2 ns | 0.515, 0.493 | |
+
+The loop sets ramp A's delay plus ramp B's to the bit period, so half of any difference between the two ramps moves the locked delay. The ramp_b bench (rx_edge and rx_timer with the reference and bias, rxd from a kit buffer, track high) reads ramp B's delay from rxc to trip_b less ramp A's from rxd to rxc at -0.30 to 1.93 ns on every bit, over the corners and both temperature ends (ramp_b_stage_mismatch, whose limit is 10 ns either side, in the CI run of commit d731ad5, schematic).
 
 The lock bench runs rx_afe through the cable at 200 mVpp with track high: en raised after the supplies, a frame, 20 us of idle line and a second frame. lock_bits counts rxd edges from the first of each frame to the first bit from which every delay stays within 250 ± 10 ns, and the delay is judged on every bit from the 25th edge of each frame. In the same CI run:
 
@@ -142,11 +145,11 @@ The lock bench runs rx_afe through the cable at 200 mVpp with track high: en rai
 | ff, 1.98 V | -40 °C | 7, 5 | 250.2 to 250.7 ns | 0 | 253.3 uA |
 | ff, 1.98 V | 125 °C | no lock after en (86.7 ns at the last bit) | no figure | no figure | 253.2 uA |
 
-At ff, 1.98 V, 125 °C the loop runs to its largest current after en and holds the sampling edge at 87 ns. In the CI run of b861b56 the second frame, which starts from the timeout's preset, locked there at 250 to 251 ns, and in that of e50fa3a the bench's post stopped at the first frame, so it gives no figure for the second. While 2·τ < T the detector can pair each rxd edge with the trip_b of the same bit, an up state that sustains itself, and the arming does not yet exclude it (design notes). lock_bits, lock_delay and lock_frame_errors are in signoff/pending for it. The supply current in the track mode is that of rx_afe alone over the locked part of the second frame; in the ratiometric mode the whole receiver draws 157.8 uA at tt (supply_current).
+At ff, 1.98 V, 125 °C the loop runs to its largest current after en and holds the sampling edge at 87 ns. In the CI run of b861b56 the second frame, which starts from the timeout's preset, locked there at 250 to 251 ns, and in that of d731ad5 the bench's post stopped at the first frame, so it gives no figure for the second. While 2·τ < T the detector can pair each rxd edge with the trip_b of the same bit, an up state that sustains itself, and the arming does not yet exclude it (design notes). lock_bits, lock_delay and lock_frame_errors are in signoff/pending for it. The supply current in the track mode is that of rx_afe alone over the locked part of the second frame; in the ratiometric mode the whole receiver draws 157.8 uA at tt (supply_current).
 
 With track high from the start, the tester's run passes at every corner (testmode_track_errors 0, testmode_track_pass 1). With track raised at 24.1 us and lowered at 36.3 us, inside PRBS bits, it passes at tt with no rxc edge that no rxd edge explains and no rxd edge with two rxc edges. model_lock compares the model with rx_afe on transistors on a frame from a settled front end: the lock bits differ by 1, -1 and -1 and the locked delays by at most -3.8, -3.4 and +3.4 ns at tt, ss and ff. The stretch window of 200 to 300 ns, which the ratiometric mode misses at ss and ff, is met by every locked bit of the lock bench where it locked (sample_delay_stretch_track, a stretch row).
 
-Sampling delay of every rxd edge of the frame after en and of the frame after the 20 us gap, track high, at the two RC ends (lock bench, schematic with the core extracted, CI run of commit e50fa3a; python/datasheet.py drew it):
+Sampling delay of every rxd edge of the frame after en and of the frame after the 20 us gap, track high, at the two RC ends (lock bench, schematic with the core extracted, CI run of commit d731ad5; python/datasheet.py drew it):
 
 ![Lock at the RC ends](doc/datasheet_lock.png)
 
@@ -154,15 +157,15 @@ python/datasheet.py rewrote doc/datasheet.md from the same run. Its table of bot
 
 ### Model, logic and flow
 
-The real-number model (model/rx_model.sv) runs the chain on a 1 ns step: the cable as a dead time and one pole, the coupling as the probe voltage less its running mean over Rin·Cc, the amplifier as one pole with a slew limit and the rails, the slicer with its two trip points and delays, the one-shot, and the timer as Rb·Ct/k plus its fixed delays. python/model_params.py takes every parameter from block runs of the cells at the corner (benches/model_*.sp), never from the timing bench. model_delay then runs the model in Icarus on the timing bench's pattern, with its rxd and rxc driving the RTL, and the timing deck on transistors, and compares the delay from the source edge and from the rxd edge to the rxc edge on every bit. The largest difference is +10.8 ns at tt, on the opening bit, and -10.0 ns at ss and ff, at the end of the run of '1' bits. In the CI run of commit e50fa3a it is +11.7 ns at tt, -10.1 ns at ss and -10.5 ns at ff. The rxd-to-rxc delays alone agree within 0.65 ns, so the rest lies in the path from the cable to rxd (doc/design_notes.rst).
+The real-number model (model/rx_model.sv) runs the chain on a 1 ns step: the cable as a dead time and one pole, the coupling as the probe voltage less its running mean over Rin·Cc, the amplifier as one pole with a slew limit and the rails, the slicer with its two trip points and delays, the one-shot, and the timer as Rb·Ct/k plus its fixed delays. python/model_params.py takes every parameter from block runs of the cells at the corner (benches/model_*.sp), never from the timing bench. model_delay then runs the model in Icarus on the timing bench's pattern, with its rxd and rxc driving the RTL, and the timing deck on transistors, and compares the delay from the source edge and from the rxd edge to the rxc edge on every bit. The largest difference is +10.8 ns at tt, on the opening bit, and -10.0 ns at ss and ff, at the end of the run of '1' bits. In the CI run of commit d731ad5 it is +11.7 ns at tt, -10.1 ns at ss and -10.5 ns at ff. The rxd-to-rxc delays alone agree within 0.65 ns, so the rest lies in the path from the cable to rxd (doc/design_notes.rst).
 
 model_ber sends 1e5 bits of PRBS-15 at 100 mVpp through the model at each corner, once with the input-referred offset at +20 mV and once at -20 mV, the largest 3-sigma offset that the offset row lets through. The input-referred noise, 582 uV rms at tt, 498 uV at ss and 683 uV at ff, is estimated from .noise of the front end at the corner, integrated from 20 kHz to 500 MHz, and applied as a seeded Gaussian at every step. No record has an error. `make model-ber` runs 1e6 bits at every corner and temperature end and an amplitude sweep at tt. Its last record (doc/model_ber.rst) was made on commit 1df8b2d, before the timer and bias changes of this commit.
 
 The logic bench (tests/logic/tb_model_logic.sv) drives the RTL from the model with the tt parameters. Its 37 checks cover frames at 500 and 200 mVpp, test runs, and every logic case of the design review: stray edges after a frame at +20, -20 and -5 mV of offset with an en cycle, false '1' bits in the preamble and the idle line, a corrupted opening run, a test run followed by a frame, valid kept through en low, a frame after twelve '0' bits and 20 us of idle line, and the period-locked mode. The RTL testbench (tests/logic/tb_rx_logic.sv, 21 checks) adds false '1' bits after an idle line and a frame cut short by one. The reset test (tests/logic/tb_reset.sv) runs 64 copies of the synthesised netlist in Icarus with the PDK's cell models, with rxc low, high, rising or falling through reset and every state of line_idle, en, tm and rxd, and finds no unknown output.
 
-The stock OpenROAD flow (python/flow_bench.py, flow/rx_logic.sdc) places and routes rx_logic on sky130hd with rxc at 500 ns and rxd stable 20 ns either side of each rxc edge. line_idle is timed as an input that falls at least 165 ns ahead of an rxc edge. In the CI run of commit e50fa3a it ends with no routing, DRC, antenna, slew, capacitance or fanout violation, and a worst setup slack of 17.79 ns (slow corner) and a worst hold slack of 0.207 ns (fast corner), with a 5% derate. The fanout count holds no information, because neither the Liberty nor the constraints set a fanout limit.
+The stock OpenROAD flow (python/flow_bench.py, flow/rx_logic.sdc) places and routes rx_logic on sky130hd with rxc at 500 ns and rxd stable 20 ns either side of each rxc edge. line_idle is timed as an input that falls at least 165 ns ahead of an rxc edge. In the CI run of commit d731ad5 it ends with no routing, DRC, antenna, slew, capacitance or fanout violation, and a worst setup slack of 17.79 ns (slow corner) and a worst hold slack of 0.207 ns (fast corner), with a 5% derate. The fanout count holds no information, because neither the Liberty nor the constraints set a fanout limit.
 
-The CI run of commit e50fa3a caught all three planted faults of funrx. A wrong tap of the test-mode checker's generator (tests/faults/prbs_tap_wrong.patch) fails logic_bench. rx_timer's discharge mirror drawn at a ratio of 2 (tests/faults/timer_mirror_ratio.patch) fails timer_sample_delay, with bits from 93.2 to 172.8 ns over the corners. Ramp B with one of its two Ct units (tests/faults/ramp_b_half_units.patch) fails lock_block_delay at 316.0 to 319.2 ns. It also moves a figure of the model: `signoff sim signoff/funrx.toml model_delay --corner tt` on a copy with the patch reads the model's timer_discharge_s at 107.8 ns, against 216.0 ns in the CI run (the copy was made of commit bf4c4b8, whose circuits are those of ab9ac1b). doc/datasheet.md gives the same results as a user guide, with the main curves.
+The CI run of commit d731ad5 caught all three planted faults of funrx. A wrong tap of the test-mode checker's generator (tests/faults/prbs_tap_wrong.patch) fails rtl_logic_failures, with 3 of the RTL testbench's 21 checks failed. rx_timer's discharge mirror drawn at a ratio of 2 (tests/faults/timer_mirror_ratio.patch) makes ramp A run about twice as fast as ramp B, and ramp_b_stage_mismatch reads 82.9 to 151.2 ns. Ramp B with one of its two Ct units (tests/faults/ramp_b_half_units.patch) fails the same row at -134.7 to -72.4 ns. Each fault names a short row that catches it, so the faults stage took 64 s, against 1383 s in the CI run of commit e50fa3a, where the same faults failed logic_bench, timer_sample_delay (93.2 to 172.8 ns) and lock_block_delay (316.0 to 319.2 ns). The mirror fault also moves a figure of the model: `signoff sim signoff/funrx.toml model_delay --corner tt` on a copy with the patch reads the model's timer_discharge_s at 107.8 ns, against 216.0 ns in the CI run (the copy was made of commit bf4c4b8, whose circuits are those of ab9ac1b). doc/datasheet.md gives the same results as a user guide, with the main curves.
 
 ### Drawn core
 
@@ -197,7 +200,7 @@ On a fresh machine two commands do all the set-up. Each installs the Python pack
 | `make sim` | Synthesises the logic and runs the whole receiver on transistors in ngspice: a 64-bit frame through the cable model. `CORNER` (tt, ss or ff, default tt), `VDD` and `T` select the corner. |
 | `make test` | Runs the tests (pytest) and `signoff run` on each configuration in signoff/, the tests and the short configurations beside signoff/funrx.toml, then prints their logs and signoff/pending. |
 
-On 8 cores `make test` now takes well over two hours. The CI run of commit e50fa3a took 161 min 42 s, with 1151 CPU-minutes of user time and 5 of system time, against 65 min 19 s and 445 CPU-minutes for that of commit b861b56 and 20 min 4 s and 130 CPU-minutes for that of commit ab9ac1b, before the period-locked mode. Ramp B and rx_lock add about 280 transistors that ngspice evaluates at every time step of every front-end bench, also with track low, the new benches (lock, lock_block, model_lock, idle_frame and test mode with track high) add their own runs, and in the run of e50fa3a the testmode, timing and lock runs took 20 to 40 minutes each. The line idle detector adds little: run side by side on the same machine, testmode at tt took 739 s on commit fea37aa, before it, and 782 s on e50fa3a.
+On 8 cores `make test` takes well over an hour. The CI run of commit d731ad5 took 77 minutes, with 606 CPU-minutes of user time and 2 of system time, of which the spec stage of funrx took 76 minutes and its faults stage 64 s. The CI run of commit e50fa3a, whose benches differ only by ramp_b and the faults' rows, took 161 min 42 s and 1151 CPU-minutes, and the CI run after it, on the same benches, was stopped at 120 minutes. Much of that difference is the load of the machine: testmode at tt took 1488 s in the run of e50fa3a and 788 s in that of d731ad5, with the same deck and the same result. The run of commit b861b56 took 65 min 19 s and 445 CPU-minutes, and that of ab9ac1b, before the period-locked mode, 20 min 4 s and 130 CPU-minutes. Ramp B and rx_lock add about 280 transistors that ngspice evaluates at every time step of every front-end bench, also with track low, and the new benches (lock, lock_block, model_lock, idle_frame and test mode with track high) add their own runs. Looser ngspice settings were tried and not kept (doc/design_notes.rst). The line idle detector adds little: run side by side on the same machine, testmode at tt took 739 s on commit fea37aa, before it, and 782 s on e50fa3a.
 
 Other targets:
 

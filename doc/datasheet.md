@@ -1,4 +1,4 @@
-<!-- Written by python/datasheet.py (make datasheet) from the sign-off run of signoff/funrx.toml on commit e50fa3a; do not edit. -->
+<!-- Written by python/datasheet.py (make datasheet) from the sign-off run of signoff/funrx.toml on commit d731ad5; do not edit. -->
 
 # funrx
 
@@ -57,7 +57,7 @@ In the ratiometric mode (track low) the sampling edge sits at Rb·Ct after each 
 
 The loop starts from the ratiometric delay at every frame. It is preset while track or en is low, while the bias starts, and once the line has been idle for about four sampling delays. It locks within 24 rxd edges, counted from the first rxd edge after en, after track rises or after an idle gap. After en the coupling network recovers for 25 to 44 bits before '0' bits give rxd edges, and the loop then locks within 24 edges, so the 50 us of '0' bits that you send after en ahead of the first start bit cover the lock as well. Later frames need the usual 32 '0' bits. At a bit rate other than 2 Mb/s the ratiometric delay may miss the bit's window, so the start bit must come after the loop has locked, at least 24 rxd edges into the preamble. You may change track at any time between frames. A change inside a frame keeps one rxc edge a bit, and while the loop settles the sampling delay moves from the ratiometric one to half the bit period.
 
-The logic and its timing do not change with the mode. The specification's rows are judged with track low. The table gives the sampling delay of both modes at 2 Mb/s, over every bit of the timing bench (track low) and every locked bit of the lock bench (track high), and the rxd edges to lock, the greater of the counts after en and after the gap (the sign-off run of signoff/funrx.toml on commit e50fa3a):
+The logic and its timing do not change with the mode. The specification's rows are judged with track low. The table gives the sampling delay of both modes at 2 Mb/s, over every bit of the timing bench (track low) and every locked bit of the lock bench (track high), and the rxd edges to lock, the greater of the counts after en and after the gap (the sign-off run of signoff/funrx.toml on commit d731ad5):
 
 | Corner | Temperature | Ratiometric (track low) | Period-locked (track high) | rxd edges to lock |
 | --- | --- | --- | --- | --- |
@@ -68,13 +68,13 @@ The logic and its timing do not change with the mode. The specification's rows a
 | ff, 1.98 V | -40 °C | 177.0 to 177.6 ns | 250.2 to 250.7 ns | 7 |
 | ff, 1.98 V | 125 °C | 194.6 to 195.6 ns | no lock in this run (signoff/pending) | none |
 
-Sampling delay of every rxd edge of the frame after en and of the frame after a 20 us idle gap, track high, at the two RC ends (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit e50fa3a):
+Sampling delay of every rxd edge of the frame after en and of the frame after a 20 us idle gap, track high, at the two RC ends (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit d731ad5):
 
 ![Lock at the RC ends](datasheet_lock.png)
 
 ## Results
 
-Every figure in this table comes from the sign-off run of signoff/funrx.toml on commit e50fa3a. In it, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, and every other analog cell from its schematic with estimated wire loads. Where a cell holds two figures, they are at -40 °C and at 125 °C, and a range gives the least and the greatest figure over the bits, samples or ramp orders. The model rows come from the real-number model with parameters from block runs at the same corner, the logic rows from Icarus, and the flow rows from the routed layout of the stock OpenROAD flow.
+Every figure in this table comes from the sign-off run of signoff/funrx.toml on commit d731ad5. In it, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, and every other analog cell from its schematic with estimated wire loads. Where a cell holds two figures, they are at -40 °C and at 125 °C, and a range gives the least and the greatest figure over the bits, samples or ramp orders. The model rows come from the real-number model with parameters from block runs at the same corner, the logic rows from Icarus, and the flow rows from the routed layout of the stock OpenROAD flow.
 
 | Row | Limit | tt | ss, 1.62 V | ff, 1.98 V | Netlist |
 | --- | --- | --- | --- | --- | --- |
@@ -129,6 +129,7 @@ Every figure in this table comes from the sign-off run of signoff/funrx.toml on 
 | lock_block_delay | 240 to 260 ns | 250.7 to 250.7 at -40 °C / 251 to 251 at 125 °C | 251.4 to 251.6 at -40 °C / 251.5 to 251.5 at 125 °C | 250.2 to 250.3 at -40 °C / 250.2 to 250.2 at 125 °C | schematic |
 | lock_gain | 0.15 to 0.6 | 0.3052 to 0.3083 at -40 °C / 0.3418 to 0.3537 at 125 °C | 0.2093 to 0.2129 at -40 °C / 0.2411 to 0.2457 at 125 °C | 0.3994 to 0.4092 at -40 °C / 0.4927 to 0.5153 at 125 °C | schematic |
 | lock_period | 0.95 to 1.05 | 1.002 to 1.004 | 1.006 to 1.011 | 1 to 1.002 | schematic |
+| ramp_b_stage_mismatch | -10 to 10 ns | 0.396 to 1.172 at -40 °C / 0.417 to 1.21 at 125 °C | 1.093 to 1.932 at -40 °C / 0.363 to 1.729 at 125 °C | 0.166 to 0.845 at -40 °C / -0.299 to 0.624 at 125 °C | schematic |
 | rtl_logic_failures | at most 0 | 0 |  |  | RTL in Icarus |
 | rtl_logic_checks | at least 16 | 21 |  |  | RTL in Icarus |
 | testmode_errors_ss_125C | at most 0 |  | 0 |  | core extracted, the rest schematic |
@@ -142,7 +143,7 @@ Every figure in this table comes from the sign-off run of signoff/funrx.toml on 
 
 ## Sampling delay over mismatch
 
-The sampling delay of rx_edge and rx_timer with the reference and bias, over the 30 mismatch samples of the timer bench at each corner and temperature end, each sample taken as the mean of its bits (schematic, the sign-off run of signoff/funrx.toml on commit e50fa3a):
+The sampling delay of rx_edge and rx_timer with the reference and bias, over the 30 mismatch samples of the timer bench at each corner and temperature end, each sample taken as the mean of its bits (schematic, the sign-off run of signoff/funrx.toml on commit d731ad5):
 
 | Corner | Temperature | Mean | Sigma | Sigma/mean | Least and greatest sample | Mean ± 3 sigma |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -155,23 +156,23 @@ The sampling delay of rx_edge and rx_timer with the reference and bias, over the
 
 ## Curves
 
-Sampling delay against temperature at each corner, the band covering every bit of the timing bench at 200 mVpp (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit e50fa3a):
+Sampling delay against temperature at each corner, the band covering every bit of the timing bench at 200 mVpp (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit d731ad5):
 
 ![Sampling delay](datasheet_sample_delay.png)
 
-Loop gain and phase of the data amplifier at tt, opened at aout with its real loads (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit e50fa3a):
+Loop gain and phase of the data amplifier at tt, opened at aout with its real loads (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit d731ad5):
 
 ![Amplifier loop](datasheet_amp_loop.png)
 
-Input-referred offset over the 30 mismatch samples of the offset bench at tt (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit e50fa3a):
+Input-referred offset over the 30 mismatch samples of the offset bench at tt (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit d731ad5):
 
 ![Offset](datasheet_offset.png)
 
-Probe voltage, aout, rxd and rxc over four bits at 200 mVpp, tt and 125 °C, from the timing bench (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit e50fa3a):
+Probe voltage, aout, rxd and rxc over four bits at 200 mVpp, tt and 125 °C, from the timing bench (schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit d731ad5):
 
 ![Waveforms](datasheet_waveforms.png)
 
-Delay from the source edge at the system end to the sampling edge, of the real-number model and of the transistors, bit by bit, on the timing bench's pattern (model with parameters from block runs against the schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit e50fa3a):
+Delay from the source edge at the system end to the sampling edge, of the real-number model and of the transistors, bit by bit, on the timing bench's pattern (model with parameters from block runs against the schematic with the core extracted, the sign-off run of signoff/funrx.toml on commit d731ad5):
 
 ![Model against transistors](datasheet_model_delay.png)
 
