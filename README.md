@@ -19,7 +19,7 @@ A second sampling mode, selected by the pin track, places the sampling edge at h
 
 ## Results
 
-The table below comes from the CI run of commit d731ad5: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. The run passed. funrx ended in SIGNOFF OPEN: 55 of its 58 spec items were met, its three planted faults were caught, and the three items that failed, lock_bits, lock_delay and lock_frame_errors at ff, 1.98 V, 125 °C, are in signoff/pending. core ended in SIGNOFF PASS, and frontend in SIGNOFF OPEN with only its undrawn cells pending. pytest passed its 272 tests. The run took 77 minutes of wall time and 606 CPU-minutes of user time, against about 30 minutes and 200 CPU-minutes (ci-time in signoff/pending). Its values.csv holds every figure of the CI run of commit e50fa3a unchanged, row for row, and adds ramp_b_stage_mismatch. The commits after d731ad5 change only README.md and doc/datasheet.md with its plots.
+The table below comes from the CI run of commit d731ad5: one `signoff run` of signoff/funrx.toml, signoff/core.toml and signoff/frontend.toml each, in a fresh clone with an empty HOME on a machine with 8 cores. The run passed. funrx ended in SIGNOFF OPEN: 55 of its 58 spec items were met, its three planted faults were caught, and the three items that failed, lock_bits, lock_delay and lock_frame_errors at ff, 1.98 V, 125 °C, are in signoff/pending. core ended in SIGNOFF PASS, and frontend in SIGNOFF OPEN with only its undrawn cells pending. pytest passed its 272 tests. The run took 77 minutes of wall time and 606 CPU-minutes of user time, against about 30 minutes and 200 CPU-minutes (ci-time in signoff/pending). Its values.csv holds every figure of the CI run of commit e50fa3a unchanged, row for row, and adds ramp_b_stage_mismatch. The commits after d731ad5 change only README.md, doc/datasheet.md and doc/design_notes.rst.
 
 python/results_table.py wrote the table from the funrx run's spec folder. In that run, rx_amp and rx_slicer are simulated from their layout, extracted by Magic with capacitance only, in every bench that holds them, and every other cell is simulated from its schematic with estimated wire loads. The Netlist column says which. In decode, testmode and startup the synthesised logic runs at gate level in Icarus inside the same ngspice run. The model rows come from the real-number model in model/, whose parameters come from block runs at the same corner, and the flow rows from the routed layout of the stock OpenROAD flow.
 
