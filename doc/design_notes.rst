@@ -253,7 +253,7 @@ Simulator settings against CI time
         - 25,201
         - 11.1 ns early
 
-   Where rxc came early, rx_timer's clear latch took the set state inside one step. In the trtol=7 run, held_n fell from 1.8 V to 0.03 V between two time points 0.87 ns apart, while trip stayed within 6 mV of ground and stage2 above 1.79 V. This is the flip of the entry above, which no setting that also saves time avoids, so every bench keeps its settings. With rx_lock taken out of the same deck the run took 93,738 iterations at about half the time per iteration, so rx_lock adds to the cost of each time point and not to their number.
+   Where rxc came early, rx_timer's clear latch took the set state inside one step. In the trtol=7 run, held_n fell from 1.8 V to 0.03 V between two time points 0.87 ns apart, while trip stayed within 6 mV of ground and stage2 above 1.79 V. This is the flip of the entry above. The settings that avoided it saved at most 22% of the iterations (method=gear and trtol=7, with edges moved by up to 0.4 ns), so every bench keeps its settings. With rx_lock taken out of the same deck the run took 93,738 iterations at about half the time per iteration, so rx_lock adds to the cost of each time point and not to their number.
 
    The timing bench's settings (reltol=1e-3, trtol=1 and a 1 ns step limit) were also tried on the co-simulated benches. On the same 12 us deck they took 60,934 iterations and moved no edge by more than 0.16 ns. Whole testmode runs with them read no error and pass high at tt, 125 °C and at both temperature ends of ss and ff, and decode at tt read no bit error and 157.83 uA, but the testmode run at tt, -40 °C stopped with "Timestep too small" at 30.9 us. The co-simulated benches therefore keep reltol=1e-4 and their 10 ns limit.
 
